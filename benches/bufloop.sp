@@ -1,0 +1,51 @@
+* bufloop: loop gain of the test buffer into the pad and tester
+.include ../spice/trema_analog.sp
+.include board.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2
+
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 2
+
+* untrimmed code 1000
+Xtrim3 trim3 vdd vdd 0 pin
+Xtrim2 trim2 0 vdd 0 pin
+Xtrim1 trim1 0 vdd 0 pin
+Xtrim0 trim0 0 vdd 0 pin
+
+* blocks as in trema_analog, with an AC source between the mux and the buffer
+xcore 0 va vb vq2 r4top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ nd1 nd2 ntail trema_core
+xmirror vdd vg va vb r4top ibias trema_mirror
+xamp vdd 0 ibias nd1 nd2 ntail vg nbias trema_amp
+xstartup vdd 0 vg va trema_startup
+xtrim vdd 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ trim0 trim1 trim2 trim3 vref trema_trim
+Xload vref 0 vref_load
+
+* test mode on, mux on vref
+Xtest test_en vdd vdd 0 pin
+Xsel0 sel0 0 vdd 0 pin
+Xsel1 sel1 0 vdd 0 pin
+xmux vdd 0 vref va vb vq2 sel0 sel1 test_en muxout trema_mux
+Vstimulus muxout vin dc 0 ac 1
+xbuffer vdd 0 nbias test_en vin pad trema_buffer
+Xtester pad 0 tester
+
+* start the operating point near the working state, since the follower loop and the core loop
+* together defeat gmin and source stepping
+.nodeset v(vg)=0.56 v(va)=0.574 v(vb)=0.574 v(vref)=0.6 v(pad)=0.6 v(vin)=0.6 v(muxout)=0.6 v(ibias)=0.43 v(nbias)=0.43
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 10 100Meg
+
+* the buffer is a follower, so its loop gain is H / (1 - H)
+let closed = v(pad) / v(vin)
+let loopgain = closed / (1 - closed)
+let tr = real(loopgain)
+let ti = imag(loopgain)
+wrdata bufloop.txt tr ti
+.endc
+.end

@@ -1,0 +1,58 @@
+* loop: core loop gain, broken at vg ahead of every mirror gate
+.include ../spice/trema_analog.sp
+.include board.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2
+
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 2
+
+* untrimmed code 1000
+Xtrim3 trim3 vdd vdd 0 pin
+Xtrim2 trim2 0 vdd 0 pin
+Xtrim1 trim1 0 vdd 0 pin
+Xtrim0 trim0 0 vdd 0 pin
+
+* loop blocks as in trema_analog, vg split into the amplifier side (vga) and the mirror side (vgm)
+xcore 0 va vb vq2 r4top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ nd1 nd2 ntail trema_core
+xmirror vdd vgm va vb r4top ibias trema_mirror
+xamp vdd 0 ibias nd1 nd2 ntail vga nbias trema_amp
+xstartup vdd 0 vgm va trema_startup
+xtrim vdd 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ trim0 trim1 trim2 trim3 vref trema_trim
+Xload vref 0 vref_load
+
+* the test mux and buffer, off, load va, vb, vq2 and nbias as in the macro
+Xtest test_en 0 vdd 0 pin
+Xsel0 sel0 0 vdd 0 pin
+Xsel1 sel1 0 vdd 0 pin
+xmux vdd 0 vref va vb vq2 sel0 sel1 test_en muxout trema_mux
+xbuffer vdd 0 nbias test_en muxout pad trema_buffer
+Xtester pad 0 tester
+
+* injection at the break, voltage and current in turn
+Vinject vgm vga dc 0 ac 0
+Iinject 0 vga dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+alter Vinject acmag=1
+ac dec 20 10 100Meg
+alter Vinject acmag=0
+alter Iinject acmag=1
+ac dec 20 10 100Meg
+
+* combine both injections, T = (Tv Ti - 1) / (Tv + Ti + 2)
+let tv = -ac1.v(vga) / ac1.v(vgm)
+let ia = 1 + ac2.i(vinject)
+let ib = -ac2.i(vinject)
+let tc = ia / ib
+let loopgain = (tv * tc - 1) / (tv + tc + 2)
+let tr = real(loopgain)
+let ti = imag(loopgain)
+wrdata loop.txt tr ti
+.endc
+.end

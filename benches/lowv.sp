@@ -1,0 +1,42 @@
+* lowv: start-up at 1.08 V, then a step to 1.32 V
+.include ../spice/trema_analog.sp
+.include board.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.08
+
+* ramp to the corner's supply, hold, then step to the top of the range
+Vsupply supply 0 PWL(0 0 10u {vdd} 60u {vdd} 61u 1.32)
+Rsupply supply vdd 2
+
+* untrimmed code 1000, test mode off
+Xtrim3 trim3 vdd vdd 0 pin
+Xtrim2 trim2 0 vdd 0 pin
+Xtrim1 trim1 0 vdd 0 pin
+Xtrim0 trim0 0 vdd 0 pin
+Xtest test_en 0 vdd 0 pin
+Xsel0 sel0 0 vdd 0 pin
+Xsel1 sel1 0 vdd 0 pin
+
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
+Xload vref 0 vref_load
+Xtester pad 0 tester
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vref vdd xdut.va xdut.vb xdut.xstartup.kick
+save @n.xdut.xmirror.xma.nsg13_lv_pmos[vds] @n.xdut.xmirror.xma.nsg13_lv_pmos[vdss]
+save @n.xdut.xmirror.xmb.nsg13_lv_pmos[vds] @n.xdut.xmirror.xmb.nsg13_lv_pmos[vdss]
+tran 0.05u 110u
+
+* hand the waveforms to the measurement, PSP gives magnitudes for the PMOS legs
+let va = v(xdut.va)
+let vb = v(xdut.vb)
+let kick = v(xdut.xstartup.kick)
+let sda = @n.xdut.xmirror.xma.nsg13_lv_pmos[vds]
+let ssa = @n.xdut.xmirror.xma.nsg13_lv_pmos[vdss]
+let sdb = @n.xdut.xmirror.xmb.nsg13_lv_pmos[vds]
+let ssb = @n.xdut.xmirror.xmb.nsg13_lv_pmos[vdss]
+wrdata lowv.txt vref va vb kick vdd sda ssa sdb ssb
+.endc
+.end

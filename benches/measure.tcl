@@ -1,0 +1,617 @@
+# TREMA bench figures
+
+package require Tcl 8.6
+
+set split_limit 5e-3
+set kick_limit 0.1
+set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+# Report outcomes
+proc fail {message} {
+    return -code error -errorcode {MEASURE FAIL} $message
+}
+
+proc idle {message} {
+    return -code error -errorcode {MEASURE IDLE} $message
+}
+
+proc parse_number {text where} {
+    if {![regexp $::number_pattern $text]} {
+        fail "$where: '$text' is not a number"
+    }
+    # Scan rather than expr, which would read 010 as octal
+    set value [scan $text %g]
+    if {abs($value) == Inf} {
+        fail "$where: '$text' is not a finite number"
+    }
+    return $value
+}
+
+# Read a wrdata file
+proc read_columns {path names} {
+    if {![file isfile $path]} {
+        fail "no data file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+
+    # Locate the named columns
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $header]
+    set positions {}
+    foreach name $names {
+        set position [lsearch -exact $header $name]
+        if {$position < 0} {
+            fail "$path: no column $name (header: $header)"
+        }
+        lappend positions $position
+    }
+
+    # Parse every point
+    set columns [lrepeat $width {}]
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            fail "$path line $line_number: [llength $fields] fields, header has $width"
+        }
+        for {set index 0} {$index < $width} {incr index} {
+            lset columns $index end+1 \
+                [parse_number [lindex $fields $index] "$path line $line_number"]
+        }
+    }
+    if {[llength [lindex $columns 0]] < 2} {
+        fail "$path: fewer than two points"
+    }
+
+    set result {}
+    foreach name $names position $positions {
+        dict set result $name [lindex $columns $position]
+    }
+    return $result
+}
+
+# Read an operating-point file
+proc read_state {path names} {
+    if {![file isfile $path]} {
+        fail "no state file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+
+    set state {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name text]} {
+            fail "$path line $line_number: expected 'name = value'"
+        }
+        dict set state $name [parse_number $text "$path line $line_number"]
+    }
+    foreach name $names {
+        if {![dict exists $state $name]} {
+            fail "$path: no value for $name"
+        }
+    }
+    return $state
+}
+
+proc check_rising {scale name} {
+    set previous [lindex $scale 0]
+    foreach value [lrange $scale 1 end] {
+        if {$value < $previous} {
+            fail "$name is not increasing at $value"
+        }
+        set previous $value
+    }
+}
+
+# Interpolate a column at x
+proc value_at {scale values x} {
+    set low 0
+    set high [expr {[llength $scale] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $scale $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $scale $low]
+    set x1 [lindex $scale $high]
+    set y0 [lindex $values $low]
+    set y1 [lindex $values $high]
+    if {$x1 == $x0} {
+        return $y1
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Check that the data covers a window
+proc cover {scale from to} {
+    set first [lindex $scale 0]
+    set last [lindex $scale end]
+    set slack [expr {1e-9 * abs($to - $from)}]
+    if {$from < $first - $slack || $to > $last + $slack} {
+        fail [format "window %.6g to %.6g s is outside the data (%.6g to %.6g s)" \
+            $from $to $first $last]
+    }
+    set count 0
+    foreach t $scale {
+        if {$t >= $from - $slack && $t <= $to + $slack} {
+            incr count
+        }
+    }
+    if {$count < 2 || $to <= $from} {
+        fail [format "window %.6g to %.6g s holds %d points, needs two" $from $to $count]
+    }
+    return [list [expr {max($from, $first)}] [expr {min($to, $last)}]]
+}
+
+# Average over a window with trapezoids
+proc window_mean {scale values from to} {
+    lassign [cover $scale $from $to] from to
+    set t_previous $from
+    set y_previous [value_at $scale $values $from]
+    set area 0.0
+    foreach t $scale y $values {
+        if {$t <= $from || $t >= $to} {
+            continue
+        }
+        set area [expr {$area + ($t - $t_previous) * ($y + $y_previous) / 2.0}]
+        set t_previous $t
+        set y_previous $y
+    }
+    set y_end [value_at $scale $values $to]
+    set area [expr {$area + ($to - $t_previous) * ($y_end + $y_previous) / 2.0}]
+    return [expr {$area / ($to - $from)}]
+}
+
+proc difference {minuend subtrahend} {
+    lmap a $minuend b $subtrahend {expr {$a - $b}}
+}
+
+# Judge the working state
+proc working_reason {scale columns from to where} {
+    set split 0.0
+    set kick -Inf
+    foreach t $scale va [dict get $columns va] vb [dict get $columns vb] \
+            k [dict get $columns kick] {
+        if {$t < $from || $t > $to} {
+            continue
+        }
+        set split [expr {max($split, abs($vb - $va))}]
+        set kick [expr {max($kick, $k)}]
+    }
+    if {$split < $::split_limit && $kick < $::kick_limit} {
+        return ""
+    }
+    format "|vb - va| up to %.3g mV and kick up to %.3g V %s (limits %.3g mV, %.3g V)" \
+        [expr {$split * 1e3}] $kick $where [expr {$::split_limit * 1e3}] $::kick_limit
+}
+
+proc require_working {scale columns from to where} {
+    set reason [working_reason $scale $columns $from $to $where]
+    if {$reason ne ""} {
+        idle $reason
+    }
+}
+
+# Find the first crossing of a level
+# Only segments that begin after from are searched, so a repeated search moves on.
+proc crossing {scale values level direction {from -Inf}} {
+    set count [llength $scale]
+    for {set index 1} {$index < $count} {incr index} {
+        set t0 [lindex $scale [expr {$index - 1}]]
+        if {$t0 <= $from} {
+            continue
+        }
+        set y0 [lindex $values [expr {$index - 1}]]
+        set y1 [lindex $values $index]
+        if {($direction eq "up" && $y0 <= $level && $y1 > $level)
+                || ($direction eq "down" && $y0 >= $level && $y1 < $level)} {
+            set t1 [lindex $scale $index]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $y0) / ($y1 - $y0)}]
+        }
+    }
+    return ""
+}
+
+# Find the last exit from a band
+proc last_exit {scale values center half from to} {
+    set last ""
+    set count [llength $scale]
+    set open_end [expr {$to >= [lindex $scale end]}]
+    for {set index 0} {$index < $count} {incr index} {
+        set t [lindex $scale $index]
+        if {$t < $from || ($t >= $to && !$open_end)} {
+            continue
+        }
+        if {abs([lindex $values $index] - $center) > $half} {
+            set last $index
+        }
+    }
+    if {$last eq ""} {
+        return [list "" 1]
+    }
+
+    # Interpolate toward the band edge on the side of the last outside point
+    set t0 [lindex $scale $last]
+    set y0 [lindex $values $last]
+    set next [expr {$last + 1}]
+    if {$next >= $count || abs([lindex $values $next] - $center) > $half} {
+        return [list $t0 0]
+    }
+    set t1 [lindex $scale $next]
+    set y1 [lindex $values $next]
+    set edge [expr {$y0 > $center ? $center + $half : $center - $half}]
+    set t [expr {$t0 + ($t1 - $t0) * ($y0 - $edge) / ($y0 - $y1)}]
+    return [list [expr {min($t, $to)}] 1]
+}
+
+# Compute the box drift
+proc box_drift {temperatures values} {
+    set high [tcl::mathfunc::max {*}$values]
+    set low [tcl::mathfunc::min {*}$values]
+    set span [expr {abs([lindex $temperatures end] - [lindex $temperatures 0])}]
+    expr {($high - $low) / (($high + $low) / 2.0) / $span * 1e6}
+}
+
+# Peak magnitude up to a frequency
+proc complex_peak {frequencies real imaginary limit} {
+    set peak 0.0
+    foreach f $frequencies re $real im $imaginary {
+        if {$f > $limit} {
+            break
+        }
+        set peak [expr {max($peak, hypot($re, $im))}]
+    }
+    set logs [lmap f $frequencies {expr {log10($f)}}]
+    set x [expr {log10($limit)}]
+    set re [value_at $logs $real $x]
+    set im [value_at $logs $imaginary $x]
+    expr {max($peak, hypot($re, $im))}
+}
+
+proc require_positive {frequencies} {
+    foreach f $frequencies {
+        if {$f <= 0} {
+            fail "frequency $f is not positive"
+        }
+    }
+}
+
+# Find unity gain and phase margin
+proc loop_figures {frequencies real imaginary} {
+    set pi [expr {acos(-1)}]
+    set magnitudes [lmap re $real im $imaginary {expr {hypot($re, $im)}}]
+
+    # Unwrap the phase from the lowest frequency
+    set phases {}
+    set unwrapped 0.0
+    set previous ""
+    foreach re $real im $imaginary {
+        set raw [expr {atan2($im, $re)}]
+        if {$previous eq ""} {
+            set unwrapped $raw
+        } else {
+            set step [expr {$raw - $previous}]
+            set step [expr {$step - 2 * $pi * round($step / (2 * $pi))}]
+            set unwrapped [expr {$unwrapped + $step}]
+        }
+        set previous $raw
+        lappend phases [expr {$unwrapped * 180 / $pi}]
+    }
+
+    set low_gain [lindex $magnitudes 0]
+    if {$low_gain < 1} {
+        idle [format "|T| is %.4g at %.6g Hz, below 1 at the lowest frequency" \
+            $low_gain [lindex $frequencies 0]]
+    }
+
+    # Locate the first fall through 1
+    set count [llength $magnitudes]
+    set index 1
+    while {$index < $count && [lindex $magnitudes $index] >= 1} {
+        incr index
+    }
+    if {$index == $count} {
+        idle [format "|T| stays at or above 1 up to %.6g Hz (last value %.4g)" \
+            [lindex $frequencies end] [lindex $magnitudes end]]
+    }
+
+    # Interpolate gain in dB and phase against log f
+    set before [expr {$index - 1}]
+    set gain0 [expr {20 * log10([lindex $magnitudes $before])}]
+    set gain1 [expr {20 * log10([lindex $magnitudes $index])}]
+    set fraction [expr {$gain0 / ($gain0 - $gain1)}]
+    set x0 [expr {log10([lindex $frequencies $before])}]
+    set x1 [expr {log10([lindex $frequencies $index])}]
+    set unity [expr {10 ** ($x0 + $fraction * ($x1 - $x0))}]
+    set phase0 [lindex $phases $before]
+    set phase [expr {$phase0 + $fraction * ([lindex $phases $index] - $phase0)}]
+
+    list unity_khz [expr {$unity / 1e3}] \
+        pm_deg [expr {180 + $phase}] \
+        dc_gain_db [expr {20 * log10($low_gain)}]
+}
+
+# Measure each bench
+proc measure_vref {path} {
+    set data [read_columns $path {time vref va vb kick}]
+    set time [dict get $data time]
+    check_rising $time time
+    set end [lindex $time end]
+    set from [expr {$end - 10e-6}]
+    set mean [window_mean $time [dict get $data vref] $from $end]
+    require_working $time $data $from $end "in the last 10 us"
+    list vref_mv [expr {$mean * 1e3}]
+}
+
+proc measure_drift {path} {
+    set data [read_columns $path {temp-sweep vref va vb kick}]
+    set temperatures [dict get $data temp-sweep]
+    set coldest [tcl::mathfunc::min {*}$temperatures]
+    set hottest [tcl::mathfunc::max {*}$temperatures]
+    if {$coldest > -40 || $hottest < 105} {
+        fail "sweep runs from $coldest to $hottest C, needs -40 to 105 C"
+    }
+    require_working $temperatures $data -Inf Inf "over the sweep"
+    list drift_ppm [box_drift $temperatures [dict get $data vref]]
+}
+
+proc measure_startup {path} {
+    set data [read_columns $path {time vref va vb kick}]
+    set time [dict get $data time]
+    check_rising $time time
+    set vref [dict get $data vref]
+    set end [lindex $time end]
+    set from [expr {$end - 10e-6}]
+    set final [window_mean $time $vref $from $end]
+    require_working $time $data $from $end "in the last 10 us"
+
+    set half [expr {0.01 * abs($final)}]
+    lassign [last_exit $time $vref $final $half -Inf $end] settle settled
+    if {!$settled} {
+        idle [format "vref ends at %.6g mV, outside 1 %% of the final %.6g mV" \
+            [expr {[lindex $vref end] * 1e3}] [expr {$final * 1e3}]]
+    }
+    if {$settle eq ""} {
+        set settle [lindex $time 0]
+    }
+    list settle_us [expr {$settle * 1e6}]
+}
+
+proc measure_current {path} {
+    set data [read_columns $path {time idd va vb kick}]
+    set time [dict get $data time]
+    check_rising $time time
+    set end [lindex $time end]
+    set from [expr {$end - 20e-6}]
+    set mean [window_mean $time [dict get $data idd] $from $end]
+    require_working $time $data $from $end "in the last 20 us"
+    list idd_ua [expr {$mean * 1e6}]
+}
+
+proc measure_psrr {path} {
+    set data [read_columns $path {frequency hr hi gr gi}]
+    set frequencies [dict get $data frequency]
+    check_rising $frequencies frequency
+    require_positive $frequencies
+    if {[lindex $frequencies 0] > 10 || [lindex $frequencies end] < 10e3} {
+        fail [format "sweep runs from %.6g to %.6g Hz, needs 10 Hz to 10 kHz" \
+            [lindex $frequencies 0] [lindex $frequencies end]]
+    }
+    set state_path [file join [file dirname $path] psrr_state.txt]
+    set state [read_state $state_path {va vb kick}]
+    set point [dict map {name value} $state {list $value}]
+    require_working {0} $point 0 0 "at the operating point"
+
+    set transfer [complex_peak $frequencies \
+        [dict get $data hr] [dict get $data hi] 10e3]
+    set tracking [complex_peak $frequencies \
+        [lmap gr [dict get $data gr] {expr {1 - $gr}}] \
+        [lmap gi [dict get $data gi] {expr {-$gi}}] 10e3]
+    list psrr_db [expr {-20 * log10($transfer)}] \
+        vg_tracking_pct [expr {100 * $tracking}]
+}
+
+proc measure_lowv {path} {
+    set data [read_columns $path {time vref va vb kick vdd sda ssa sdb ssb}]
+    set time [dict get $data time]
+    check_rising $time time
+    set vref [dict get $data vref]
+
+    # Place the two windows
+    set step [crossing $time [dict get $data vdd] 1.2 up]
+    if {$step eq ""} {
+        fail "vdd never exceeds 1.2 V"
+    }
+    set end [lindex $time end]
+    set from [expr {$step - 10e-6}]
+    set tail [expr {$end - 10e-6}]
+
+    # Average before judging
+    set low_mean [window_mean $time $vref $from $step]
+    set high_mean [window_mean $time $vref $tail $end]
+    set headroom_a [window_mean $time \
+        [difference [dict get $data sda] [dict get $data ssa]] $from $step]
+    set headroom_b [window_mean $time \
+        [difference [dict get $data sdb] [dict get $data ssb]] $from $step]
+
+    set low_reason [working_reason $time $data $from $step "before the step"]
+    set high_reason [working_reason $time $data $tail $end "in the last 10 us"]
+    set started [expr {$low_reason eq ""}]
+
+    # Report failed windows next to the figures that remain
+    set figures {}
+    set reasons [lsearch -all -inline -not -exact [list $low_reason $high_reason] ""]
+    if {[llength $reasons] > 0} {
+        lappend figures "not running" [join $reasons ", and "]
+    }
+    lappend figures started $started
+    if {$started} {
+        lappend figures headroom_mv [expr {min($headroom_a, $headroom_b) * 1e3}]
+    }
+    if {$started && $high_reason eq ""} {
+        lappend figures line_mv [expr {abs($low_mean - $high_mean) * 1e3}]
+    }
+    return $figures
+}
+
+proc measure_loop {path} {
+    set data [read_columns $path {frequency tr ti}]
+    set frequencies [dict get $data frequency]
+    check_rising $frequencies frequency
+    require_positive $frequencies
+    loop_figures $frequencies [dict get $data tr] [dict get $data ti]
+}
+
+proc measure_testpath {path} {
+    set data [read_columns $path {time pad in0 in1 in2 in3 sel}]
+    set time [dict get $data time]
+    check_rising $time time
+
+    # Collect the last run of each selection
+    # A ramp from 0 to 2 passes through 1, so runs of a single point are ignored.
+    set runs {}
+    set current ""
+    set start ""
+    set count 0
+    foreach t $time sel [dict get $data sel] {
+        set k [expr {round($sel)}]
+        if {$k < 0 || $k > 3 || abs($sel - $k) >= 0.1} {
+            set k ""
+        }
+        if {$k ne $current} {
+            set current $k
+            set start $t
+            set count 0
+        }
+        incr count
+        if {$k ne "" && $count >= 2} {
+            dict set runs $k [list $start $t]
+        }
+    }
+    if {[dict size $runs] == 0} {
+        fail "sel takes no value from 0 to 3"
+    }
+
+    # Compare pad with the selected input
+    set figures {}
+    set worst 0.0
+    foreach k [lsort -integer [dict keys $runs]] {
+        lassign [dict get $runs $k] first last
+        set from [expr {$last - 0.2 * ($last - $first)}]
+        set pad [window_mean $time [dict get $data pad] $from $last]
+        set input [window_mean $time [dict get $data in$k] $from $last]
+        set error [expr {abs($pad - $input) * 1e3}]
+        set worst [expr {max($worst, $error)}]
+        lappend figures error_in${k}_mv $error
+    }
+    lappend figures error_mv $worst
+}
+
+proc measure_testmode {path} {
+    set data [read_columns $path {time vref en}]
+    set time [dict get $data time]
+    check_rising $time time
+    set vref [dict get $data vref]
+    set enable [dict get $data en]
+
+    # Find both enable edges
+    set threshold [expr {[tcl::mathfunc::max {*}$enable] / 2.0}]
+    set rises {}
+    set falls {}
+    set edge -Inf
+    while {[set edge [crossing $time $enable $threshold up $edge]] ne ""} {
+        lappend rises $edge
+    }
+    set edge -Inf
+    while {[set edge [crossing $time $enable $threshold down $edge]] ne ""} {
+        lappend falls $edge
+    }
+    if {[llength $rises] != 1 || [llength $falls] != 1
+            || [lindex $falls 0] < [lindex $rises 0]} {
+        fail "en must rise once and then fall once, it rises [llength $rises]\
+            and falls [llength $falls] times"
+    }
+    set rise [lindex $rises 0]
+    set fall [lindex $falls 0]
+    set end [lindex $time end]
+    set before [window_mean $time $vref [expr {$rise - 5e-6}] $rise]
+
+    # Measure the largest excursion after the rise
+    set excursion 0.0
+    foreach t $time v $vref {
+        if {$t >= $rise} {
+            set excursion [expr {max($excursion, abs($v - $before))}]
+        }
+    }
+
+    # Measure recovery after each edge
+    set recovery 0.0
+    foreach {edge next} [list $rise $fall $fall $end] {
+        lassign [last_exit $time $vref $before 0.5e-3 $edge $next] exit
+        if {$exit ne ""} {
+            set recovery [expr {max($recovery, $exit - $edge)}]
+        }
+    }
+    list excursion_mv [expr {$excursion * 1e3}] recovery_us [expr {$recovery * 1e6}]
+}
+
+# Dispatch on the bench name
+proc main {arguments} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        fail "usage: tclsh measure.tcl BENCH \[DIR\]"
+    }
+    lassign $arguments bench folder
+    if {$folder eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+            fail "no data folder, give DIR or set SIGNOFF_DIR"
+        }
+        set folder $::env(SIGNOFF_DIR)
+    }
+    set path [file join $folder $bench.txt]
+    switch -- $bench {
+        vref     {measure_vref $path}
+        drift    {measure_drift $path}
+        startup  {measure_startup $path}
+        current  {measure_current $path}
+        psrr     {measure_psrr $path}
+        lowv     {measure_lowv $path}
+        loop     -
+        bufloop  {measure_loop $path}
+        testpath {measure_testpath $path}
+        testmode {measure_testmode $path}
+        default  {fail "unknown bench $bench"}
+    }
+}
+
+try {
+    set figures [main $argv]
+} trap {MEASURE IDLE} message {
+    puts "not running: $message"
+    exit 0
+} on error message {
+    puts "Error: [lindex [split $message \n] 0]"
+    exit 1
+}
+foreach {name value} $figures {
+    if {$name eq "not running"} {
+        puts "not running: $value"
+    } else {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+exit 0

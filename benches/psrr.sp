@@ -1,0 +1,44 @@
+* psrr: supply rejection to VREF and tracking of vg
+.include ../spice/trema_analog.sp
+.include board.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.08
+
+Vsupply supply 0 dc {vdd} ac 1
+Rsupply supply vdd 2
+
+* untrimmed code 1000, test mode off
+Xtrim3 trim3 vdd vdd 0 pin
+Xtrim2 trim2 0 vdd 0 pin
+Xtrim1 trim1 0 vdd 0 pin
+Xtrim0 trim0 0 vdd 0 pin
+Xtest test_en 0 vdd 0 pin
+Xsel0 sel0 0 vdd 0 pin
+Xsel1 sel1 0 vdd 0 pin
+
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
+Xload vref 0 vref_load
+Xtester pad 0 tester
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vref vdd xdut.va xdut.vb xdut.vg xdut.xstartup.kick
+
+* keep the operating point for the working-state check
+op
+let va = v(xdut.va)
+let vb = v(xdut.vb)
+let kick = v(xdut.xstartup.kick)
+print va vb kick > psrr_state.txt
+
+ac dec 20 1 100k
+let href = v(vref) / v(vdd)
+let hvg = v(xdut.vg) / v(vdd)
+let hr = real(href)
+let hi = imag(href)
+let gr = real(hvg)
+let gi = imag(hvg)
+wrdata psrr.txt hr hi gr gi
+.endc
+.end

@@ -1,0 +1,44 @@
+* trema_core
+.subckt trema_core vss va vb vq2 r4top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14
++ tap15 nd1 nd2 ntail
+
+* HBT array, 25 + 200 units and a ring of 64 dummies
+XQ1[24:0] va va vss vss npn13G2 Nx=1 selft=0        ; 25 units, array mismatch 3.3 mV
+XQ2[199:0] vq2 vq2 vss vss npn13G2 Nx=1 selft=0     ; 8 x Q1 by count, each its own draw
+XQD[63:0] vss vss vss vss npn13G2 Nx=1 selft=0      ; dummy ring of the 17 x 17 array
+
+* PTAT and CTAT resistors
+XR1 vb vq2 vss rppd w=1u l=266u m=1 b=0             ; 68.8k, R2/R1 = 8.73 for zero tt slope
+XR2A va vss vss rppd w=1u l=2322u m=1 b=0           ; 600k, about 1.0 uA CTAT
+XR2B vb vss vss rppd w=1u l=2322u m=1 b=0           ; equal to R2A
+
+* R4 string, 0.5 % a step, tap 8 gives 600 mV
+XR4B tap0 vss vss rppd w=1u l=1268.8u m=1 b=0       ; 328k base, tap 0 at -4 %
+XR4S0 tap1 tap0 vss rppd w=1u l=6.35u m=1 b=0       ; 1.71k, 0.5 % step
+XR4S1 tap2 tap1 vss rppd w=1u l=6.35u m=1 b=0       ; 1.71k step
+XR4S2 tap3 tap2 vss rppd w=1u l=6.35u m=1 b=0       ; 1.71k step
+XR4S3 tap4 tap3 vss rppd w=1u l=6.35u m=1 b=0       ; 1.71k step
+XR4S4 tap5 tap4 vss rppd w=1u l=6.35u m=1 b=0       ; 1.71k step
+XR4S5 tap6 tap5 vss rppd w=1u l=6.35u m=1 b=0       ; 1.71k step
+XR4S6 tap7 tap6 vss rppd w=1u l=6.35u m=1 b=0       ; 1.71k step
+XR4S7 tap8 tap7 vss rppd w=1u l=6.35u m=1 b=0       ; 1.71k step
+XR4S8 tap9 tap8 vss rppd w=1u l=6.35u m=1 b=0       ; 1.71k step
+XR4S9 tap10 tap9 vss rppd w=1u l=6.35u m=1 b=0      ; 1.71k step
+XR4S10 tap11 tap10 vss rppd w=1u l=6.35u m=1 b=0    ; 1.71k step
+XR4S11 tap12 tap11 vss rppd w=1u l=6.35u m=1 b=0    ; 1.71k step
+XR4S12 tap13 tap12 vss rppd w=1u l=6.35u m=1 b=0    ; 1.71k step
+XR4S13 tap14 tap13 vss rppd w=1u l=6.35u m=1 b=0    ; 1.71k step
+XR4S14 tap15 tap14 vss rppd w=1u l=6.35u m=1 b=0    ; 1.71k step
+XR4T r4top tap15 vss rppd w=1u l=6.35u m=1 b=0      ; 1.71k above tap 15
+
+* amplifier input pair with dummies
+XM1 nd1 va ntail vss sg13_lv_nmos w=35u l=10u ng=1 m=1    ; 350 um2, Vos 0.3 mV sigma
+XM2 nd2 vb ntail vss sg13_lv_nmos w=35u l=10u ng=1 m=1    ; matched to XM1
+XMD1 vss vss vss vss sg13_lv_nmos w=35u l=10u ng=1 m=1    ; end dummy
+XMD2 vss vss vss vss sg13_lv_nmos w=35u l=10u ng=1 m=1    ; end dummy
+
+* wire loads
+XCW1 va vss cparasitic C=60f                        ; array and R2A routing
+XCW2 vb vss cparasitic C=60f                        ; array and R2B routing
+XCW3 vq2 vss cparasitic C=40f                       ; Q2 emitter bus
+.ends

@@ -1,0 +1,23 @@
+* trema_startup
+.subckt trema_startup vdd vss vg va
+
+* replica sense
+XQS sense va vss vss npn13G2 Nx=10 selft=0                ; 10 units, about 340 nA when running
+XML1 sense vss load1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load, about 80 nA, fast to charge
+XML2 load1 vss load2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
+XML3 load2 vss load3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
+XML4 load3 vss load4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
+XML5 load4 vss load5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
+XML6 load5 vss load6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
+XML7 load6 vss load7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
+XML8 load7 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1     ; stacked load
+
+* two inverters to a clean off
+XMI1P sensebar sense vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1  ; long, low crowbar current
+XMI1N sensebar sense vss vss sg13_lv_nmos w=0.15u l=4u ng=1 m=1  ; long, low crowbar current
+XMI2P kick sensebar vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1   ; long, low crowbar current
+XMI2N kick sensebar vss vss sg13_lv_nmos w=0.15u l=4u ng=1 m=1   ; long, low crowbar current
+
+* pull-down on vg
+XMK vg kick vss vss sg13_lv_nmos w=0.15u l=4u ng=1 m=1   ; a few uA, brings vg down without overshoot
+.ends

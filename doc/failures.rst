@@ -1,0 +1,41 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix.
+
+Start-up relaxation oscillation
+-------------------------------
+
+The first cut of the whole circuit did not settle after the supply ramp at tt. VREF cycled with a
+period of about 1.2 us between 0.1 V and 0.65 V (transient of the vref bench). The start-up
+pull-down (w = 1 um, l = 1 um, about 120 uA) slammed vg to 0.16 V, the legs overshot to 9 uA and the
+amplifier then drove vg up to the cut-off faster than its 2 uA sink could bring it back, so va
+decayed below the release point and the start-up fired again. The mirror gates also kicked va and
+vb about 0.25 V negative through their overlap capacitance at each slam.
+
+Fix: the pull-down was made w = 0.15 um, l = 4 um (about 5 uA), and the stacked load of the replica
+was shortened from l = 40 um to l = 10 um a device so that the sense node charges within the ramp.
+The replica was raised to Nx = 10 to keep the release near 15 % of its working current with the
+stronger load. The circuit now settles in 26 us at tt and 1.08 V.
+
+Start-up pull-down never fired during the ramp
+----------------------------------------------
+
+With eight stacked l = 40 um loads, the replica's sense node reached only 0.29 V at the end of the
+10 us ramp, so the pull-down came on 3 us after the ramp and the core started from leakage. The
+shorter stack above fixed this too.
+
+Timestep too small in mismatch samples
+--------------------------------------
+
+Two of 40 mismatch samples of the vref bench stopped with "Timestep too small" in an npn13G2
+(the replica at 9.7 us, and a Q1 unit at 16.7 us), where a unit goes from off to hard conduction.
+Both ran with a 50 ns maximum step and ngspice's trtol = 1, which are now used for every transient
+bench. The circuit was not changed.
+
+DC sweeps that jump between points
+----------------------------------
+
+A temperature sweep at slow with ngspice's default reltol of 1e-3 gave VREF values that jumped by
+up to 10 mV from one point to the next, a drift of 364 ppm/C that was not the circuit's. With
+reltol = 1e-4 the curve is smooth and the drift is 21 ppm/C. Every bench runs with reltol = 1e-4.

@@ -1,0 +1,523 @@
+# Bench figure tests
+
+package require Tcl 8.6
+
+set here [file dirname [file normalize [info script]]]
+set script [file join [file dirname $here] benches measure.tcl]
+# Generated inputs go to the build folder, which git ignores
+set cases [file join [file dirname $here] build test_measure]
+set passed 0
+set failed 0
+set pi [expr {acos(-1)}]
+
+# Build time grids
+proc uniform {from to step} {
+    set count [expr {round(($to - $from) / $step)}]
+    set times {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend times [expr {$from + $index * $step}]
+    }
+    return $times
+}
+
+# Cycle the step so that no two neighbours are spaced alike
+proc uneven {from to step} {
+    set pattern {0.25 1.75 0.6 1.4 1.0}
+    set times [list $from]
+    set t $from
+    set index 0
+    while {1} {
+        set t [expr {$t + $step * [lindex $pattern [expr {$index % 5}]]}]
+        incr index
+        if {$t >= $to - 0.1 * $step} {
+            break
+        }
+        lappend times $t
+    }
+    lappend times $to
+}
+
+proc join_grids {args} {
+    lsort -real -unique [concat {*}$args]
+}
+
+# Write case files
+proc write_table {case bench names rows} {
+    set folder [file join $::cases $case]
+    file mkdir $folder
+    set channel [open [file join $folder $bench.txt] w]
+    puts $channel " [join [lmap name $names {format %-15s $name}] { }]"
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format "% .8e" $value}] " "]
+    }
+    close $channel
+}
+
+proc write_state {case text} {
+    set folder [file join $::cases $case]
+    file mkdir $folder
+    set channel [open [file join $folder psrr_state.txt] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Derive the broken copies of a good case
+proc write_broken {bench good} {
+    set source [file join $::cases $good]
+    set channel [open [file join $source $bench.txt] r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set fields [regexp -all -inline {\S+} [lindex $lines 5]]
+    set state [file join $source psrr_state.txt]
+
+    set variants [dict create \
+        missing {} \
+        bad_field [lreplace $lines 5 5 [join [lreplace $fields 1 1 0.6x] " "]] \
+        short_line [lreplace $lines 5 5 [join [lrange $fields 0 end-1] " "]] \
+        no_column [lreplace $lines 0 0 [join [lreplace $header 1 1 spare] " "]]]
+    dict for {variant content} $variants {
+        set folder [file join $::cases ${bench}_$variant]
+        file delete -force $folder
+        file mkdir $folder
+        if {$variant ne "missing"} {
+            set channel [open [file join $folder $bench.txt] w]
+            puts $channel [join $content \n]
+            close $channel
+        }
+        if {[file exists $state]} {
+            file copy -force $state $folder
+        }
+    }
+}
+
+# Run the script on a case
+proc run {bench case} {
+    set folder [file join $::cases $case]
+    set status [catch {
+        exec [info nameofexecutable] $::script $bench $folder 2>@1
+    } output options]
+    set code 0
+    if {$status} {
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
+            set code [lindex $error_code 2]
+        } else {
+            set code -1
+        }
+    }
+    set lines [lsearch -all -inline -not -exact [split $output \n] \
+        "child process exited abnormally"]
+    list $code [lsearch -all -inline -not -exact $lines ""]
+}
+
+proc report {label problems lines} {
+    if {[llength $problems] == 0} {
+        incr ::passed
+        puts "pass  $label"
+    } else {
+        incr ::failed
+        puts "FAIL  $label: [join $problems {; }]"
+        foreach line $lines {
+            puts "        | $line"
+        }
+    }
+}
+
+# Check figures, an idle report, or an error
+proc expect {label bench case expected {idle 0}} {
+    lassign [run $bench $case] code lines
+    set problems {}
+    if {$code != 0} {
+        lappend problems "exit code $code"
+    }
+    set figures {}
+    set idle_lines 0
+    foreach line $lines {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } elseif {[string match "not running: *" $line]} {
+            incr idle_lines
+        } else {
+            lappend problems "unexpected line"
+        }
+    }
+    if {$idle_lines != $idle} {
+        lappend problems "$idle_lines 'not running:' lines, expected $idle"
+    }
+    set names {}
+    foreach {name value tolerance} $expected {
+        lappend names $name
+        if {![dict exists $figures $name]} {
+            lappend problems "no $name"
+        } elseif {abs([dict get $figures $name] - $value) > $tolerance} {
+            lappend problems "$name is [dict get $figures $name], expected $value"
+        }
+    }
+    foreach name [dict keys $figures] {
+        if {$name ni $names} {
+            lappend problems "unexpected figure $name"
+        }
+    }
+    report $label $problems $lines
+}
+
+proc expect_idle {label bench case {expected {}}} {
+    expect $label $bench $case $expected 1
+}
+
+proc expect_error {label bench case} {
+    lassign [run $bench $case] code lines
+    set problems {}
+    if {$code != 1} {
+        lappend problems "exit code $code, expected 1"
+    }
+    if {[llength $lines] != 1 || ![string match "Error: *" [lindex $lines 0]]} {
+        lappend problems "expected one 'Error:' line"
+    }
+    report $label $problems $lines
+}
+
+proc expect_broken {bench} {
+    foreach variant {missing bad_field short_line no_column} {
+        expect_error "$bench $variant" $bench ${bench}_$variant
+    }
+}
+
+file delete -force $cases
+file mkdir $cases
+puts "writing cases to $cases"
+
+# Reference voltage
+set times [join_grids [uneven 0 89.95e-6 0.7e-6] [uniform 90.01e-6 92e-6 0.02e-6] \
+    [uneven 92e-6 100e-6 1.3e-6]]
+set rows {}
+foreach t $times {
+    if {$t < 90e-6} {
+        set vref [expr {0.59 - 500 * (90e-6 - $t)}]
+    } else {
+        set vref [expr {0.59 + 2000 * ($t - 90e-6)}]
+    }
+    set split [expr {$t < 85e-6 ? 0.02 : 0.001}]
+    set kick [expr {$t < 80e-6 ? 0.5 : 0.01}]
+    lappend rows [list $t $kick 0.3 $vref 1.0 [expr {0.3 + $split}]]
+}
+write_table vref_ramp vref {time kick va vref spare vb} $rows
+set rows {}
+foreach t $times {
+    lappend rows [list $t 0.6 0.3 [expr {$t > 95e-6 && $t < 96e-6 ? 0.308 : 0.301}] 0.0]
+}
+write_table vref_idle vref {time vref va vb kick} $rows
+write_table vref_short vref {time vref va vb kick} [lmap t [uniform 0 5e-6 0.1e-6] {
+    list $t 0.6 0.3 0.3 0.0
+}]
+
+puts "bench vref"
+expect "vref ramp, shuffled columns" vref vref_ramp {vref_mv 600.0 0.01}
+expect_idle "vref split in window" vref vref_idle
+expect_error "vref run shorter than window" vref vref_short
+write_broken vref vref_ramp
+expect_broken vref
+
+# Temperature drift
+proc write_drift {case temperatures body {kick_at ""}} {
+    set rows {}
+    foreach temperature $temperatures {
+        set vref [apply [list T $body] $temperature]
+        set kick [expr {$temperature == $kick_at ? 0.3 : 0.001}]
+        lappend rows [list $temperature $vref 0.31 0.312 $kick]
+    }
+    write_table $case drift {temp-sweep vref va vb kick} $rows
+}
+set sweep [uniform -40 105 5]
+write_drift drift_rising $sweep {expr {0.6 * (1 + 20e-6 * ($T - 25))}}
+write_drift drift_falling $sweep {expr {0.6 * (1 - 20e-6 * ($T - 25))}}
+write_drift drift_bow [uniform -55 125 5] {expr {0.6 - 2e-7 * ($T - 30) ** 2}}
+write_drift drift_idle $sweep {expr {0.6}} 60
+write_drift drift_narrow [uniform -20 105 5] {expr {0.6}}
+
+puts "bench drift"
+# Rising: max 0.60096 at 105 C, min 0.59922 at -40 C
+expect "drift rising" drift drift_rising \
+    [list drift_ppm [expr {0.00174 / 0.60009 / 145 * 1e6}] 1e-4]
+# Falling: max 0.60078 at -40 C, min 0.59904 at 105 C
+expect "drift falling" drift drift_falling \
+    [list drift_ppm [expr {0.00174 / 0.59991 / 145 * 1e6}] 1e-4]
+# Bow: max 0.6 at 30 C, min 0.598195 at 125 C, sweep of 180 C
+expect "drift bow" drift drift_bow \
+    [list drift_ppm [expr {0.001805 / 0.5990975 / 180 * 1e6}] 1e-4]
+expect_idle "drift kick at 60 C" drift drift_idle
+expect_error "drift sweep from -20 C" drift drift_narrow
+write_broken drift drift_rising
+expect_broken drift
+
+# Startup
+proc write_startup {case body} {
+    set times [join_grids [uniform 0 30e-6 0.02e-6] [uniform 30e-6 100e-6 0.5e-6]]
+    set rows {}
+    foreach t $times {
+        lassign [apply [list t $body] $t] vref kick
+        set split [expr {0.05 * exp(-$t / 2e-6)}]
+        lappend rows [list $t $vref 0.3 [expr {0.3 + $split}] $kick]
+    }
+    write_table $case startup {time vref va vb kick} $rows
+}
+write_startup startup_rise {
+    list [expr {0.6 * (1 - exp(-$t / 3e-6))}] [expr {0.8 * exp(-$t / 2e-6)}]
+}
+write_startup startup_fall {
+    list [expr {0.6 * (1 + 0.5 * exp(-$t / 2e-6))}] 0.0
+}
+write_startup startup_kick {
+    list [expr {0.6 * (1 - exp(-$t / 3e-6))}] [expr {$t > 95e-6 ? 0.2 : 0.0}]
+}
+write_startup startup_drifting {
+    list [expr {6600 * $t}] 0.0
+}
+
+puts "bench startup"
+expect "startup rise, tau 3 us" startup startup_rise \
+    [list settle_us [expr {3 * log(100)}] 0.005]
+expect "startup fall, tau 2 us" startup startup_fall \
+    [list settle_us [expr {2 * log(50)}] 0.005]
+expect_idle "startup kick in last 10 us" startup startup_kick
+expect_idle "startup never settles" startup startup_drifting
+write_broken startup startup_rise
+expect_broken startup
+
+# Supply current
+set times [join_grids [uneven 0 79.9e-6 0.9e-6] [uniform 80.02e-6 82e-6 0.02e-6] \
+    [uneven 82e-6 100e-6 1.1e-6]]
+set rows {}
+foreach t $times {
+    if {$t < 80e-6} {
+        set idd [expr {10e-6 + 1.0 * (80e-6 - $t)}]
+    } else {
+        set idd [expr {10e-6 + 0.2 * ($t - 80e-6)}]
+    }
+    lappend rows [list $t $idd 0.3 0.301 0.0]
+}
+write_table current_ramp current {time idd va vb kick} $rows
+write_table current_idle current {time idd va vb kick} \
+    [lmap t [uniform 0 100e-6 0.5e-6] {list $t 12e-6 0.3 0.306 0.0}]
+
+puts "bench current"
+expect "current ramp 10 to 14 uA" current current_ramp {idd_ua 12.0 0.001}
+expect_idle "current split 6 mV" current current_idle
+write_broken current current_ramp
+expect_broken current
+
+# Supply rejection
+proc bump {f center} {
+    expr {exp(-(log10($f / $center) ** 2) / 0.02)}
+}
+proc write_psrr {case first last} {
+    set rows {}
+    for {set k $first} {$k <= $last} {incr k} {
+        set f [expr {10 ** ($k / 20.0)}]
+        set magnitude [expr {1e-3 + 0.01 * [bump $f 1e3] + 0.1 * [bump $f 1e5]}]
+        set angle [expr {-atan($f / 1e3)}]
+        set offset [expr {0.02 * [bump $f 100] + 0.5 * [bump $f 1e5]}]
+        lappend rows [list $f \
+            [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}] \
+            [expr {1 - $offset * cos(0.7)}] [expr {-$offset * sin(0.7)}]]
+    }
+    write_table $case psrr {frequency hr hi gr gi} $rows
+}
+set good_state "va = 0.312\nvb = 0.3135\nkick = 0.002\n"
+foreach {case first last state} [list \
+        psrr_peaks 0 120 $good_state \
+        psrr_idle 0 120 "va = 0.312\nvb = 0.3135\nkick = 0.4\n" \
+        psrr_from_20hz 26 120 $good_state \
+        psrr_to_5khz 0 74 $good_state \
+        psrr_no_state 0 120 "" \
+        psrr_bad_state 0 120 "va = 0.312\nvb 0.3135\nkick = 0.002\n" \
+        psrr_state_no_kick 0 120 "va = 0.312\nvb = 0.3135\n"] {
+    write_psrr $case $first $last
+    if {$state ne ""} {
+        write_state $case $state
+    }
+}
+
+puts "bench psrr"
+expect "psrr peaks at 1 kHz and 100 kHz" psrr psrr_peaks \
+    [list psrr_db [expr {-20 * log10(0.011)}] 0.001 vg_tracking_pct 2.0 0.001]
+expect_idle "psrr kick at operating point" psrr psrr_idle
+expect_error "psrr sweep from 20 Hz" psrr psrr_from_20hz
+expect_error "psrr sweep to 5 kHz" psrr psrr_to_5khz
+expect_error "psrr no state file" psrr psrr_no_state
+expect_error "psrr garbled state line" psrr psrr_bad_state
+expect_error "psrr state without kick" psrr psrr_state_no_kick
+write_broken psrr psrr_peaks
+expect_broken psrr
+
+# Low supply
+proc write_lowv {case leg_a leg_b {bad_low 0} {bad_high 0} {step 1}} {
+    set times [join_grids [uneven 0 100e-6 0.3e-6] [uniform 49.9e-6 50.2e-6 0.01e-6]]
+    set rows {}
+    foreach t $times {
+        set vdd 1.08
+        if {$step && $t >= 50.1e-6} {
+            set vdd 1.32
+        } elseif {$step && $t > 50e-6} {
+            set vdd [expr {1.08 + 0.24 * ($t - 50e-6) / 0.1e-6}]
+        }
+        set vref [expr {0.6 - 0.02 * exp(-$t / 3e-6)}]
+        if {$t > 50.05e-6} {
+            set vref [expr {$vref + 1.2e-3 * (1 - exp(-($t - 50.05e-6) / 2e-6))}]
+        }
+        set early [expr {$t < 38e-6}]
+        set sda [expr {$early ? 0.05 : 0.25}]
+        set sdb [expr {$early ? 0.05 : 0.25}]
+        set kick [expr {$bad_low && $t > 45e-6 && $t < 46e-6 ? 0.3 : 0.0}]
+        set vb [expr {$bad_high && $t > 95e-6 ? 0.31 : 0.3}]
+        lappend rows [list $t $vref 0.3 $vb $kick $vdd \
+            $sda [expr {0.25 - $leg_a}] $sdb [expr {0.25 - $leg_b}]]
+    }
+    write_table $case lowv {time vref va vb kick vdd sda ssa sdb ssb} $rows
+}
+write_lowv lowv_b_smaller 0.120 0.080
+write_lowv lowv_a_smaller 0.070 0.095
+write_lowv lowv_idle 0.120 0.080 1 0
+write_lowv lowv_idle_high 0.120 0.080 0 1
+write_lowv lowv_no_step 0.120 0.080 0 0 0
+
+puts "bench lowv"
+expect "lowv leg b smaller" lowv lowv_b_smaller \
+    {started 1 0 line_mv 1.2 0.001 headroom_mv 80.0 0.001}
+expect "lowv leg a smaller" lowv lowv_a_smaller \
+    {started 1 0 line_mv 1.2 0.001 headroom_mv 70.0 0.001}
+expect_idle "lowv kick before step" lowv lowv_idle {started 0 0}
+expect_idle "lowv split at the end" lowv lowv_idle_high \
+    {started 1 0 headroom_mv 80.0 0.001}
+expect_error "lowv no supply step" lowv lowv_no_step
+write_broken lowv lowv_b_smaller
+expect_broken lowv
+
+# Loop gain
+proc write_loop {case bench gain poles {last 8}} {
+    set rows {}
+    for {set k 0} {$k <= 40 * $last} {incr k} {
+        set f [expr {10 ** ($k / 40.0)}]
+        set re $gain
+        set im 0.0
+        foreach pole $poles {
+            set x [expr {$f / $pole}]
+            set denominator [expr {1 + $x * $x}]
+            lassign [list [expr {($re + $im * $x) / $denominator}] \
+                [expr {($im - $re * $x) / $denominator}]] re im
+        }
+        lappend rows [list $f $re $im]
+    }
+    write_table $case $bench {frequency tr ti} $rows
+}
+write_loop loop_two_pole loop 1000 {100 1e6}
+write_loop loop_three_pole loop 1000 {100 10e3 20e3}
+write_loop loop_low_gain loop 0.5 {100 1e6}
+write_loop loop_never loop 1000 {1e6 1e7} 5
+write_loop bufloop_two_pole bufloop 1000 {100 30e3}
+write_loop bufloop_low_gain bufloop 0.5 {100 1e6}
+
+puts "bench loop and bufloop"
+# Unity and margin solved by bisection on the exact two- and three-pole forms
+expect "loop poles 100 Hz, 1 MHz" loop loop_two_pole \
+    {unity_khz 99.5085 0.1 pm_deg 84.3749 0.05 dc_gain_db 60.0 0.001}
+expect "loop three poles, negative margin" loop loop_three_pole \
+    {unity_khz 24.2525 0.05 pm_deg -27.845 0.05 dc_gain_db 60.0 0.001}
+expect_idle "loop gain 0.5" loop loop_low_gain
+expect_idle "loop never crosses" loop loop_never
+expect "bufloop poles 100 Hz, 30 kHz" bufloop bufloop_two_pole \
+    {unity_khz 50.8287 0.05 pm_deg 30.6626 0.05 dc_gain_db 60.0 0.001}
+expect_idle "bufloop gain 0.5" bufloop bufloop_low_gain
+write_broken loop loop_two_pole
+expect_broken loop
+write_broken bufloop bufloop_two_pole
+expect_broken bufloop
+
+# Test path
+proc write_testpath {case sequence offsets} {
+    set inputs {0.10 0.35 0.60 0.85}
+    set rows {}
+    set count [llength $sequence]
+    foreach t [uniform 0 [expr {$count * 10e-6}] 0.05e-6] {
+        set slot [expr {min(int($t / 10e-6 + 1e-9), $count - 1)}]
+        set start [expr {$slot * 10e-6}]
+        set k [lindex $sequence $slot]
+        set sel $k
+        set previous [lindex $sequence [expr {$slot - 1}]]
+        if {$slot > 0 && $t - $start < 0.049e-6} {
+            set sel [expr {($previous + $k) / 2.0}]
+        }
+        set pad [expr {[lindex $inputs [expr {min($k, 3)}]] + [lindex $offsets $slot]
+            + 0.05 * exp(-($t - $start) / 0.5e-6)}]
+        lappend rows [list $t $pad {*}$inputs $sel]
+    }
+    write_table $case testpath {time pad in0 in1 in2 in3 sel} $rows
+}
+write_testpath testpath_sweep {0 1 2 3 0} {5e-3 -1.2e-3 0.4e-3 -0.7e-3 0.3e-3}
+write_testpath testpath_pair {1 3} {0.2e-3 -0.9e-3}
+write_testpath testpath_none {5 5} {0 0}
+
+puts "bench testpath"
+expect "testpath worst first, sel 0 1 2 3 0" testpath testpath_sweep {
+    error_in0_mv 0.3 0.001 error_in1_mv 1.2 0.001 error_in2_mv 0.4 0.001
+    error_in3_mv 0.7 0.001 error_mv 1.2 0.001
+}
+expect "testpath worst last, sel 1 3" testpath testpath_pair {
+    error_in1_mv 0.2 0.001 error_in3_mv 0.9 0.001 error_mv 0.9 0.001
+}
+expect_error "testpath sel at 5" testpath testpath_none
+write_broken testpath testpath_sweep
+expect_broken testpath
+
+# Test mode
+proc write_testmode {case {rise_step 3e-3} {rise_tau 2e-6} {fall_step -8e-3} \
+        {fall_tau 1e-6} {falls 1}} {
+    set times [join_grids [uniform 0 100e-6 0.25e-6] [uniform 19.9e-6 35e-6 0.01e-6] \
+        [uniform 59.9e-6 75e-6 0.01e-6]]
+    set rows {}
+    foreach t $times {
+        set en [expr {min(1.2, max(0.0, 1.2 * ($t - 19.95e-6) / 0.1e-6))}]
+        if {$falls} {
+            set en [expr {$en - min(1.2, max(0.0, 1.2 * ($t - 59.95e-6) / 0.1e-6))}]
+        }
+        set vref [expr {0.6 + 0.01 * exp(-$t / 1e-6)}]
+        if {$t >= 20e-6} {
+            set vref [expr {$vref + $rise_step * exp(-($t - 20e-6) / $rise_tau)}]
+        }
+        if {$t >= 60e-6} {
+            set vref [expr {$vref + $fall_step * exp(-($t - 60e-6) / $fall_tau)}]
+        }
+        lappend rows [list $t $vref $en]
+    }
+    write_table $case testmode {time vref en} $rows
+}
+write_testmode testmode_rise_slower
+write_testmode testmode_fall_slower -2e-3 1e-6 6e-3 2e-6
+write_testmode testmode_no_fall 3e-3 2e-6 -8e-3 1e-6 0
+
+puts "bench testmode"
+expect "testmode rise recovers slower" testmode testmode_rise_slower \
+    [list excursion_mv 8.0 0.001 recovery_us [expr {2 * log(6)}] 0.003]
+expect "testmode fall recovers slower" testmode testmode_fall_slower \
+    [list excursion_mv 6.0 0.001 recovery_us [expr {2 * log(12)}] 0.003]
+expect_error "testmode en never falls" testmode testmode_no_fall
+write_broken testmode testmode_rise_slower
+expect_broken testmode
+
+# Check the command line
+puts "command line"
+expect_error "unknown bench" sideways vref_ramp
+set saved [array get env SIGNOFF_DIR]
+unset -nocomplain env(SIGNOFF_DIR)
+set status [catch {exec [info nameofexecutable] $script vref 2>@1} output]
+report "no folder given" [expr {$status && [string match "Error: *" $output] ? {} :
+    {"expected an Error: line"}}] [split $output \n]
+set env(SIGNOFF_DIR) [file join $cases vref_ramp]
+set status [catch {exec [info nameofexecutable] $script vref 2>@1} output]
+report "folder from SIGNOFF_DIR" [expr {!$status && $output eq "vref_mv = 600" ? {} :
+    {"expected vref_mv = 600"}}] [split $output \n]
+array set env $saved
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -35,6 +35,10 @@ Xtester pad 0 tester
 Vinject vgm vga dc 0 ac 0
 Iinject 0 vga dc 0 ac 0
 
+* start the operating point near the working state, since gmin and source stepping
+* lose their way in the trim tree and the test path
+.nodeset v(vga)=0.56 v(vgm)=0.56 v(va)=0.574 v(vb)=0.574 v(vref)=0.6 v(ibias)=0.43 v(nbias)=0.43
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -20,6 +20,10 @@ Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
 Xload vref 0 vref_load
 Xtester pad 0 tester
 
+* start the operating point near the working state, since gmin and source stepping
+* lose their way in the trim tree and the test path
+.nodeset v(xdut.vg)=0.56 v(xdut.va)=0.574 v(xdut.vb)=0.574 v(vref)=0.6 v(xdut.ibias)=0.43 v(xdut.nbias)=0.43
+
 .control
 set wr_singlescale
 set wr_vecnames

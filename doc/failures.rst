@@ -39,3 +39,14 @@ DC sweeps that jump between points
 A temperature sweep at slow with ngspice's default reltol of 1e-3 gave VREF values that jumped by
 up to 10 mV from one point to the next, a drift of 364 ppm/C that was not the circuit's. With
 reltol = 1e-4 the curve is smooth and the drift is 21 ppm/C. Every bench runs with reltol = 1e-4.
+
+Operating points that never converge
+------------------------------------
+
+Once the trim tree, the mux and the buffer joined the core, the drift sweep at slow spent over
+16 minutes in ngspice's dynamic gmin stepping at its first point, and the psrr operating point
+fell back to a transient. ngspice pointed at the internal nodes of dummy npn13G2 units, whose
+terminals all sit at vss, so those nodes hang on gmin alone. A 1e12 ohm shunt from every node to
+ground (rshunt) makes the matrix regular. It draws 0.6 pA at 0.6 V, which is below every leakage
+in the circuit. With it the drift sweep at slow takes 23 s and the psrr run 6 s. The operating
+points also start from a nodeset near the working state.

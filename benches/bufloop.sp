@@ -34,7 +34,8 @@ Xtester pad 0 tester
 
 * start the operating point near the working state, since the follower loop and the core loop
 * together defeat gmin and source stepping
-.nodeset v(vg)=0.56 v(va)=0.574 v(vb)=0.574 v(vref)=0.6 v(pad)=0.6 v(vin)=0.6 v(muxout)=0.6 v(ibias)=0.43 v(nbias)=0.43
+.nodeset v(vg)={vdd-0.64} v(nd1)={vdd-0.45} v(nd2)={vdd-0.45} v(va)=0.6 v(vb)=0.6 v(vref)=0.6
++ v(ibias)=0.43 v(nbias)=0.43 v(muxout)=0.6 v(vin)=0.6 v(pad)=0.6
 
 .control
 set wr_singlescale

@@ -21,8 +21,9 @@ Xload vref 0 vref_load
 Xtester pad 0 tester
 
 * start the operating point near the working state, since gmin and source stepping
-* lose their way in the trim tree and the test path
-.nodeset v(xdut.vg)=0.56 v(xdut.va)=0.574 v(xdut.vb)=0.574 v(vref)=0.6 v(xdut.ibias)=0.43 v(xdut.nbias)=0.43
+* lose their way from a start far from it
+.nodeset v(xdut.vg)={vdd-0.64} v(xdut.nd1)={vdd-0.45} v(xdut.nd2)={vdd-0.45} v(xdut.va)=0.6 v(xdut.vb)=0.6 v(vref)=0.6
++ v(xdut.ibias)=0.43 v(xdut.nbias)=0.43 v(xdut.muxout)=0 v(pad)=0
 
 .control
 set wr_singlescale

@@ -36,8 +36,9 @@ Vinject vgm vga dc 0 ac 0
 Iinject 0 vga dc 0 ac 0
 
 * start the operating point near the working state, since gmin and source stepping
-* lose their way in the trim tree and the test path
-.nodeset v(vga)=0.56 v(vgm)=0.56 v(va)=0.574 v(vb)=0.574 v(vref)=0.6 v(ibias)=0.43 v(nbias)=0.43
+* lose their way from a start far from it
+.nodeset v(vga)={vdd-0.64} v(vgm)={vdd-0.64} v(nd1)={vdd-0.45} v(nd2)={vdd-0.45} v(va)=0.6 v(vb)=0.6 v(vref)=0.6
++ v(ibias)=0.43 v(nbias)=0.43 v(muxout)=0 v(pad)=0
 
 .control
 set wr_singlescale

@@ -570,6 +570,67 @@ proc measure_testmode {path} {
     list excursion_mv [expr {$excursion * 1e3}] recovery_us [expr {$recovery * 1e6}]
 }
 
+# Read the collector currents that ngspice's 'show q : ic' lists, by device name
+# (show cuts names to 21 characters, which leaves the unit index in place)
+proc read_show {path} {
+    if {![file isfile $path]} {
+        fail "no data file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+
+    set currents {}
+    set devices {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            device {set devices [lrange $fields 1 end]}
+            ic {
+                set values [lrange $fields 1 end]
+                if {[llength $values] != [llength $devices]} {
+                    fail "$path:$line_number: [llength $values] currents for [llength $devices] devices"
+                }
+                foreach device $devices value $values {
+                    dict set currents $device [parse_number $value "$path:$line_number"]
+                }
+                set devices {}
+            }
+        }
+    }
+    return $currents
+}
+
+# Spread of the unit currents of one device group, in percent of their mean
+proc unit_spread {currents pattern count} {
+    set values {}
+    dict for {device value} $currents {
+        if {[string match $pattern $device]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != $count} {
+        fail "found [llength $values] units matching $pattern, expected $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
+    if {$mean <= 0} {
+        fail "units matching $pattern carry no current"
+    }
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    expr {100.0 * sqrt($squares / ($count - 1)) / $mean}
+}
+
+proc measure_units {path} {
+    set currents [read_show $path]
+    list q1_spread_pct [unit_spread $currents {q.xcore.xq1\[*\]*} 25] \
+        q2_spread_pct [unit_spread $currents {q.xcore.xq2\[*\]*} 200]
+}
+
 # Dispatch on the bench name
 proc main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
@@ -594,6 +655,7 @@ proc main {arguments} {
         bufloop  {measure_loop $path}
         testpath {measure_testpath $path}
         testmode {measure_testmode $path}
+        units    {measure_units $path}
         default  {fail "unknown bench $bench"}
     }
 }

@@ -31,4 +31,7 @@ XRzero cz n1 vss rppd w=1u l=100u m=1 b=0 ; 26k moves the rhp zero out
 
 * off state
 XMoff n1 en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; pulls the output gate to vdd
+* tail nodes held low when disabled
+XMholdp sp enb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1 ; keeps the pair's source defined when off
+XMholdn sn enb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1 ; keeps the pair's source defined when off
 .ends trema_buffer

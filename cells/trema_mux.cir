@@ -98,4 +98,8 @@ XMdrvp3 gate3 gateb3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to 
 * channel 3 switch
 XMpassn3 out gate3 in3 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; small for low charge and gate leakage
 XMpassp3 out gateb3 in3 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 ; matches nmos charge, passes 0.72 V
+* output clear when disabled
+XMenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; plain logic inverter
+XMenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
+XMclear out enb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1 ; holds the buffer gate at vss, never floating
 .ends trema_mux

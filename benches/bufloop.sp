@@ -32,12 +32,16 @@ Vstimulus muxout vin dc 0 ac 1
 xbuffer vdd 0 nbias test_en vin pad trema_buffer
 Xtester pad 0 tester
 
-* start the operating point near the working state, since the follower loop and the core loop
-* together defeat gmin and source stepping
+* start the operating point near the working state; where Newton iteration from there fails,
+* the operating point comes from a transient with the supplies ramped over 20 us and held to
+* 100 us (optran below), which is the circuit's own start-up. gmin and source stepping are left
+* out: they end in states that are not the working one. KLU solves faster than Sparse here.
+.option klu
 .nodeset v(vg)={vdd-0.64} v(nd1)={vdd-0.45} v(nd2)={vdd-0.45} v(va)=0.6 v(vb)=0.6 v(vref)=0.6
 + v(ibias)=0.43 v(nbias)=0.43 v(muxout)=0.6 v(vin)=0.6 v(pad)=0.6
 
 .control
+optran 1 0 0 10n 100u 20u
 set wr_singlescale
 set wr_vecnames
 ac dec 20 10 100Meg

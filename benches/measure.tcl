@@ -359,8 +359,8 @@ proc measure_vref {path} {
 }
 
 proc measure_drift {path} {
-    set data [read_columns $path {temp-sweep vref va vb kick}]
-    set temperatures [dict get $data temp-sweep]
+    set data [read_columns $path {temp vref va vb kick}]
+    set temperatures [dict get $data temp]
     set coldest [tcl::mathfunc::min {*}$temperatures]
     set hottest [tcl::mathfunc::max {*}$temperatures]
     if {$coldest > -40 || $hottest < 105} {

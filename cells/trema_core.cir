@@ -5,9 +5,7 @@
 * HBT array, 25 + 200 units
 XQ1[24:0] va va vss vss npn13G2 Nx=1 selft=0        ; 25 units, array mismatch 3.3 mV
 XQ2[199:0] vq2 vq2 vss vss npn13G2 Nx=1 selft=0     ; 8 x Q1 by count, each its own draw
-
-* The layout's ring of 64 dummy units has every terminal on vss. It is left out here because
-* LVS drops shorted dummies, and ngspice cannot solve the internal nodes of an unbiased npn13G2.
+XQD[63:0] vss vss vss vss npn13G2 Nx=1 selft=0      ; dummy ring of the 17 x 17 array, all on vss
 
 * PTAT and CTAT resistors
 XR1 vb vq2 vss rppd w=1u l=266u m=1 b=0             ; 68.8k, R2/R1 = 8.73 for zero tt slope

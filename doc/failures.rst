@@ -50,3 +50,31 @@ terminals all sit at vss, so those nodes hang on gmin alone. A 1e12 ohm shunt fr
 ground (rshunt) makes the matrix regular. It draws 0.6 pA at 0.6 V, which is below every leakage
 in the circuit. With it the drift sweep at slow takes 23 s and the psrr run 6 s. The operating
 points also start from a nodeset near the working state.
+
+Operating points in the wrong state, and DC sweeps that stop short
+-------------------------------------------------------------------
+
+With the whole circuit in place, the operating points of the psrr, loop, bufloop and drift
+benches failed or landed in the wrong state from one corner to the next: at slow and fast the
+psrr run gave vg a supply gain of 0.02 to 0.09 (98 % and 90 % off tracking) with VREF still
+regulated, which no working state can give. Three causes were found.
+
+- ngspice's gmin and source stepping ended in states that meet its tolerances but are not the
+  circuit's, and at -40 C direct iteration from the nodeset diverged inside the npn13G2 units.
+- From an all-zero start the rppd model's internal node of R1 makes the matrix singular, so a
+  transient operating point without a first Newton pass stops at once.
+- In a dc sweep over temperature each point starts from the last, and Newton stops while still
+  moving: at tt VREF fell from 598.9 mV to 597.1 mV over 0.5 C with no change in temperature,
+  and to 580 mV after 6 C. A transient of 500 us from the 598.9 mV state kept it within 0.1 uV,
+  so the sweep, not the circuit, was wrong.
+
+Fix: the operating-point benches try one Newton pass from the nodeset, and otherwise take the
+operating point from ngspice's transient operating point (optran) with the supplies ramped over
+20 us and held to 100 us at a 10 ns step, which is the circuit's own start-up. gmin and source
+stepping are off. KLU replaces Sparse as the matrix solver. The drift bench runs one such
+operating point at each of 11 temperatures from -40 to 105 C in place of a dc sweep. The psrr
+figures at slow and fast moved from 45.0 and 47.7 dB (wrong state) to 37.5 and 35.3 dB.
+
+The 64 dummy units of the HBT array were left out of the schematic for a while as a suspect. With
+the fix above they are back, and the psrr operating point at slow, tt and fast is the same with
+and without them (VREF 601.165, 599.280 and 598.485 mV).

@@ -227,7 +227,7 @@ proc write_drift {case temperatures body {kick_at ""}} {
         set kick [expr {$temperature == $kick_at ? 0.3 : 0.001}]
         lappend rows [list $temperature $vref 0.31 0.312 $kick]
     }
-    write_table $case drift {temp-sweep vref va vb kick} $rows
+    write_table $case drift {temp vref va vb kick} $rows
 }
 set sweep [uniform -40 105 5]
 write_drift drift_rising $sweep {expr {0.6 * (1 + 20e-6 * ($T - 25))}}

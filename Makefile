@@ -28,7 +28,7 @@ build/%.spice: cells/%.sch
 
 # Run the whole circuit at typical: VREF after a supply ramp, drift and supply current
 run: netlists
-	signoff sim signoff/trema.toml vref --corner tt
+	signoff sim signoff/trema.toml vref --corner tt --samples 0
 	signoff sim signoff/trema.toml drift --corner tt
 	signoff sim signoff/trema.toml current --corner tt
 

@@ -4,8 +4,8 @@
 * bias
 XMD ibias ibias vss vss sg13_lv_nmos w=1u l=20u ng=1 m=1     ; diode for the 0.45 uA bias leg
 XMT ntail ibias vss vss sg13_lv_nmos w=1u l=40u ng=1 m=1     ; 0.25 uA tail, sets gm1 for 150 kHz
-XMF1 ibias vdd nsink vss sg13_lv_nmos w=0.15u l=20u ng=1 m=1 ; MOhm pseudo-resistor, sink gate filter
-XCF1 nsink vss cap_cmim w=30u l=30u m=1                      ; 1.35 pF, filter pole below loop crossover
+XMF1 ibias vdd nsink vss sg13_lv_nmos w=0.15u l=20u ng=1 m=1 ; MOS resistor held on by vdd, about 1.3 Mohm at tt
+XCF1 nsink vss cap_cmim w=30u l=30u m=1                      ; 1.35 pF, sink gate pole near 90 kHz at tt, inside the measured loop
 XMF2 ibias vdd nbias vss sg13_lv_nmos w=0.15u l=20u ng=1 m=1 ; isolates buffer enable kicks
 XCF2 nbias vss cap_cmim w=20u l=20u m=1                      ; 0.6 pF on the buffer bias line
 

@@ -1,13 +1,9 @@
 * trema_buffer
 .subckt trema_buffer vdd vss nbias en vin pad
 
-* enable inverter
-XMenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; minimum drive, one gate load
-XMenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; twice nmos to balance edges
-
 * input pair, split tail
-XMinp n1 vin sp vss sg13_lv_nmos w=10u l=1u ng=1 m=1 ; weak inversion, low vgs for 0.37 V input
-XMinn n2 pad sn vss sg13_lv_nmos w=10u l=1u ng=1 m=1 ; matches XMinp
+XMinp n1 vin sp vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; weak inversion for 0.37 V input; 2 um2 of gate shares little charge with vref
+XMinn n2 pad sn vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; matches XMinp
 XRdegen sp sn vss rppd w=0.5u l=1900u m=1 b=0 ; 1M lowers gm so the miller cap stays small
 
 * tail sources and enable switches
@@ -31,7 +27,8 @@ XRzero cz n1 vss rppd w=1u l=100u m=1 b=0 ; 26k moves the rhp zero out
 
 * off state
 XMoff n1 en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; pulls the output gate to vdd
-* tail nodes held low when disabled
-XMholdp sp enb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1 ; keeps the pair's source defined when off
-XMholdn sn enb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1 ; keeps the pair's source defined when off
+* tail nodes held high when disabled, so the pair is off and its channel holds no charge to hand
+* to vref on enable (held low, it was inverted and gave 10 mV steps on vref)
+XMholdp sp en vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 ; keeps the pair's source defined when off
+XMholdn sn en vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 ; keeps the pair's source defined when off
 .ends trema_buffer

@@ -98,8 +98,17 @@ XMdrvp3 gate3 gateb3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to 
 * channel 3 switch
 XMpassn3 out gate3 in3 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; small for low charge and gate leakage
 XMpassp3 out gateb3 in3 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 ; matches nmos charge, passes 0.72 V
-* output clear when disabled
-XMenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; plain logic inverter
-XMenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
-XMclear out enb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1 ; holds the buffer gate at vss, never floating
+* output clear when disabled: a NOR of en and the four switch gates, so that the clear comes on
+* only after every switch is off and goes off as soon as en rises
+XMclrn0 clr en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; NOR pull-down, en
+XMclrn1 clr gate0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; NOR pull-down, channel 0 on
+XMclrn2 clr gate1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; NOR pull-down, channel 1 on
+XMclrn3 clr gate2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; NOR pull-down, channel 2 on
+XMclrn4 clr gate3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; NOR pull-down, channel 3 on
+XMclrp0 clr1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; five-high stack, slow rise is wanted
+XMclrp1 clr2 gate0 clr1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; five-high stack
+XMclrp2 clr3 gate1 clr2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; five-high stack
+XMclrp3 clr4 gate2 clr3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; five-high stack
+XMclrp4 clr gate3 clr4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; five-high stack
+XMclear out clr vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1 ; holds the buffer gate low; leaks about 10 nA at ff, 105 C
 .ends trema_mux

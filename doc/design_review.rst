@@ -101,6 +101,8 @@ Second review
    * - C5
      - The self-biased sink cancels the damping at vg
      - medium
-     - The sink's gate is fed through a MOS pseudo-resistor and 1.35 pF, and the loop is broken
-       ahead of all four mirror gates, so that path is inside the measured loop gain
+     - The sink's gate is fed through a long NMOS held on by vdd (about 1.3 Mohm at tt, by hand)
+       and 1.35 pF, a pole near 90 kHz at tt that rises at fast, so it is not well below the
+       crossing. The loop bench breaks the loop ahead of all four mirror gates, so this path is
+       inside the measured loop gain: 65 deg at tt, 67 at slow, 64 at fast
      - ``loop_stability`` at every corner

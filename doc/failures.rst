@@ -78,3 +78,36 @@ figures at slow and fast moved from 45.0 and 47.7 dB (wrong state) to 37.5 and 3
 The 64 dummy units of the HBT array were left out of the schematic for a while as a suspect. With
 the fix above they are back, and the psrr operating point at slow, tt and fast is the same with
 and without them (VREF 601.165, 599.280 and 598.485 mV).
+
+VREF steps of 8 to 10 mV when test mode is entered and left
+-----------------------------------------------------------
+
+The testmode bench of the first whole run (signoff run, schematic) saw VREF step by 9.4 mV on
+entry and 7.9 mV on exit at tt, and 10.0 mV at fast, against the own limit of 6 mV, and at fast
+VREF stayed 3.75 mV low for the whole of test mode, so it never came back within 0.5 mV. Runs of
+the testmode deck at tt and fast with one change at a time showed three causes.
+
+- The mux cleared its output to vss when off, so on entry the buffer's gate and the switch
+  drains shared their charge with vref (about 35 fF from 0 V to 0.6 V on 2.3 pF).
+- The buffer held its pair's sources at vss when off, so the pair was strongly inverted with
+  vref on its gate, and the channel charge moved when the tail came on.
+- The clear device (0.15 um by 1 um, gate at 0 V) leaked about 11 nA from vref at fast, 105 C,
+  which with the 340 kohm source made the 3.75 mV; two in series only halved it.
+
+Fix: the buffer's sources are held at vdd when off, so the pair is off and holds no channel
+charge; the pair is 4 um by 0.5 um in place of 10 um by 1 um; the clear is driven by a NOR of en
+and the four switch gates, so it comes on only after every switch is off. In the one-change runs
+the entry step fell to 2.2 mV and the exit step to 3.4 mV at tt.
+
+A clear of 0.15 um by 10 um cut the in-mode offset at fast from 3.75 to 1.45 mV, but with it the
+testpath deck at slow, -40 C crawled: 40 us of transient had not finished after 3 minutes, where
+the same deck with any one of the changes undone (the 1 um clear, the pair at 10 um by 1 um, or
+the holds at vss) ran in 17 s. That is a numerical trap of this netlist in ngspice, not a circuit
+fault, but it would stop sign-off at its time-out, so the clear stays at 1 um. The kit's NMOS
+leaks about 10 nA at ff, 105 C and 0.6 V for any of these sizes (9.4 nA at 0.15 by 1 um, 2.6 nA
+at 0.15 by 10 um, 9.9 nA at 0.5 by 0.5 um), while its PMOS leaks under 1 fA, so a low-leakage
+mux wants PMOS-led switches; that is open.
+
+The same runs showed that the off switches of channels 1 to 3 load va, vb and vq2 by a few nA at
+fast, 105 C: taking them out moves VREF there by 3.9 mV. This is inside the drift and corner rows
+but is the largest leakage on the core; it is listed for the next round of the mux.

@@ -64,4 +64,8 @@ them are hand-written SPICE in spice/. Benches are plain ngspice decks in benche
 `benches/measure.tcl` turns the waveforms that they write into figures.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in
-signoff/pending.
+signoff/pending, which `make test` prints after the sign-off.
+
+## Results
+
+RESULTS_TABLE

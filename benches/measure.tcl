@@ -27,14 +27,20 @@ proc parse_number {text where} {
     return $value
 }
 
-# Read a wrdata file
-proc read_columns {path names} {
+# Read a file's lines, failing when it is missing
+proc read_lines {path kind} {
     if {![file isfile $path]} {
-        fail "no data file $path"
+        fail "no $kind file $path"
     }
     set channel [open $path r]
     set lines [split [read -nonewline $channel] \n]
     close $channel
+    return $lines
+}
+
+# Read a wrdata file
+proc read_columns {path names} {
+    set lines [read_lines $path data]
 
     # Locate the named columns
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
@@ -78,12 +84,7 @@ proc read_columns {path names} {
 
 # Read an operating-point file
 proc read_state {path names} {
-    if {![file isfile $path]} {
-        fail "no state file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read -nonewline $channel] \n]
-    close $channel
+    set lines [read_lines $path state]
 
     set state {}
     set line_number 0
@@ -573,12 +574,7 @@ proc measure_testmode {path} {
 # Read the collector currents that ngspice's 'show q : ic' lists, by device name
 # (show cuts names to 21 characters, which leaves the unit index in place)
 proc read_show {path} {
-    if {![file isfile $path]} {
-        fail "no data file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read -nonewline $channel] \n]
-    close $channel
+    set lines [read_lines $path data]
 
     set currents {}
     set devices {}

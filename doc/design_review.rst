@@ -42,7 +42,8 @@ First review
      - The loop alone gives about 2 dB of rejection at 10 kHz, so vg must track vdd
      - medium
      - PMOS common-source second stage with Miller capacitor and long-channel sink
-     - ``psrr`` and ``vg_tracking`` at every corner at 1.08 V
+     - ``psrr`` and ``vg_tracking`` at every corner at 1.08 V; vg tracks within 0.49 %, but psrr
+       is 35.3 dB at fast and 37.7 dB at slow, listed in signoff/pending
    * - R6
      - The pair and tail at ss MOS and 105 C keep under 3 VT on the tail
      - medium
@@ -53,7 +54,8 @@ First review
      - medium
      - Nothing switched hangs on vg. The buffer mirrors from nbias, a filtered copy of the
        amplifier's bias line, with its enable switches in series on the drain side
-     - ``testmode_excursion`` and ``testmode_recovery`` at every corner
+     - ``testmode_excursion`` and ``testmode_recovery`` at every corner: the core holds, but at
+       fast VREF steps 6.4 mV and sits 3.8 mV low in test mode from mux leakage (pending)
    * - R8
      - npn13G2 defaults to selft = 1 and stalls at zero current or cold
      - medium
@@ -91,8 +93,9 @@ Second review
    * - C3
      - Only vref is read through the buffer
      - medium
-     - Buffer input range 0.37 to 0.72 V; testpath reads all four inputs
-     - ``test_path`` and ``test_path_inputs`` at -40 and 105 C at every corner
+     - Buffer input range 0.37 to 0.72 V; testpath reads all four inputs and reports the worst
+     - ``test_path`` and ``test_path_inputs`` at -40 and 105 C at every corner: worst 1.32 mV
+       (fast, -40 C)
    * - C4
      - Clearing a partial key match rejects a correct key after an odd idle run
      - medium
@@ -104,5 +107,6 @@ Second review
      - The sink's gate is fed through a long NMOS held on by vdd (about 1.3 Mohm at tt, by hand)
        and 1.35 pF, a pole near 90 kHz at tt that rises at fast, so it is not well below the
        crossing. The loop bench breaks the loop ahead of all four mirror gates, so this path is
-       inside the measured loop gain: 65 deg at tt, 67 at slow, 64 at fast
+       inside the measured loop gain: 65.5 deg at tt, 67.4 at slow, 64.0 at fast (signoff run,
+       schematic)
      - ``loop_stability`` at every corner

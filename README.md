@@ -12,7 +12,7 @@ with a CTAT current (VBE across R2). A PMOS mirror copies the sum into R4, so
 
 An error amplifier with an NMOS input pair holds the two HBT nodes equal. Because the kit draws the
 area of every npn13G2 instance on its own, Q1 and Q2 are made of 225 separate unit devices in a
-common-centroid array with a dummy ring, so that the HBT area spread averages out.
+common-centroid array with a dummy ring of 64 more units, so that the HBT area spread averages out.
 
 ```
               vdd
@@ -68,4 +68,47 @@ signoff/pending, which `make test` prints after the sign-off.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (xschem netlists of the leaf cells, no layout, no
+extraction), from one `signoff run signoff/trema.toml` on 2026-12-25 at commit "Hold the idle buffer
+pair off, shrink it, and clear the mux output only after every switch is off". Corners: tt is
+27 C, 1.2 V; slow is ss MOS, worst-case passives and HBT, -40 C, 1.08 V; fast is ff MOS, best-case
+passives and HBT, 105 C, 1.32 V. Rows marked "at 1.08 V" run at 1.08 V at every corner. The
+untrimmed code 1000 is used throughout.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| VREF, untrimmed | 594 to 606 mV at tt, 582 to 618 mV at every corner | 599.28 mV | 601.17 mV | 598.49 mV | met |
+| Drift, box method, -40 to 105 C at 1.08 V | at most 60 ppm/C (goal 25 at tt) | 7.20 | 7.75 | 8.90 | met |
+| VREF sigma, 40 mismatch samples, tt | at most 6 mV (goal 4) | 5.37 mV | | | met; goal missed |
+| Start-up at 1.08 V, slow, 40 samples | every sample starts | 40 of 40 | | | met |
+| Line, 1.08 V against 1.32 V, slow, 40 samples | at most 3 mV | | 0.12 to 0.46 mV | | met |
+| Mirror headroom, slow, 40 samples (own budget) | at least 150 mV | | 174 to 182 mV | | met |
+| Supply rejection at 1.08 V, DC to 10 kHz | at least 40 dB | 41.2 dB | 37.7 dB | 35.3 dB | missed at slow and fast, pending |
+| vg tracking at 1.08 V (own budget) | at most 0.5 % | 0.11 % | 0.49 % | 0.12 % | met |
+| Settling after a 10 us ramp to 1.08 V | at most 50 us | 26.8 us | 24.2 us | 29.8 us | met |
+| Supply current, test mode off, tt | at most 30 uA | 8.27 uA | | | met |
+| Pad against VREF | at most 5 mV | 0.67 mV | 1.04 mV | 0.93 mV | met |
+| Pad against each mux input, -40 and 105 C (own row) | at most 5 mV | 0.97 mV | 1.26 mV | 1.32 mV | met |
+| Core loop phase margin | at least 45 deg | 65.5 deg | 67.4 deg | 64.0 deg | met |
+| Buffer phase margin into 1 Mohm and 20 pF | at least 45 deg | 76.7 deg | 80.5 deg | 72.2 deg | met |
+| VREF step on entering or leaving test mode (own row) | at most 6 mV | 3.60 mV | 3.78 mV | 6.42 mV | missed at fast, pending |
+| VREF back within 0.5 mV after the step (own row) | at most 20 us | 11.7 us | 4.5 us | never (60 us window) | missed at fast, pending |
+| Spread of collector current over the units of Q1 and Q2, 40 samples (own row) | at least 1 % | Q1 5.6 to 13.1 %, Q2 9.1 to 10.9 % | | | met |
+
+The last row is the check that the kit draws the mismatch of each npn13G2 instance on its own:
+the 25 units of Q1 and the 200 units of Q2 are separate instances of an xschem vector instance,
+and in each of the 40 samples their collector currents at one fixed bias spread by 5.6 to 13.1 %
+(Q1) and 9.1 to 10.9 % (Q2). A draw shared by all units would give 0 %. The spread of 200 draws is
+steadier than that of 25, as it should be for independent draws.
+
+Not built yet, and so not measured: the real-number model, the test-mode controller tmctl and its
+flow, the layout of trema_core and the planted faults (see signoff/pending). Known limits of the
+test path, seen in block runs and not yet rows: at fast and 105 C each off NMOS switch of the mux
+leaks about 10 nA (kit model), which moves VREF by a few mV while the mux output changes level;
+see doc/failures.rst.
+
+The whole `signoff run` took 18 min 46 s on 8 cores (1125 s in its spec group). The longest
+single runs, with eight runs sharing the cores, were the three drift runs (about 8 min each), a
+lowv mismatch sample (8 min) and the testpath run at fast, -40 C (7 min). `make test` adds the
+build and the unit tests, which take under a minute. `make run` took 9 min, 7 of them in the drift
+run, which takes 11 operating points one after another.

@@ -1,7 +1,8 @@
 # TREMA build and checks
 
 CELLS := trema_core trema_mirror trema_amp trema_startup trema_trim trema_mux trema_buffer
-CONFIGS := $(wildcard signoff/*.toml)
+# every configuration in signoff/; the limits files are included by them, not run alone
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 

@@ -38,7 +38,7 @@ unit: netlists
 	tclsh tests/test_measure.tcl
 
 signoff: netlists
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -v || exit 1; done
 	@echo "Open rows (signoff/pending):"; cat signoff/pending
 
 test: unit signoff

@@ -53,7 +53,7 @@ You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Tcl with tcllib, G
 | Command | What it does |
 |---|---|
 | `make run` | The whole circuit at typical: VREF after a supply ramp, the drift sweep and the supply current |
-| `make test` | Builds every schematic and netlist, runs the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | Builds every schematic and netlist, runs the unit tests, then `signoff run -v` (met items printed too) on every configuration in signoff/, and prints signoff/pending |
 
 ## Design
 
@@ -107,7 +107,8 @@ test path, seen in block runs and not yet rows: at fast and 105 C each off NMOS 
 leaks about 10 nA (kit model), which moves VREF by a few mV while the mux output changes level;
 see doc/failures.rst.
 
-The whole `signoff run` took 18 min 46 s on 8 cores (1125 s in its spec group). The longest
+The whole `signoff run` took 18 min 46 s on 8 cores (1125 s in its spec group), and `.ci/run`
+on a clean clone with an empty HOME took 18 min 18 s. The longest
 single runs, with eight runs sharing the cores, were the three drift runs (about 8 min each), a
 lowv mismatch sample (8 min) and the testpath run at fast, -40 C (7 min). `make test` adds the
 build and the unit tests, which take under a minute. `make run` took 9 min, 7 of them in the drift

@@ -505,6 +505,71 @@ expect_error "testmode en never falls" testmode testmode_no_fall
 write_broken testmode testmode_rise_slower
 expect_broken testmode
 
+# HBT unit currents, in the block layout of ngspice's 'show q : ic'
+proc write_units {case q1 q2 {garble ""}} {
+    set folder [file join $::cases $case]
+    file mkdir $folder
+    set devices {}
+    set currents {}
+    foreach group {q1 q2} values [list $q1 $q2] {
+        set index 0
+        foreach value $values {
+            # show cuts names to 21 characters
+            lappend devices [string range "q.xcore.x$group\[$index\].qnpn13g2" 0 20]
+            lappend currents $value
+            incr index
+        }
+    }
+    set channel [open [file join $folder units.txt] w]
+    for {set first 0} {$first < [llength $devices]} {incr first 3} {
+        set last [expr {$first + 2}]
+        set values [lrange $currents $first $last]
+        if {$garble ne "" && $first == 3} {
+            set values [lreplace $values 0 0 $garble]
+        }
+        puts $channel " VBIC: Vertical Bipolar Inter-Company Model"
+        puts $channel "     device [join [lrange $devices $first $last] { }]"
+        puts $channel "         ic [join $values { }]"
+        puts $channel ""
+    }
+    close $channel
+}
+
+# count values alternating mean (1 + ratio) and mean (1 - ratio), starting high
+proc alternating {count mean ratio} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$mean * (1 + ($index % 2 ? -$ratio : $ratio))}]
+    }
+    return $values
+}
+
+set q1_wide [alternating 25 1e-6 0.1]
+set q2_narrow [alternating 200 8e-6 0.02]
+set q1_narrow [alternating 25 1e-6 0.02]
+set q2_wide [alternating 200 8e-6 0.1]
+write_units units_q1_wide $q1_wide $q2_narrow
+write_units units_q2_wide $q1_narrow $q2_wide
+write_units units_shared [lrepeat 25 1e-6] [lrepeat 200 8e-6]
+write_units units_short [lrange $q1_wide 0 23] $q2_narrow
+write_units units_garbled $q1_wide $q2_narrow 1.0e-6x
+write_units units_dead [lrepeat 25 0] $q2_narrow
+
+puts "bench units"
+# 200 values at +-r: sample sigma r sqrt(200 / 199) of the mean, so 10.0251 % and 2.00502 %.
+# 25 values, 13 at 1 + r and 12 at 1 - r: mean 1 + r / 25, so 10.1574 % at r = 0.1 and
+# 2.03798 % at r = 0.02, by hand.
+expect "units, Q1 spread wider" units units_q1_wide \
+    [list q1_spread_pct 10.1574 1e-3 q2_spread_pct 2.00502 1e-3]
+expect "units, Q2 spread wider" units units_q2_wide \
+    [list q1_spread_pct 2.03798 1e-3 q2_spread_pct 10.0251 1e-3]
+expect "units, one shared draw" units units_shared \
+    [list q1_spread_pct 0 1e-9 q2_spread_pct 0 1e-9]
+expect_error "units, 24 units of Q1" units units_short
+expect_error "units, garbled current" units units_garbled
+expect_error "units, Q1 carries no current" units units_dead
+expect_error "units, no file" units units_none
+
 # Check the command line
 puts "command line"
 expect_error "unknown bench" sideways vref_ramp

@@ -44,6 +44,12 @@ Xtester pad 0 tester
 optran 1 0 0 10n 100u 20u
 set wr_singlescale
 set wr_vecnames
+
+* keep the operating point for the working-state check
+op
+let kick = v(xstartup.kick)
+print va vb kick > bufloop_state.txt
+
 ac dec 20 10 100Meg
 
 * the buffer is a follower, so its loop gain is H / (1 - H)

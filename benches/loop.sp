@@ -47,6 +47,12 @@ Iinject 0 vga dc 0 ac 0
 optran 1 0 0 10n 100u 20u
 set wr_singlescale
 set wr_vecnames
+
+* keep the operating point for the working-state check
+op
+let kick = v(xstartup.kick)
+print va vb kick > loop_state.txt
+
 alter Vinject acmag=1
 ac dec 20 10 100Meg
 alter Vinject acmag=0

@@ -208,6 +208,14 @@ proc require_working {scale columns from to where} {
     }
 }
 
+# Judge the operating point that an ac bench writes beside its data
+proc require_working_state {path} {
+    set state_path "[file rootname $path]_state.txt"
+    set state [read_state $state_path {va vb kick}]
+    set point [dict map {name value} $state {list $value}]
+    require_working {0} $point 0 0 "at the operating point"
+}
+
 # Find the first crossing of a level
 # Only segments that begin after from are searched, so a repeated search moves on.
 proc crossing {scale values level direction {from -Inf}} {
@@ -413,10 +421,7 @@ proc measure_psrr {path} {
         fail [format "sweep runs from %.6g to %.6g Hz, needs 10 Hz to 10 kHz" \
             [lindex $frequencies 0] [lindex $frequencies end]]
     }
-    set state_path [file join [file dirname $path] psrr_state.txt]
-    set state [read_state $state_path {va vb kick}]
-    set point [dict map {name value} $state {list $value}]
-    require_working {0} $point 0 0 "at the operating point"
+    require_working_state $path
 
     set transfer [complex_peak $frequencies \
         [dict get $data hr] [dict get $data hi] 10e3]
@@ -475,11 +480,12 @@ proc measure_loop {path} {
     set frequencies [dict get $data frequency]
     check_rising $frequencies frequency
     require_positive $frequencies
+    require_working_state $path
     loop_figures $frequencies [dict get $data tr] [dict get $data ti]
 }
 
 proc measure_testpath {path} {
-    set data [read_columns $path {time pad in0 in1 in2 in3 sel}]
+    set data [read_columns $path {time pad in0 in1 in2 in3 sel va vb kick}]
     set time [dict get $data time]
     check_rising $time time
 
@@ -514,6 +520,7 @@ proc measure_testpath {path} {
     foreach k [lsort -integer [dict keys $runs]] {
         lassign [dict get $runs $k] first last
         set from [expr {$last - 0.2 * ($last - $first)}]
+        require_working $time $data $from $last "while input $k is read"
         set pad [window_mean $time [dict get $data pad] $from $last]
         set input [window_mean $time [dict get $data in$k] $from $last]
         set error [expr {abs($pad - $input) * 1e3}]
@@ -524,7 +531,7 @@ proc measure_testpath {path} {
 }
 
 proc measure_testmode {path} {
-    set data [read_columns $path {time vref en}]
+    set data [read_columns $path {time vref en va vb kick}]
     set time [dict get $data time]
     check_rising $time time
     set vref [dict get $data vref]
@@ -551,6 +558,11 @@ proc measure_testmode {path} {
     set fall [lindex $falls 0]
     set end [lindex $time end]
     set before [window_mean $time $vref [expr {$rise - 5e-6}] $rise]
+
+    # Require the core running before entry, before exit and at the end
+    require_working $time $data [expr {$rise - 5e-6}] $rise "before entry"
+    require_working $time $data [expr {$fall - 5e-6}] $fall "before exit"
+    require_working $time $data [expr {$end - 5e-6}] $end "in the last 5 us"
 
     # Measure the largest excursion after the rise
     set excursion 0.0

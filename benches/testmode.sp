@@ -26,11 +26,14 @@ Xtester pad 0 tester
 .control
 set wr_singlescale
 set wr_vecnames
-save vref test_en
+save vref test_en xdut.va xdut.vb xdut.xstartup.kick
 tran 0.05u 180u
 
 * hand the waveforms to the measurement
 let en = v(test_en)
-wrdata testmode.txt vref en
+let va = v(xdut.va)
+let vb = v(xdut.vb)
+let kick = v(xdut.xstartup.kick)
+wrdata testmode.txt vref en va vb kick
 .endc
 .end

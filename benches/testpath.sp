@@ -31,7 +31,7 @@ Xtester pad 0 tester
 .control
 set wr_singlescale
 set wr_vecnames
-save vref pad selected xdut.va xdut.vb xdut.vq2
+save vref pad selected xdut.va xdut.vb xdut.vq2 xdut.xstartup.kick
 tran 0.05u 260u
 
 * hand the waveforms to the measurement
@@ -40,6 +40,9 @@ let in1 = v(xdut.va)
 let in2 = v(xdut.vb)
 let in3 = v(xdut.vq2)
 let sel = v(selected)
-wrdata testpath.txt pad in0 in1 in2 in3 sel
+let va = v(xdut.va)
+let vb = v(xdut.vb)
+let kick = v(xdut.xstartup.kick)
+wrdata testpath.txt pad in0 in1 in2 in3 sel va vb kick
 .endc
 .end

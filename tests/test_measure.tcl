@@ -53,10 +53,10 @@ proc write_table {case bench names rows} {
     close $channel
 }
 
-proc write_state {case text} {
+proc write_state {case text {bench psrr}} {
     set folder [file join $::cases $case]
     file mkdir $folder
-    set channel [open [file join $folder psrr_state.txt] w]
+    set channel [open [file join $folder ${bench}_state.txt] w]
     puts -nonewline $channel $text
     close $channel
 }
@@ -69,7 +69,7 @@ proc write_broken {bench good} {
     close $channel
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     set fields [regexp -all -inline {\S+} [lindex $lines 5]]
-    set state [file join $source psrr_state.txt]
+    set states [glob -nocomplain -directory $source *_state.txt]
 
     set variants [dict create \
         missing {} \
@@ -85,7 +85,7 @@ proc write_broken {bench good} {
             puts $channel [join $content \n]
             close $channel
         }
-        if {[file exists $state]} {
+        foreach state $states {
             file copy -force $state $folder
         }
     }
@@ -410,6 +410,7 @@ proc write_loop {case bench gain poles {last 8}} {
         lappend rows [list $f $re $im]
     }
     write_table $case $bench {frequency tr ti} $rows
+    write_state $case "va = 0.312\nvb = 0.3135\nkick = 0.002\n" $bench
 }
 write_loop loop_two_pole loop 1000 {100 1e6}
 write_loop loop_three_pole loop 1000 {100 10e3 20e3}
@@ -417,6 +418,15 @@ write_loop loop_low_gain loop 0.5 {100 1e6}
 write_loop loop_never loop 1000 {1e6 1e7} 5
 write_loop bufloop_two_pole bufloop 1000 {100 30e3}
 write_loop bufloop_low_gain bufloop 0.5 {100 1e6}
+write_loop loop_dead loop 1000 {100 1e6}
+write_state loop_dead "va = 0.001\nvb = 0.02\nkick = 1.1\n" loop
+write_loop bufloop_kick bufloop 1000 {100 30e3}
+write_state bufloop_kick "va = 0.312\nvb = 0.3135\nkick = 0.4\n" bufloop
+write_loop loop_no_state loop 1000 {100 1e6}
+file delete [file join $cases loop_no_state loop_state.txt]
+write_loop bufloop_psrr_state bufloop 1000 {100 30e3}
+file rename [file join $cases bufloop_psrr_state bufloop_state.txt] \
+    [file join $cases bufloop_psrr_state psrr_state.txt]
 
 puts "bench loop and bufloop"
 # Unity and margin solved by bisection on the exact two- and three-pole forms
@@ -429,13 +439,17 @@ expect_idle "loop never crosses" loop loop_never
 expect "bufloop poles 100 Hz, 30 kHz" bufloop bufloop_two_pole \
     {unity_khz 50.8287 0.05 pm_deg 30.6626 0.05 dc_gain_db 60.0 0.001}
 expect_idle "bufloop gain 0.5" bufloop bufloop_low_gain
+expect_idle "loop dead core" loop loop_dead
+expect_idle "bufloop kick at operating point" bufloop bufloop_kick
+expect_error "loop no state file" loop loop_no_state
+expect_error "bufloop reads only its own state" bufloop bufloop_psrr_state
 write_broken loop loop_two_pole
 expect_broken loop
 write_broken bufloop bufloop_two_pole
 expect_broken bufloop
 
 # Test path
-proc write_testpath {case sequence offsets} {
+proc write_testpath {case sequence offsets {dead_slot -1}} {
     set inputs {0.10 0.35 0.60 0.85}
     set rows {}
     set count [llength $sequence]
@@ -450,13 +464,15 @@ proc write_testpath {case sequence offsets} {
         }
         set pad [expr {[lindex $inputs [expr {min($k, 3)}]] + [lindex $offsets $slot]
             + 0.05 * exp(-($t - $start) / 0.5e-6)}]
-        lappend rows [list $t $pad {*}$inputs $sel]
+        set kick [expr {$slot == $dead_slot && $t - $start > 9e-6 ? 0.9 : 0.0}]
+        lappend rows [list $t $pad {*}$inputs $sel 0.3 0.3012 $kick]
     }
-    write_table $case testpath {time pad in0 in1 in2 in3 sel} $rows
+    write_table $case testpath {time pad in0 in1 in2 in3 sel va vb kick} $rows
 }
 write_testpath testpath_sweep {0 1 2 3 0} {5e-3 -1.2e-3 0.4e-3 -0.7e-3 0.3e-3}
 write_testpath testpath_pair {1 3} {0.2e-3 -0.9e-3}
 write_testpath testpath_none {5 5} {0 0}
+write_testpath testpath_kick {0 1 2 3} {0 0 0 0} 2
 
 puts "bench testpath"
 expect "testpath worst first, sel 0 1 2 3 0" testpath testpath_sweep {
@@ -467,12 +483,13 @@ expect "testpath worst last, sel 1 3" testpath testpath_pair {
     error_in1_mv 0.2 0.001 error_in3_mv 0.9 0.001 error_mv 0.9 0.001
 }
 expect_error "testpath sel at 5" testpath testpath_none
+expect_idle "testpath kick while input 2 is read" testpath testpath_kick
 write_broken testpath testpath_sweep
 expect_broken testpath
 
 # Test mode
 proc write_testmode {case {rise_step 3e-3} {rise_tau 2e-6} {fall_step -8e-3} \
-        {fall_tau 1e-6} {falls 1}} {
+        {fall_tau 1e-6} {falls 1} {split_from 1} {split_to 1}} {
     set times [join_grids [uniform 0 100e-6 0.25e-6] [uniform 19.9e-6 35e-6 0.01e-6] \
         [uniform 59.9e-6 75e-6 0.01e-6]]
     set rows {}
@@ -488,13 +505,17 @@ proc write_testmode {case {rise_step 3e-3} {rise_tau 2e-6} {fall_step -8e-3} \
         if {$t >= 60e-6} {
             set vref [expr {$vref + $fall_step * exp(-($t - 60e-6) / $fall_tau)}]
         }
-        lappend rows [list $t $vref $en]
+        set vb [expr {$t >= $split_from && $t <= $split_to ? 0.31 : 0.3005}]
+        lappend rows [list $t $vref $en 0.3 $vb 0.0]
     }
-    write_table $case testmode {time vref en} $rows
+    write_table $case testmode {time vref en va vb kick} $rows
 }
 write_testmode testmode_rise_slower
 write_testmode testmode_fall_slower -2e-3 1e-6 6e-3 2e-6
 write_testmode testmode_no_fall 3e-3 2e-6 -8e-3 1e-6 0
+write_testmode testmode_split_entry 3e-3 2e-6 -8e-3 1e-6 1 20e-6 23e-6
+write_testmode testmode_split_exit 3e-3 2e-6 -8e-3 1e-6 1 56e-6 58e-6
+write_testmode testmode_split_end 3e-3 2e-6 -8e-3 1e-6 1 97e-6 98e-6
 
 puts "bench testmode"
 expect "testmode rise recovers slower" testmode testmode_rise_slower \
@@ -502,6 +523,10 @@ expect "testmode rise recovers slower" testmode testmode_rise_slower \
 expect "testmode fall recovers slower" testmode testmode_fall_slower \
     [list excursion_mv 6.0 0.001 recovery_us [expr {2 * log(12)}] 0.003]
 expect_error "testmode en never falls" testmode testmode_no_fall
+expect "testmode split only right after entry" testmode testmode_split_entry \
+    [list excursion_mv 8.0 0.001 recovery_us [expr {2 * log(6)}] 0.003]
+expect_idle "testmode split before exit" testmode testmode_split_exit
+expect_idle "testmode split at the end" testmode testmode_split_end
 write_broken testmode testmode_rise_slower
 expect_broken testmode
 

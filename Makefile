@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all schematics netlists run test unit signoff clean
+.PHONY: all schematics netlists run test unit signoff clean breakdown crossings
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -42,6 +42,35 @@ signoff: netlists
 	@echo "Open rows (signoff/pending):"; cat signoff/pending
 
 test: unit signoff
+
+# Sweeps outside sign-off; JOBS=3 on a shared machine
+JOBS ?= 8
+BREAKDOWN_GROUPS := all hbt pair load mirror resistors rest
+CROSSING_BENCHES := vref startup loop bufloop psrr testpath ramp1us ramp1ms dip
+MM_OK_SEEDS := 1 2 3
+
+# Share of VREF sigma by device group, 40 samples at tt
+breakdown: netlists
+	tclsh tests/test_breakdown.tcl
+	tclsh tools/breakdown.tcl build build/breakdown
+	@mkdir -p build/breakdown/mm_ok
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/breakdown/mm_ok/
+	for seed in $(MM_OK_SEEDS); do \
+		sed "s/seed=1/seed=$$seed/" sweeps/mm_ok.sp > build/breakdown/mm_ok/seed$$seed.sp; \
+		(cd build/breakdown/mm_ok && ngspice -b seed$$seed.sp > seed$$seed.log 2>&1) || exit 1; \
+	done
+	tclsh tools/sweep_table.tcl mm_ok $(MM_OK_SEEDS:%=build/breakdown/mm_ok/seed%.log)
+	for group in $(BREAKDOWN_GROUPS); do \
+		signoff sim sweeps/breakdown.toml vref --corner tt --samples 40 -D group=$$group \
+			-j $(JOBS) --out build/breakdown/runs/$$group || exit 1; \
+	done
+	tclsh tools/sweep_table.tcl breakdown build/breakdown/runs build/breakdown $(BREAKDOWN_GROUPS)
+
+# Each block's shortest bench at the crossings, and the start-up cases
+# Missed rows are findings, so signoff's exit code is left to the table.
+crossings: netlists
+	-signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings/runs
+	tclsh tools/sweep_table.tcl crossings sweeps/crossings.toml build/crossings/runs/spec build/crossings
 
 clean:
 	rm -rf build

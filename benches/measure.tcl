@@ -571,6 +571,92 @@ proc measure_testmode {path} {
     list excursion_mv [expr {$excursion * 1e3}] recovery_us [expr {$recovery * 1e6}]
 }
 
+# Find the last rise of vdd to within 1 mV of its final level
+proc supply_return {time vdd} {
+    set end [lindex $time end]
+    set final [window_mean $time $vdd [expr {$end - 10e-6}] $end]
+    set level [expr {$final - 1e-3}]
+    set edge ""
+    set next -Inf
+    while {[set next [crossing $time $vdd $level up $next]] ne ""} {
+        set edge $next
+    }
+    if {$edge eq ""} {
+        fail [format "vdd never rises through %.6g V" $level]
+    }
+    list $edge $level
+}
+
+# Time from an edge until vref stays within 1 % of its final value
+proc settle_from {time data edge} {
+    set vref [dict get $data vref]
+    set end [lindex $time end]
+    set from [expr {$end - 10e-6}]
+    if {$from <= $edge} {
+        fail [format "the run ends %.6g us after vdd returns, needs more than 10 us" \
+            [expr {($end - $edge) * 1e6}]]
+    }
+    set final [window_mean $time $vref $from $end]
+    require_working $time $data $from $end "in the last 10 us"
+
+    set half [expr {0.01 * abs($final)}]
+    lassign [last_exit $time $vref $final $half $edge $end] settle settled
+    if {!$settled} {
+        idle [format "vref ends at %.6g mV, outside 1 %% of the final %.6g mV" \
+            [expr {[lindex $vref end] * 1e3}] [expr {$final * 1e3}]]
+    }
+    if {$settle eq ""} {
+        return 0.0
+    }
+    expr {$settle - $edge}
+}
+
+proc measure_ramp {path} {
+    set data [read_columns $path {time vref va vb kick vdd}]
+    set time [dict get $data time]
+    check_rising $time time
+    lassign [supply_return $time [dict get $data vdd]] edge
+    set settle [settle_from $time $data $edge]
+    list settle_us [expr {$settle * 1e6}] ramp_end_us [expr {$edge * 1e6}]
+}
+
+proc measure_dip {path} {
+    set data [read_columns $path {time vref va vb kick vdd}]
+    set time [dict get $data time]
+    check_rising $time time
+    set vdd [dict get $data vdd]
+    lassign [supply_return $time $vdd] back level
+
+    # Locate the start of the dip
+    set start ""
+    set next -Inf
+    while {[set next [crossing $time $vdd $level down $next]] ne "" && $next < $back} {
+        set start $next
+    }
+    if {$start eq ""} {
+        fail "vdd never falls from its final level before it returns"
+    }
+    set bottom Inf
+    foreach t $time v $vdd {
+        if {$t >= $start && $t <= $back} {
+            set bottom [expr {min($bottom, $v)}]
+        }
+    }
+
+    # Check the state ahead of the dip
+    set before_from [expr {$start - 10e-6}]
+    set before [window_mean $time [dict get $data vref] $before_from $start]
+    require_working $time $data $before_from $start "in the 10 us before the dip"
+
+    set settle [settle_from $time $data $back]
+    set end [lindex $time end]
+    set after [window_mean $time [dict get $data vref] [expr {$end - 10e-6}] $end]
+    list settle_us [expr {$settle * 1e6}] \
+        shift_mv [expr {abs($after - $before) * 1e3}] \
+        dip_v $bottom \
+        dip_us [expr {($back - $start) * 1e6}]
+}
+
 # Read the collector currents that ngspice's 'show q : ic' lists, by device name
 # (show cuts names to 21 characters, which leaves the unit index in place)
 proc read_show {path} {
@@ -652,6 +738,9 @@ proc main {arguments} {
         testpath {measure_testpath $path}
         testmode {measure_testmode $path}
         units    {measure_units $path}
+        ramp1us  -
+        ramp1ms  {measure_ramp $path}
+        dip      {measure_dip $path}
         default  {fail "unknown bench $bench"}
     }
 }

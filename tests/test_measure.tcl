@@ -570,6 +570,111 @@ expect_error "units, garbled current" units units_garbled
 expect_error "units, Q1 carries no current" units units_dead
 expect_error "units, no file" units units_none
 
+# Supply ramps
+proc write_ramp {case bench ramp body {end ""}} {
+    if {$end eq ""} {
+        set end [expr {$ramp + 100e-6}]
+    }
+    set times [join_grids [uneven 0 [expr {0.99 * $ramp}] [expr {$ramp / 40.0}]] \
+        [uniform [expr {0.99 * $ramp}] [expr {$ramp + 40e-6}] 0.01e-6] \
+        [uneven [expr {$ramp + 40e-6}] $end 0.7e-6]]
+    set rows {}
+    foreach t $times {
+        if {$t > $end} {
+            break
+        }
+        set vdd [expr {$t < $ramp ? 1.2 * $t / $ramp : 1.2}]
+        set x [expr {$t - $ramp}]
+        lassign [apply [list x $body] $x] vref kick
+        set split [expr {$x < 0 ? 0.05 : 0.05 * exp(-$x / 2e-6)}]
+        lappend rows [list $t $vdd $vref 0.3 [expr {0.3 + $split}] $kick]
+    }
+    write_table $case $bench {time vdd vref va vb kick} $rows
+}
+set rise {
+    if {$x < 0} {return {0.0 0.8}}
+    list [expr {0.6 * (1 - exp(-$x / 3e-6))}] [expr {0.8 * exp(-$x / 2e-6)}]
+}
+write_ramp ramp_slow ramp1ms 1e-3 $rise
+write_ramp ramp_fall ramp1us 1e-6 {
+    if {$x < 0} {return {0.0 0.8}}
+    list [expr {0.6 * (1 + 0.5 * exp(-$x / 2e-6))}] 0.0
+}
+write_ramp ramp_drifting ramp1us 1e-6 {list [expr {0.3 + 6000 * $x}] 0.0}
+write_ramp ramp_kick ramp1us 1e-6 {
+    if {$x < 0} {return {0.0 0.8}}
+    list [expr {0.6 * (1 - exp(-$x / 3e-6))}] [expr {$x > 95e-6 ? 0.2 : 0.0}]
+}
+write_ramp ramp_short ramp1ms 1e-3 $rise 1.005e-3
+write_table ramp_flat ramp1us {time vref va vb kick vdd} [lmap t [uniform 0 100e-6 0.5e-6] {
+    list $t 0.6 0.3 0.3 0.0 1.2
+}]
+
+# The edge is the crossing of 1 mV below the final vdd, 1/1200 of the ramp before its end.
+puts "bench ramp1us and ramp1ms"
+expect "ramp 1 ms, rise with tau 3 us" ramp1ms ramp_slow \
+    [list settle_us [expr {3 * log(100) + 1000.0 / 1200}] 0.005 \
+        ramp_end_us [expr {1000 * 1.199 / 1.2}] 0.001]
+expect "ramp 1 us, fall with tau 2 us" ramp1us ramp_fall \
+    [list settle_us [expr {2 * log(50) + 1.0 / 1200}] 0.005 \
+        ramp_end_us [expr {1.199 / 1.2}] 0.001]
+expect_idle "ramp never settles" ramp1us ramp_drifting
+expect_idle "ramp kick in last 10 us" ramp1us ramp_kick
+expect_error "ramp run ends 5 us after the ramp" ramp1ms ramp_short
+expect_error "ramp vdd never rises" ramp1us ramp_flat
+write_broken ramp1us ramp_fall
+expect_broken ramp1us
+
+# Supply dip
+proc write_dip {case body {dip 1}} {
+    set times [join_grids [uniform 0 130e-6 0.01e-6] [uneven 130e-6 200e-6 0.7e-6]]
+    set rows {}
+    foreach t $times {
+        set us [expr {$t * 1e6}]
+        if {$us < 10} {
+            set vdd [expr {0.12 * $us}]
+        } elseif {!$dip || $us < 80} {
+            set vdd 1.2
+        } elseif {$us < 81} {
+            set vdd [expr {1.2 - 0.7 * ($us - 80)}]
+        } elseif {$us < 91} {
+            set vdd 0.5
+        } elseif {$us < 92} {
+            set vdd [expr {0.5 + 0.7 * ($us - 91)}]
+        } else {
+            set vdd 1.2
+        }
+        lassign [apply [list us $body] $us] vref split kick
+        lappend rows [list $t $vref 0.3 [expr {0.3 + $split}] $kick $vdd]
+    }
+    write_table $case dip {time vref va vb kick vdd} $rows
+}
+write_dip dip_recovers {
+    if {$us < 81} {return {0.6 0.0 0.0}}
+    if {$us < 92} {return {0.0 0.1 0.9}}
+    list [expr {0.601 * (1 - exp(-($us - 92) / 4.0))}] [expr {0.1 * exp(-($us - 92) / 2.0)}] 0.0
+}
+write_dip dip_idle_before {
+    if {$us < 80} {return {0.6 0.02 0.0}}
+    list 0.6 0.0 0.0
+}
+write_dip dip_stays_off {
+    if {$us < 81} {return {0.6 0.0 0.0}}
+    list 0.0 0.1 0.9
+}
+write_dip dip_none {list 0.6 0.0 0.0} 0
+
+# Edges at 80 + 1/700 us and 92 - 1/700 us
+puts "bench dip"
+expect "dip, recovery with tau 4 us" dip dip_recovers \
+    [list settle_us [expr {4 * log(100) + 1.0 / 700}] 0.005 shift_mv 1.0 0.001 \
+        dip_v 0.5 1e-6 dip_us [expr {12 - 2.0 / 700}] 0.001]
+expect_idle "dip, not running before the dip" dip dip_idle_before
+expect_idle "dip, stays off after the dip" dip dip_stays_off
+expect_error "dip, vdd never dips" dip dip_none
+write_broken dip dip_recovers
+expect_broken dip
+
 # Check the command line
 puts "command line"
 expect_error "unknown bench" sideways vref_ramp

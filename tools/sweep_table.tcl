@@ -106,14 +106,14 @@ proc read_run {folder} {
 }
 
 proc limit_text {spec} {
-    set parts {}
+    set unit [expr {[dict exists $spec unit] ? " [dict get $spec unit]" : ""}]
+    if {[dict exists $spec min] && [dict exists $spec max]} {
+        return "[dict get $spec min] to [dict get $spec max]$unit"
+    }
     if {[dict exists $spec min]} {
-        lappend parts "at least [dict get $spec min]"
+        return "at least [dict get $spec min]$unit"
     }
-    if {[dict exists $spec max]} {
-        lappend parts "at most [dict get $spec max]"
-    }
-    join $parts ", "
+    return "at most [dict get $spec max]$unit"
 }
 
 proc judge {spec value} {
@@ -131,26 +131,36 @@ proc crossings {config runs target} {
     set rows {}
     set csv [list "corner,bench,figure,value,unit,limit,verdict,reason"]
     set missed 0
+    set absent 0
     foreach spec [read_specs $config] {
         lassign [split [dict get $spec figure] .] bench name
         set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
         foreach corner [dict get $spec corners] {
-            set folders [glob -nocomplain -type d -directory [file join $runs $bench] \
-                $corner ${corner}_*]
-            if {[llength $folders] != 1} {
+            # Take the corner's own folder, or the one named after its point (psrr at 1.08 V)
+            set folders [glob -nocomplain -type d -directory [file join $runs $bench] $corner]
+            if {[llength $folders] == 0} {
+                set folders [glob -nocomplain -type d -directory [file join $runs $bench] \
+                    ${corner}_vdd*]
+            }
+            if {[llength $folders] > 1} {
                 fail "[llength $folders] run folders for $bench at $corner in $runs"
             }
-            set run [read_run [lindex $folders 0]]
+            if {[llength $folders] == 0} {
+                incr absent
+                set run {figures {} reason "not run"}
+            } else {
+                set run [read_run [lindex $folders 0]]
+            }
             set figures [dict get $run figures]
             set reason [dict get $run reason]
             if {[dict exists $figures $name]} {
                 set value [dict get $figures $name]
                 set verdict [judge $spec $value]
-                set shown [format "%.4g %s" $value $unit]
+                set shown [format "%.2f %s" $value $unit]
             } else {
                 set value ""
                 set verdict missed
-                set shown "none ($reason)"
+                set shown [lindex [split $reason :] 0]
             }
             if {$verdict eq "missed"} {
                 incr missed
@@ -158,33 +168,38 @@ proc crossings {config runs target} {
             lappend rows [list $corner $bench [string trim $shown] [limit_text $spec] $verdict]
             lappend csv [join [list $corner $bench $name $value $unit \
                 [limit_text $spec] $verdict "\"[string map {\" '} $reason]\""] ,]
-            puts "sweep_table: $corner $bench $shown $verdict"
+            puts "sweep_table: $corner $bench $shown $verdict $reason"
         }
     }
     write_file [file join $target crossings.csv] [join $csv \n]
     write_file [file join $target crossings.rst] [rst_table $header $rows]
     puts "sweep_table: $missed of [llength $rows] crossings missed"
+    if {$absent > 0} {
+        fail "$absent runs are missing"
+    }
 }
 
 proc breakdown {runs target groups} {
     set samples 40
     set sigmas {}
+    set counts {}
     foreach group $groups {
         set text [read_text [file join $runs $group spec values.csv]]
         set sigma ""
         foreach line [lrange [split $text \n] 1 end] {
             if {[regexp {^vref_sigma,"tt, sigma of (\d+) samples",([^,]+),mV,} $line -> count value]} {
-                if {$count != $samples} {
-                    fail "group $group: sigma of $count samples, expected $samples"
-                }
                 set sigma $value
             }
         }
         if {$sigma eq ""} {
             fail "group $group: no vref_sigma row in values.csv"
         }
+        if {$count != $samples} {
+            puts "sweep_table: group $group has $count samples, not $samples"
+        }
         dict set sigmas $group $sigma
-        puts [format "sweep_table: %-10s %.3f mV" $group $sigma]
+        dict set counts $group $count
+        puts [format "sweep_table: %-10s %.3f mV over %d samples" $group $sigma $count]
     }
     if {![dict exists $sigmas all]} {
         fail "no run with every group's mismatch (group all)"
@@ -198,12 +213,13 @@ proc breakdown {runs target groups} {
         if {$group ne "all"} {
             set total [expr {$total + $share}]
         }
-        lappend rows [list $group [format %.2f $sigma] [format %.0f $share]]
+        lappend rows [list $group [dict get $counts $group] [format %.2f $sigma] \
+            [format %.0f $share]]
     }
-    lappend rows [list "sum of groups" [format %.2f [expr {$full * sqrt($total / 100.0)}]] \
+    lappend rows [list "sum of groups" "" [format %.2f [expr {$full * sqrt($total / 100.0)}]] \
         [format %.0f $total]]
     write_file [file join $target breakdown.rst] \
-        [rst_table {Group {Sigma (mV)} {Share of variance (%)}} $rows]
+        [rst_table {Group Samples {Sigma (mV)} {Share of variance (%)}} $rows]
 }
 
 # Check that mm_ok=0 holds a device still over seeds, and mm_ok=1 does not

@@ -70,11 +70,50 @@ at all three seeds, and every device with mm_ok = 1 gave a different one at each
 Results
 -------
 
-RESULTS
+The figures below are from the schematic (xschem netlists of the leaf cells, no layout), from
+runs of ``signoff sim sweeps/breakdown.toml vref --corner tt --samples 40 -D group=GROUP`` on
+2026-12-25 on the cells of commit "Drop the loop bench's unused operating point". The shares are
+each group's variance over the variance of the full run (5.37 mV, the value of the locked row
+vref_sigma).
+
+==========  =======  ==========  =====================  ======
+Group       Samples  Sigma (mV)  Share of variance (%)  Budget
+==========  =======  ==========  =====================  ======
+all         40       5.37        100                    4.2
+hbt         40       2.66        24.6                   3.3
+pair        11       2.22        17.1                   1.8
+load        28       1.69        9.9                    (pair)
+mirror      40       1.18        4.8                    1.75
+resistors   31       0.40        0.6                    0.5
+rest        14       0.14        0.1                    none
+sum                  4.05        57.0
+==========  =======  ==========  =====================  ======
+
+Some runs were stopped before all 40 samples had finished, and the table gives the number of
+samples that each sigma is taken over. A few samples of the vref bench take far longer than the
+rest (20 minutes and more, against about 20 s). Their waveforms hold about as many points and the
+same start-up as the fast samples, and the cause of the long run time was not analysed. The
+pair's sample 12 was still running after 22 minutes when its run was stopped, so the pair's
+figure rests on 11 samples and is the least certain one.
+
+The HBT array (2.66 mV), the mirror (1.18 mV) and the resistors (0.40 mV) are inside their
+budgets. The amplifier is not. Its input pair and first-stage load together give about 2.8 mV
+against the 1.8 mV of its budget. The load (XM3 and XM4, 2 um by 10 um, 20 um2 each) was not part
+of the budget's 0.3 mV offset estimate, yet it gives 1.69 mV on its own, about as much as the
+pair. A larger first-stage load, or a pair and load with more area, is the first place to gain
+margin against the 6 mV limit and toward the 4 mV goal.
 
 Reading the shares
 ------------------
 
-The shares need not add up to exactly 100 %. Each sigma is estimated from 40 samples, so it has a
-statistical error of about 11 % and its variance one of about 22 %. The groups also interact
-weakly through the operating point, so variances are not strictly additive.
+The shares need not add up to exactly 100 %. Each sigma is estimated from at most 40 samples, so
+it has a statistical error of about 11 % (about 21 % for the pair's 11 samples), and its
+variance about twice that. A group's run does not repeat the draws of the full run for its own
+devices: the deviations of the groups in one sample do not add up to the deviation of the full
+run in that sample. Each share is therefore an independent estimate, and the groups also
+interact through the operating point.
+
+In this run the groups add up to 57 % of the variance, or 4.05 mV against the full run's 5.37 mV.
+That is about at the edge of what 40-sample estimates allow (the 95 % interval of the full run's
+sigma is about 4.4 to 6.9 mV). You should rerun the pair and the load over all 40 samples before
+reading more into the gap.

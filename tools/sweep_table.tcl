@@ -179,45 +179,64 @@ proc crossings {config runs target} {
     }
 }
 
+# Read each sample's VREF of one group's run
+proc sample_values {runs group} {
+    set values {}
+    foreach path [glob -nocomplain [file join $runs $group spec vref tt_sample_* post.log]] {
+        regexp {tt_sample_(\d+)} $path -> sample
+        if {[regexp -line {^vref_mv = (\S+)$} [read_text $path] -> value]} {
+            dict set values $sample $value
+        }
+    }
+    return $values
+}
+
+proc sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail "sigma of $count values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    expr {sqrt($squares / ($count - 1))}
+}
+
+# Compare each group's variance with that of the full run
 proc breakdown {runs target groups} {
     set samples 40
-    set sigmas {}
-    set counts {}
-    foreach group $groups {
-        set text [read_text [file join $runs $group spec values.csv]]
-        set sigma ""
-        foreach line [lrange [split $text \n] 1 end] {
-            if {[regexp {^vref_sigma,"tt, sigma of (\d+) samples",([^,]+),mV,} $line -> count value]} {
-                set sigma $value
-            }
-        }
-        if {$sigma eq ""} {
-            fail "group $group: no vref_sigma row in values.csv"
-        }
-        if {$count != $samples} {
-            puts "sweep_table: group $group has $count samples, not $samples"
-        }
-        dict set sigmas $group $sigma
-        dict set counts $group $count
-        puts [format "sweep_table: %-10s %.3f mV over %d samples" $group $sigma $count]
-    }
-    if {![dict exists $sigmas all]} {
+    if {"all" ni $groups} {
         fail "no run with every group's mismatch (group all)"
     }
-    set full [dict get $sigmas all]
+    set full [sample_values $runs all]
+    set full_sigma [sigma [dict values $full]]
 
     set rows {}
     set total 0.0
-    dict for {group sigma} $sigmas {
-        set share [expr {100.0 * ($sigma / $full) ** 2}]
+    foreach group $groups {
+        set values [sample_values $runs $group]
+        set count [dict size $values]
+        if {$count < 2} {
+            puts "sweep_table: group $group has $count finished samples, left out"
+            lappend rows [list $group $count "" ""]
+            continue
+        }
+        set group_sigma [sigma [dict values $values]]
+        set share [expr {100.0 * ($group_sigma / $full_sigma) ** 2}]
         if {$group ne "all"} {
             set total [expr {$total + $share}]
         }
-        lappend rows [list $group [dict get $counts $group] [format %.2f $sigma] \
-            [format %.0f $share]]
+        if {$count != $samples} {
+            puts "sweep_table: group $group has $count of $samples samples"
+        }
+        puts [format "sweep_table: %-10s %.3f mV over %d samples, %.1f %% of the variance" \
+            $group $group_sigma $count $share]
+        lappend rows [list $group $count [format %.2f $group_sigma] [format %.1f $share]]
     }
-    lappend rows [list "sum of groups" "" [format %.2f [expr {$full * sqrt($total / 100.0)}]] \
-        [format %.0f $total]]
+    lappend rows [list "sum of groups" "" [format %.2f [expr {$full_sigma * sqrt($total / 100.0)}]] \
+        [format %.1f $total]]
     write_file [file join $target breakdown.rst] \
         [rst_table {Group Samples {Sigma (mV)} {Share of variance (%)}} $rows]
 }

@@ -82,9 +82,101 @@ same library and ngspice options as signoff/trema.toml, so you can rerun it on t
 Results
 -------
 
-RESULTS
+The figures below are from the schematic (xschem netlists of the leaf cells, no layout), run on
+2026-12-25 on the cells of commit "Drop the loop bench's unused operating point". They were made
+with ``signoff sim sweeps/crossings.toml`` on one core a run, split into several invocations
+(vref and startup, the start-up cases, loop, bufloop with psrr, and testpath) to share three
+cores, and the run folders were merged before ``tools/sweep_table.tcl`` wrote the table. A
+missed row with "not running" printed no figure because the circuit was not in its working
+state.
+
+============  ========  ===========  ===============  =======
+Crossing      Bench     Figure       Limit            Verdict
+============  ========  ===========  ===============  =======
+ss_cold_high  vref      not running  582 to 618 mV    missed
+ff_hot_low    vref      596.96 mV    582 to 618 mV    met
+ff_cold_low   vref      597.48 mV    582 to 618 mV    met
+ff_cold_high  vref      not running  582 to 618 mV    missed
+ss_hot_bcs    vref      595.99 mV    582 to 618 mV    met
+tt_wcs        vref      602.14 mV    582 to 618 mV    met
+tt_bcs        vref      597.55 mV    582 to 618 mV    met
+ss_cold_high  startup   not running  at most 50 us    missed
+ff_hot_low    startup   29.80 us     at most 50 us    met
+ff_cold_low   startup   20.21 us     at most 50 us    met
+ff_cold_high  startup   not running  at most 50 us    missed
+ss_hot_bcs    startup   34.04 us     at most 50 us    met
+tt_wcs        startup   29.05 us     at most 50 us    met
+tt_bcs        startup   23.10 us     at most 50 us    met
+ss_cold_high  loop      77.62 deg    at least 45 deg  met
+ff_hot_low    loop      66.40 deg    at least 45 deg  met
+ff_cold_low   loop      58.72 deg    at least 45 deg  met
+ff_cold_high  loop      74.56 deg    at least 45 deg  met
+ss_hot_bcs    loop      71.04 deg    at least 45 deg  met
+tt_wcs        loop      66.48 deg    at least 45 deg  met
+tt_bcs        loop      64.15 deg    at least 45 deg  met
+ss_cold_high  bufloop   90.89 deg    at least 45 deg  met
+ff_hot_low    bufloop   72.59 deg    at least 45 deg  met
+ff_cold_low   bufloop   76.88 deg    at least 45 deg  met
+ff_cold_high  bufloop   75.03 deg    at least 45 deg  met
+ss_hot_bcs    bufloop   72.21 deg    at least 45 deg  met
+tt_wcs        bufloop   78.69 deg    at least 45 deg  met
+tt_bcs        bufloop   74.36 deg    at least 45 deg  met
+ff_hot_low    psrr      35.32 dB     at least 40 dB   missed
+ff_cold_low   psrr      49.13 dB     at least 40 dB   met
+ss_hot_bcs    psrr      35.32 dB     at least 40 dB   missed
+tt_wcs        psrr      41.33 dB     at least 40 dB   met
+tt_bcs        psrr      41.46 dB     at least 40 dB   met
+ss_cold_high  testpath  2.24 mV      at most 5 mV     met
+ff_hot_low    testpath  1.22 mV      at most 5 mV     met
+ff_cold_low   testpath  0.78 mV      at most 5 mV     met
+ff_cold_high  testpath  1.32 mV      at most 5 mV     met
+ss_hot_bcs    testpath  0.81 mV      at most 5 mV     met
+tt_wcs        testpath  0.80 mV      at most 5 mV     met
+tt_bcs        testpath  0.53 mV      at most 5 mV     met
+tt            ramp1us   19.07 us     at most 50 us    met
+slow          ramp1us   16.40 us     at most 50 us    met
+fast          ramp1us   19.37 us     at most 50 us    met
+tt            ramp1ms   0.00 us      at most 50 us    met
+slow          ramp1ms   0.00 us      at most 50 us    met
+fast          ramp1ms   0.00 us      at most 50 us    met
+tt            dip       7.84 us      at most 50 us    met
+slow          dip       6.08 us      at most 50 us    met
+fast          dip       10.88 us     at most 50 us    met
+============  ========  ===========  ===============  =======
 
 Findings
 --------
 
-FINDINGS
+Six of the 49 runs missed their rows, in two groups. The others were met.
+
+Start-up at -40 C and 1.32 V fails at both processes. At ss_cold_high and ff_cold_high the vref
+and startup benches print no figure: in the last 10 us, vb and va still differ by 38.5 mV and
+41.4 mV and the start-up's kick reaches 1.34 V and 1.32 V. At ff_cold_low, the same process and
+temperature at 1.08 V, the circuit starts and settles in 20.2 us, so the failure belongs to the
+high supply at cold. This is the known start-up fault at -40 C and 1.32 V, now seen with
+worst-case passives and HBT at ss and with best-case ones at ff.
+
+Supply rejection at 1.08 V follows the temperature more than the MOS process. It is 35.3 dB at
+both ff_hot_low and ss_hot_bcs (105 C, best-case passives and HBT), against 49.1 dB at
+ff_cold_low. Note that ff_hot_low at 1.08 V is the fast corner's own psrr run, so its 35.3 dB
+repeats the pending row. ss_hot_bcs is a second case at 105 C that misses by the same amount.
+At 27 C the row is met with both worst-case and best-case passives and HBT (41.3 dB and
+41.5 dB), by a margin of under 1.5 dB.
+
+The test path is well inside its limit wherever the circuit runs (at most 1.22 mV, at
+ff_hot_low). The testpath bench also prints 2.24 mV at ss_cold_high and 1.32 mV at ff_cold_high,
+where the core does not start from the same 10 us ramp. Its measurement does not check the
+working state, so these two figures do not show a working test path.
+
+The phase margins are met everywhere, from 58.7 deg (loop, ff_cold_low) upward. Two figures
+need care. At ss_cold_high the loop bench gives 77.6 deg and the bufloop bench 90.9 deg, although
+the circuit does not start there from a ramp. The loop bench reaches its operating point from a
+nodeset near the working state, so its figure describes the loop around a state that the
+circuit does not reach by itself. The bufloop bench's DC loop gain there is 12.9 dB, against
+40.5 to 51.1 dB at the other crossings, so its operating point is most likely not the working
+state. Neither bench checks the working state before it prints its margin.
+
+The start-up cases are all met at tt, slow and fast. After a 1 us ramp VREF settles within
+16.4 to 19.4 us of the end of the ramp. With a 1 ms ramp VREF is already within 1 % of its final
+value when vdd reaches it, so the figure is 0. After the dip to 0.5 V, VREF settles within 6.1 to
+10.9 us of the return of vdd and comes back to its value before the dip within 0.0001 mV.

@@ -107,7 +107,7 @@ Reading the shares
 ------------------
 
 The shares need not add up to exactly 100 %. Each sigma is estimated from at most 40 samples, so
-it has a statistical error of about 11 % (about 21 % for the pair's 11 samples), and its
+it has a statistical error of about 11 % (about 22 % for the pair's 11 samples), and its
 variance about twice that. A group's run does not repeat the draws of the full run for its own
 devices: the deviations of the groups in one sample do not add up to the deviation of the full
 run in that sample. Each share is therefore an independent estimate, and the groups also

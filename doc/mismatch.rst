@@ -52,9 +52,13 @@ rerun the target after any change to the cells. It stops if a group's name match
 a netlist is missing, or if a cell holds a device that it does not know, so that a renamed device
 can never give its group a silent zero.
 
-Note that the stdcell buffers that drive the logic pins in the bench and the board's load on vref
-keep their mismatch in every run. With every group switched off (group ``none``), three samples
-gave VREF within 0.001 mV of each other, so their share is negligible.
+The script also writes a folder ``none`` with every group switched off, which the target does not
+run. Note that the stdcell buffers that drive the logic pins in the bench and the board's load on
+vref keep their mismatch in every run. A run of group ``none`` over three samples gave VREF within
+0.001 mV of each other, so their share is negligible.
+
+Expect the target to take well over an hour on three cores, because a single sample of the vref
+bench can run for 20 minutes or more (see Results).
 
 Honouring mm_ok
 ---------------

@@ -79,6 +79,10 @@ build/crossings/crossings.csv and build/crossings/crossings.rst with ``tools/swe
 A missed row does not stop the target, because the table records it. The configuration uses the
 same library and ngspice options as signoff/trema.toml, so you can rerun it on the merged cells.
 
+The 49 runs took about 125 minutes of core time in the baseline run below. The longest single run
+is testpath at ss_cold_high (15 minutes), followed by the startup run at ss_cold_high (10
+minutes), so on 8 cores the target is expected to take about 17 to 20 minutes.
+
 Results
 -------
 

@@ -36,6 +36,8 @@ run: netlists
 unit: netlists
 	tclsh tests/test_spice2sch.tcl
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_breakdown.tcl
+	tclsh tests/test_sweep_table.tcl
 
 signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -v || exit 1; done
@@ -52,6 +54,7 @@ MM_OK_SEEDS := 1 2 3
 # Share of VREF sigma by device group, 40 samples at tt
 breakdown: netlists
 	tclsh tests/test_breakdown.tcl
+	tclsh tests/test_sweep_table.tcl
 	tclsh tools/breakdown.tcl build build/breakdown
 	@mkdir -p build/breakdown/mm_ok
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/breakdown/mm_ok/
@@ -70,7 +73,7 @@ breakdown: netlists
 # Missed rows are findings, so signoff's exit code is left to the table.
 crossings: netlists
 	-signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings/runs
-	tclsh tools/sweep_table.tcl crossings sweeps/crossings.toml build/crossings/runs/spec build/crossings
+	tclsh tools/sweep_table.tcl crossings build/crossings/runs/spec build/crossings
 
 clean:
 	rm -rf build

@@ -18,3 +18,9 @@ Ctester pad vss 20p
 Rfeed level in 1k
 XBUF out in vdd vss sg13g2_buf_1
 .ends
+
+* smallest allowed VREF load, the two comparator gates alone
+.subckt vref_gates vref vss
+XMCMP vss vref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMADC vss vref vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1
+.ends

@@ -661,7 +661,8 @@ proc main {arguments} {
         lowv     {measure_lowv $path}
         loop     -
         bufloop  {measure_loop $path}
-        testpath {measure_testpath $path}
+        testpath   -
+        testinputs {measure_testpath $path}
         testmode {measure_testmode $path}
         units    {measure_units $path}
         default  {fail "unknown bench $bench"}

@@ -20,7 +20,7 @@ Vtest test_level 0 PWL(0 0 60u 0 60.001u {vdd} 120u {vdd} 120.001u 0)
 Xtest test_en test_level vdd 0 pin
 
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
-Xload vref 0 vref_load
+Xload vref 0 vref_gates
 Xtester pad 0 tester
 
 .control

@@ -1,4 +1,4 @@
-* testpath: pad against each mux input, test mode on
+* testpath: pad against VREF, test mode on
 .include ../spice/trema_analog.sp
 .include board.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -13,16 +13,14 @@ Xtrim2 trim2 0 vdd 0 pin
 Xtrim1 trim1 0 vdd 0 pin
 Xtrim0 trim0 0 vdd 0 pin
 
-* test mode from 20 us, then vref, va, vb and vq2 in turn, 60 us each
-Vtest test_level 0 PWL(0 0 20u 0 20.001u {vdd})
-Vsel0 sel0_level 0 PWL(0 0 80u 0 80.001u {vdd} 140u {vdd} 140.001u 0 200u 0 200.001u {vdd})
-Vsel1 sel1_level 0 PWL(0 0 140u 0 140.001u {vdd})
+* test mode from 40 us, mux on vref
+Vtest test_level 0 PWL(0 0 40u 0 40.001u {vdd})
 Xtest test_en test_level vdd 0 pin
-Xsel0 sel0 sel0_level vdd 0 pin
-Xsel1 sel1 sel1_level vdd 0 pin
+Xsel0 sel0 0 vdd 0 pin
+Xsel1 sel1 0 vdd 0 pin
 
 * selected input for the measurement
-Vselected selected 0 PWL(0 0 80u 0 80.001u 1 140u 1 140.001u 2 200u 2 200.001u 3)
+Vselected selected 0 0
 
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
 Xload vref 0 vref_load
@@ -32,7 +30,7 @@ Xtester pad 0 tester
 set wr_singlescale
 set wr_vecnames
 save vref pad selected xdut.va xdut.vb xdut.vq2 xdut.xstartup.kick
-tran 0.05u 260u
+tran 0.05u 70u
 
 * hand the waveforms to the measurement
 let in0 = v(vref)

@@ -1,34 +1,27 @@
 * trema_buffer
 .subckt trema_buffer vdd vss nbias en vin pad
 
-* input pair, split tail
-XMinp n1 vin sp vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; weak inversion for 0.37 V input; 2 um2 of gate shares little charge with vref
-XMinn n2 pad sn vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; matches XMinp
-XRdegen sp sn vss rppd w=0.5u l=1900u m=1 b=0 ; 1M lowers gm so the miller cap stays small
+* input pair, one tail
+XMinp n1 vin tail vss sg13_lv_nmos w=20u l=6u ng=2 m=1 ; 120 um2 for 0.5 mV sigma, weak inversion
+XMinn n2 pad tail vss sg13_lv_nmos w=20u l=6u ng=2 m=1 ; matches XMinp
 
-* tail sources and enable switches
-XMtailp tp nbias vss vss sg13_lv_nmos w=1u l=20u ng=1 m=1 ; copies the bias diode, 0.45 uA
-XMtailn tn nbias vss vss sg13_lv_nmos w=1u l=20u ng=1 m=1 ; copies the bias diode, 0.45 uA
-XMswtp sp en tp vss sg13_lv_nmos w=1u l=2u ng=1 m=1 ; drain side switch keeps nbias quiet
-XMswtn sn en tn vss sg13_lv_nmos w=1u l=2u ng=1 m=1 ; drain side switch keeps nbias quiet
+* tail source and enable switch
+XMsw tail en ts vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; drain side switch keeps nbias quiet
+XMtail ts nbias vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=1 ; bias diode's w/l, 0.45 uA; small channel charge kicks nbias little
 
 * mirror load
-XMloadd n2 n2 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 ; low vsg leaves headroom at 0.72 V input
-XMloado n1 n2 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=1 ; matches XMloadd
+XMloadd n2 n2 vdd vdd sg13_lv_pmos w=8u l=10u ng=1 m=1 ; 80 um2, near 0.1 V overdrive leaves headroom at 0.72 V input
+XMloado n1 n2 vdd vdd sg13_lv_pmos w=8u l=10u ng=1 m=1 ; matches XMloadd
 
 * output stage
-XMout pad n1 vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1 ; 2 uA at 0.5 V vsg, slow
-XMsink so nbias vss vss sg13_lv_nmos w=1u l=20u ng=1 m=1 ; copies the bias diode, 0.45 uA
-XMswo pad en so vss sg13_lv_nmos w=1u l=20u ng=1 m=1 ; long to cut pad leakage when off
+XMout pad n1 vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m=1 ; same current density as the load at 3.3 uA
+XMsink so nbias vss vss sg13_lv_nmos w=1.5u l=5u ng=1 m=1 ; six times the diode's w/l, 2.7 uA
+XMswo pad en so vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; drain side switch
 
-* compensation
-XCcomp pad cz cap_cmim w=60u l=60u m=1 ; 5.4 pF miller cap
-XRzero cz n1 vss rppd w=1u l=100u m=1 b=0 ; 26k moves the rhp zero out
+* compensation for 20 pF
+XCcomp pad cz cap_cmim w=63u l=63u m=1 ; 6 pF miller cap
+XRzero cz n1 vss rppd w=1u l=154u m=1 b=0 ; 40k moves the rhp zero out
 
 * off state
 XMoff n1 en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 ; pulls the output gate to vdd
-* tail nodes held high when disabled, so the pair is off and its channel holds no charge to hand
-* to vref on enable (held low, it was inverted and gave 10 mV steps on vref)
-XMholdp sp en vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 ; keeps the pair's source defined when off
-XMholdn sn en vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 ; keeps the pair's source defined when off
 .ends trema_buffer

@@ -1,34 +1,34 @@
 * trema_mux
 .subckt trema_mux vdd vss in0 in1 in2 in3 sel0 sel1 en out
 
-* select inverters
+* select and enable inverters
 XMselbn0 selb0 sel0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; plain logic inverter
 XMselbp0 selb0 sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
 XMselbn1 selb1 sel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; plain logic inverter
 XMselbp1 selb1 sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
+XMenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; plain logic inverter
+XMenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
 
 * channel 0 decode
-XMdecna0 dec0 en deca0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; three high stack
-XMdecnb0 deca0 selb1 decb0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; three high stack
-XMdecnc0 decb0 selb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; three high stack
-XMdecpa0 dec0 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
-XMdecpb0 dec0 selb1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
-XMdecpc0 dec0 selb0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
+XMdecna0 dec0 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; channel 0 stays on while en is low
+XMdecnb0 dec0 selb1 deca0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; two high stack
+XMdecnc0 deca0 selb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; two high stack
+XMdecpa0 decb0 enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; series pull-up
+XMdecpb0 dec0 selb1 decb0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; parallel pair under enb
+XMdecpc0 dec0 selb0 decb0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; parallel pair under enb
 XMfastn0 fast0 dec0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; undelayed select for fast turn-off
 XMfastp0 fast0 dec0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
 * channel 0 turn-on delay
 XMslown0 slow0 dec0 vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=1 ; weak pull-down resets the delay
-XMslowp0 slow0 dec0 vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 m=1 ; weak pull-up sets the on delay
+XMslowpa0 slowm0 dec0 vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 ; weak pull-up in two, sets the on delay
+XMslowpb0 slow0 dec0 slowm0 vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 ; weak pull-up in two, sets the on delay
 XCslow0 slow0 vss cap_cmim w=14u l=14u m=1 ; 0.3 pF gives over 20 ns at fast
 XMgaten0 gateb0 fast0 gatem0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast and slow
 XMgatem0 gatem0 slow0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast and slow
 XMgatepa0 gateb0 fast0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 XMgatepb0 gateb0 slow0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
-XMdrvn0 gate0 gateb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives one small switch
-XMdrvp0 gate0 gateb0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
 * channel 0 switch
-XMpassn0 out gate0 in0 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; small for low charge and gate leakage
-XMpassp0 out gateb0 in0 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 ; matches nmos charge, passes 0.72 V
+XMpass0 out gateb0 in0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos alone, an off nmos leaks nA at ff, 105 C
 
 * channel 1 decode
 XMdecna1 dec1 en deca1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; three high stack
@@ -41,17 +41,15 @@ XMfastn1 fast1 dec1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; undelayed sel
 XMfastp1 fast1 dec1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
 * channel 1 turn-on delay
 XMslown1 slow1 dec1 vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=1 ; weak pull-down resets the delay
-XMslowp1 slow1 dec1 vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 m=1 ; weak pull-up sets the on delay
+XMslowpa1 slowm1 dec1 vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 ; weak pull-up in two, sets the on delay
+XMslowpb1 slow1 dec1 slowm1 vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 ; weak pull-up in two, sets the on delay
 XCslow1 slow1 vss cap_cmim w=14u l=14u m=1 ; 0.3 pF gives over 20 ns at fast
 XMgaten1 gateb1 fast1 gatem1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast and slow
 XMgatem1 gatem1 slow1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast and slow
 XMgatepa1 gateb1 fast1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 XMgatepb1 gateb1 slow1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
-XMdrvn1 gate1 gateb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives one small switch
-XMdrvp1 gate1 gateb1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
 * channel 1 switch
-XMpassn1 out gate1 in1 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; small for low charge and gate leakage
-XMpassp1 out gateb1 in1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 ; matches nmos charge, passes 0.72 V
+XMpass1 out gateb1 in1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos alone, an off nmos leaks nA at ff, 105 C
 
 * channel 2 decode
 XMdecna2 dec2 en deca2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; three high stack
@@ -64,17 +62,15 @@ XMfastn2 fast2 dec2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; undelayed sel
 XMfastp2 fast2 dec2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
 * channel 2 turn-on delay
 XMslown2 slow2 dec2 vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=1 ; weak pull-down resets the delay
-XMslowp2 slow2 dec2 vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 m=1 ; weak pull-up sets the on delay
+XMslowpa2 slowm2 dec2 vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 ; weak pull-up in two, sets the on delay
+XMslowpb2 slow2 dec2 slowm2 vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 ; weak pull-up in two, sets the on delay
 XCslow2 slow2 vss cap_cmim w=14u l=14u m=1 ; 0.3 pF gives over 20 ns at fast
 XMgaten2 gateb2 fast2 gatem2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast and slow
 XMgatem2 gatem2 slow2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast and slow
 XMgatepa2 gateb2 fast2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 XMgatepb2 gateb2 slow2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
-XMdrvn2 gate2 gateb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives one small switch
-XMdrvp2 gate2 gateb2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
 * channel 2 switch
-XMpassn2 out gate2 in2 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; small for low charge and gate leakage
-XMpassp2 out gateb2 in2 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 ; matches nmos charge, passes 0.72 V
+XMpass2 out gateb2 in2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos alone, an off nmos leaks nA at ff, 105 C
 
 * channel 3 decode
 XMdecna3 dec3 en deca3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; three high stack
@@ -87,28 +83,14 @@ XMfastn3 fast3 dec3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; undelayed sel
 XMfastp3 fast3 dec3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
 * channel 3 turn-on delay
 XMslown3 slow3 dec3 vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=1 ; weak pull-down resets the delay
-XMslowp3 slow3 dec3 vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 m=1 ; weak pull-up sets the on delay
+XMslowpa3 slowm3 dec3 vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 ; weak pull-up in two, sets the on delay
+XMslowpb3 slow3 dec3 slowm3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1 ; weak pull-up in two, sets the on delay
 XCslow3 slow3 vss cap_cmim w=14u l=14u m=1 ; 0.3 pF gives over 20 ns at fast
 XMgaten3 gateb3 fast3 gatem3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast and slow
 XMgatem3 gatem3 slow3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast and slow
 XMgatepa3 gateb3 fast3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 XMgatepb3 gateb3 slow3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
-XMdrvn3 gate3 gateb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives one small switch
-XMdrvp3 gate3 gateb3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
 * channel 3 switch
-XMpassn3 out gate3 in3 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1 ; small for low charge and gate leakage
-XMpassp3 out gateb3 in3 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1 ; matches nmos charge, passes 0.72 V
-* output clear when disabled: a NOR of en and the four switch gates, so that the clear comes on
-* only after every switch is off and goes off as soon as en rises
-XMclrn0 clr en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; NOR pull-down, en
-XMclrn1 clr gate0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; NOR pull-down, channel 0 on
-XMclrn2 clr gate1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; NOR pull-down, channel 1 on
-XMclrn3 clr gate2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; NOR pull-down, channel 2 on
-XMclrn4 clr gate3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 ; NOR pull-down, channel 3 on
-XMclrp0 clr1 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; five-high stack, slow rise is wanted
-XMclrp1 clr2 gate0 clr1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; five-high stack
-XMclrp2 clr3 gate1 clr2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; five-high stack
-XMclrp3 clr4 gate2 clr3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; five-high stack
-XMclrp4 clr gate3 clr4 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; five-high stack
-XMclear out clr vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1 ; holds the buffer gate low; leaks about 10 nA at ff, 105 C
+XMpass3 out gateb3 in3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos alone, an off nmos leaks nA at ff, 105 C
+
 .ends trema_mux

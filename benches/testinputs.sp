@@ -1,0 +1,48 @@
+* testinputs: pad against each mux input, test mode on
+.include ../spice/trema_analog.sp
+.include board.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2
+
+Vsupply supply 0 PWL(0 0 10u {vdd})
+Rsupply supply vdd 2
+
+* untrimmed code 1000
+Xtrim3 trim3 vdd vdd 0 pin
+Xtrim2 trim2 0 vdd 0 pin
+Xtrim1 trim1 0 vdd 0 pin
+Xtrim0 trim0 0 vdd 0 pin
+
+* test mode from 40 us, then vref for 30 us and va, vb and vq2 for 20 us each
+Vtest test_level 0 PWL(0 0 40u 0 40.001u {vdd})
+Vsel0 sel0_level 0 PWL(0 0 70u 0 70.001u {vdd} 90u {vdd} 90.001u 0 110u 0 110.001u {vdd})
+Vsel1 sel1_level 0 PWL(0 0 90u 0 90.001u {vdd})
+Xtest test_en test_level vdd 0 pin
+Xsel0 sel0 sel0_level vdd 0 pin
+Xsel1 sel1 sel1_level vdd 0 pin
+
+* selected input for the measurement
+Vselected selected 0 PWL(0 0 70u 0 70.001u 1 90u 1 90.001u 2 110u 2 110.001u 3)
+
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
+Xload vref 0 vref_load
+Xtester pad 0 tester
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vref pad selected xdut.va xdut.vb xdut.vq2 xdut.xstartup.kick
+tran 0.05u 130u
+
+* hand the waveforms to the measurement
+let in0 = v(vref)
+let in1 = v(xdut.va)
+let in2 = v(xdut.vb)
+let in3 = v(xdut.vq2)
+let sel = v(selected)
+let va = v(xdut.va)
+let vb = v(xdut.vb)
+let kick = v(xdut.xstartup.kick)
+wrdata testinputs.txt pad in0 in1 in2 in3 sel va vb kick
+.endc
+.end

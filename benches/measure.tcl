@@ -558,11 +558,11 @@ proc measure_testmode {path} {
     set fall [lindex $falls 0]
     set end [lindex $time end]
     set before [window_mean $time $vref [expr {$rise - 5e-6}] $rise]
+    # Stop the in-mode window short of the exit edge, which couples into vref at once
+    set during [window_mean $time $vref [expr {$fall - 5.5e-6}] [expr {$fall - 0.5e-6}]]
 
-    # Require the core running before entry, before exit and at the end
-    require_working $time $data [expr {$rise - 5e-6}] $rise "before entry"
-    require_working $time $data [expr {$fall - 5e-6}] $fall "before exit"
-    require_working $time $data [expr {$end - 5e-6}] $end "in the last 5 us"
+    # Require the core running from before entry to the end
+    require_working $time $data [expr {$rise - 5e-6}] $end "from 5 us before entry to the end"
 
     # Measure the largest excursion after the rise
     set excursion 0.0
@@ -580,7 +580,39 @@ proc measure_testmode {path} {
             set recovery [expr {max($recovery, $exit - $edge)}]
         }
     }
-    list excursion_mv [expr {$excursion * 1e3}] recovery_us [expr {$recovery * 1e6}]
+    list excursion_mv [expr {$excursion * 1e3}] recovery_us [expr {$recovery * 1e6}] \
+        shift_mv [expr {abs($during - $before) * 1e3}]
+}
+
+proc measure_testoffset {path} {
+    set data [read_columns $path {time pad vref va vb kick}]
+    set time [dict get $data time]
+    check_rising $time time
+    set end [lindex $time end]
+    set from [expr {$end - 10e-6}]
+    require_working $time $data $from $end "in the last 10 us"
+    set pad [window_mean $time [dict get $data pad] $from $end]
+    set vref [window_mean $time [dict get $data vref] $from $end]
+    list offset_mv [expr {($pad - $vref) * 1e3}]
+}
+
+proc measure_testload {path} {
+    set data [read_columns $path {time vref bare dut_va dut_vb dut_kick bare_va bare_vb bare_kick}]
+    set time [dict get $data time]
+    check_rising $time time
+    set end [lindex $time end]
+    set from [expr {$end - 10e-6}]
+
+    # Judge both copies
+    foreach copy {dut bare} {
+        set columns [dict create va [dict get $data ${copy}_va] vb [dict get $data ${copy}_vb] \
+            kick [dict get $data ${copy}_kick]]
+        require_working $time $columns $from $end "in the last 10 us ($copy)"
+    }
+
+    set with [window_mean $time [dict get $data vref] $from $end]
+    set without [window_mean $time [dict get $data bare] $from $end]
+    list shift_mv [expr {abs($with - $without) * 1e3}]
 }
 
 # Read the collector currents that ngspice's 'show q : ic' lists, by device name
@@ -664,6 +696,8 @@ proc main {arguments} {
         testpath   -
         testinputs {measure_testpath $path}
         testmode {measure_testmode $path}
+        testoffset {measure_testoffset $path}
+        testload {measure_testload $path}
         units    {measure_units $path}
         default  {fail "unknown bench $bench"}
     }

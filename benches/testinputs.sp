@@ -13,8 +13,8 @@ Xtrim2 trim2 0 vdd 0 pin
 Xtrim1 trim1 0 vdd 0 pin
 Xtrim0 trim0 0 vdd 0 pin
 
-* test mode from 40 us, then vref for 30 us and va, vb and vq2 for 20 us each
-Vtest test_level 0 PWL(0 0 40u 0 40.001u {vdd})
+* test mode from 30 us, then vref for 40 us and va, vb and vq2 for 20 us each
+Vtest test_level 0 PWL(0 0 30u 0 30.001u {vdd})
 Vsel0 sel0_level 0 PWL(0 0 70u 0 70.001u {vdd} 90u {vdd} 90.001u 0 110u 0 110.001u {vdd})
 Vsel1 sel1_level 0 PWL(0 0 90u 0 90.001u {vdd})
 Xtest test_en test_level vdd 0 pin

@@ -15,8 +15,8 @@ Xtrim0 trim0 0 vdd 0 pin
 Xsel0 sel0 0 vdd 0 pin
 Xsel1 sel1 0 vdd 0 pin
 
-* enter test mode at 60 us, leave at 120 us
-Vtest test_level 0 PWL(0 0 60u 0 60.001u {vdd} 120u {vdd} 120.001u 0)
+* enter test mode at 60 us, leave at 100 us
+Vtest test_level 0 PWL(0 0 60u 0 60.001u {vdd} 100u {vdd} 100.001u 0)
 Xtest test_en test_level vdd 0 pin
 
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
@@ -27,7 +27,7 @@ Xtester pad 0 tester
 set wr_singlescale
 set wr_vecnames
 save vref test_en xdut.va xdut.vb xdut.xstartup.kick
-tran 0.05u 180u
+tran 0.05u 140u
 
 * hand the waveforms to the measurement
 let en = v(test_en)

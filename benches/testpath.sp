@@ -13,8 +13,8 @@ Xtrim2 trim2 0 vdd 0 pin
 Xtrim1 trim1 0 vdd 0 pin
 Xtrim0 trim0 0 vdd 0 pin
 
-* test mode from 40 us, mux on vref
-Vtest test_level 0 PWL(0 0 40u 0 40.001u {vdd})
+* test mode from 30 us, mux on vref
+Vtest test_level 0 PWL(0 0 30u 0 30.001u {vdd})
 Xtest test_en test_level vdd 0 pin
 Xsel0 sel0 0 vdd 0 pin
 Xsel1 sel1 0 vdd 0 pin
@@ -30,7 +30,7 @@ Xtester pad 0 tester
 set wr_singlescale
 set wr_vecnames
 save vref pad selected xdut.va xdut.vb xdut.vq2 xdut.xstartup.kick
-tran 0.05u 70u
+tran 0.05u 75u
 
 * hand the waveforms to the measurement
 let in0 = v(vref)

@@ -487,9 +487,23 @@ expect_idle "testpath kick while input 2 is read" testpath testpath_kick
 write_broken testpath testpath_sweep
 expect_broken testpath
 
+# Copy a case under another bench's name
+proc copy_case {from to bench} {
+    set folder [file join $::cases $to]
+    file mkdir $folder
+    file copy -force [file join $::cases $from testpath.txt] [file join $folder $bench.txt]
+}
+copy_case testpath_pair testinputs_pair testinputs
+
+puts "bench testinputs"
+expect "testinputs reads like testpath" testinputs testinputs_pair {
+    error_in1_mv 0.2 0.001 error_in3_mv 0.9 0.001 error_mv 0.9 0.001
+}
+expect_error "testinputs, no file" testinputs testpath_pair
+
 # Test mode
 proc write_testmode {case {rise_step 3e-3} {rise_tau 2e-6} {fall_step -8e-3} \
-        {fall_tau 1e-6} {falls 1} {split_from 1} {split_to 1}} {
+        {fall_tau 1e-6} {falls 1} {split_from 1} {split_to 1} {held 0}} {
     set times [join_grids [uniform 0 100e-6 0.25e-6] [uniform 19.9e-6 35e-6 0.01e-6] \
         [uniform 59.9e-6 75e-6 0.01e-6]]
     set rows {}
@@ -502,8 +516,12 @@ proc write_testmode {case {rise_step 3e-3} {rise_tau 2e-6} {fall_step -8e-3} \
         if {$t >= 20e-6} {
             set vref [expr {$vref + $rise_step * exp(-($t - 20e-6) / $rise_tau)}]
         }
+        if {$t >= 20e-6 && $t < 60e-6} {
+            set vref [expr {$vref + $held * (1 - exp(-($t - 20e-6) / 0.1e-6))}]
+        }
         if {$t >= 60e-6} {
-            set vref [expr {$vref + $fall_step * exp(-($t - 60e-6) / $fall_tau)}]
+            set vref [expr {$vref + $fall_step * exp(-($t - 60e-6) / $fall_tau)
+                + $held * exp(-($t - 60e-6) / $fall_tau)}]
         }
         set vb [expr {$t >= $split_from && $t <= $split_to ? 0.31 : 0.3005}]
         lappend rows [list $t $vref $en 0.3 $vb 0.0]
@@ -516,19 +534,77 @@ write_testmode testmode_no_fall 3e-3 2e-6 -8e-3 1e-6 0
 write_testmode testmode_split_entry 3e-3 2e-6 -8e-3 1e-6 1 20e-6 23e-6
 write_testmode testmode_split_exit 3e-3 2e-6 -8e-3 1e-6 1 56e-6 58e-6
 write_testmode testmode_split_end 3e-3 2e-6 -8e-3 1e-6 1 97e-6 98e-6
+write_testmode testmode_low 3e-3 2e-6 -8e-3 1e-6 1 1 1 -0.8e-3
+write_testmode testmode_high 3e-3 2e-6 -8e-3 1e-6 1 1 1 0.3e-3
 
 puts "bench testmode"
 expect "testmode rise recovers slower" testmode testmode_rise_slower \
-    [list excursion_mv 8.0 0.001 recovery_us [expr {2 * log(6)}] 0.003]
+    [list excursion_mv 8.0 0.001 recovery_us [expr {2 * log(6)}] 0.003 shift_mv 0 1e-5]
 expect "testmode fall recovers slower" testmode testmode_fall_slower \
-    [list excursion_mv 6.0 0.001 recovery_us [expr {2 * log(12)}] 0.003]
+    [list excursion_mv 6.0 0.001 recovery_us [expr {2 * log(12)}] 0.003 shift_mv 0 1e-5]
+# Held 0.8 mV low, VREF never comes back into the band before exit
+expect "testmode held 0.8 mV low" testmode testmode_low \
+    [list excursion_mv 8.8 0.001 recovery_us 40.0 0.02 shift_mv 0.8 0.001]
+expect "testmode held 0.3 mV high" testmode testmode_high \
+    [list excursion_mv 7.7 0.001 recovery_us [expr {2 * log(15)}] 0.003 shift_mv 0.3 0.001]
 expect_error "testmode en never falls" testmode testmode_no_fall
-expect "testmode split only right after entry" testmode testmode_split_entry \
-    [list excursion_mv 8.0 0.001 recovery_us [expr {2 * log(6)}] 0.003]
+expect_idle "testmode split right after entry" testmode testmode_split_entry
 expect_idle "testmode split before exit" testmode testmode_split_exit
 expect_idle "testmode split at the end" testmode testmode_split_end
 write_broken testmode testmode_rise_slower
 expect_broken testmode
+
+# Test path offset
+# The 1 mV ripple has a 2 us period, so it averages out over the last 10 us.
+proc write_testoffset {case offset {kick_from 1}} {
+    set rows {}
+    foreach t [uneven 0 60e-6 0.05e-6] {
+        set pad [expr {0.6 + $offset + 0.05 * exp(-$t / 2e-6)
+            + 1e-3 * sin(2 * $::pi * $t / 2e-6)}]
+        set kick [expr {$t >= $kick_from ? 0.9 : 0.0}]
+        lappend rows [list $t $pad 0.6 0.3 0.3004 $kick]
+    }
+    write_table $case testoffset {time pad vref va vb kick} $rows
+}
+write_testoffset testoffset_low -0.7e-3
+write_testoffset testoffset_high 1.3e-3
+write_testoffset testoffset_kick 0.2e-3 55e-6
+
+puts "bench testoffset"
+expect "testoffset pad 0.7 mV low" testoffset testoffset_low {offset_mv -0.7 0.002}
+expect "testoffset pad 1.3 mV high" testoffset testoffset_high {offset_mv 1.3 0.002}
+expect_idle "testoffset kick in the window" testoffset testoffset_kick
+write_broken testoffset testoffset_low
+expect_broken testoffset
+
+# Test path load
+proc write_testload {case shift {dead ""}} {
+    set rows {}
+    foreach t [uneven 0 60e-6 0.05e-6] {
+        set vref [expr {0.6 + $shift + 0.02 * exp(-$t / 3e-6)}]
+        set bare [expr {0.6 + 0.02 * exp(-$t / 3e-6)}]
+        set kicks [dict create dut 0.0 bare 0.0]
+        if {$dead ne "" && $t > 52e-6} {
+            dict set kicks $dead 0.9
+        }
+        lappend rows [list $t $vref $bare 0.3 0.3002 [dict get $kicks dut] \
+            0.31 0.3103 [dict get $kicks bare]]
+    }
+    write_table $case testload \
+        {time vref bare dut_va dut_vb dut_kick bare_va bare_vb bare_kick} $rows
+}
+write_testload testload_high 0.2e-3
+write_testload testload_low -0.45e-3
+write_testload testload_dead_dut 0 dut
+write_testload testload_dead_bare 0 bare
+
+puts "bench testload"
+expect "testload 0.2 mV high" testload testload_high {shift_mv 0.2 0.001}
+expect "testload 0.45 mV low" testload testload_low {shift_mv 0.45 0.001}
+expect_idle "testload kick in the macro" testload testload_dead_dut
+expect_idle "testload kick in the bare copy" testload testload_dead_bare
+write_broken testload testload_high
+expect_broken testload
 
 # HBT unit currents, in the block layout of ngspice's 'show q : ic'
 proc write_units {case q1 q2 {garble ""}} {

@@ -1,0 +1,37 @@
+* testoffset: pad against VREF, test mode on from power-up
+.include ../spice/trema_analog.sp
+.include board.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vdd=1.2
+
+Vsupply supply 0 PWL(0 0 10u {vdd})
+Rsupply supply vdd 2
+
+* untrimmed code 1000
+Xtrim3 trim3 vdd vdd 0 pin
+Xtrim2 trim2 0 vdd 0 pin
+Xtrim1 trim1 0 vdd 0 pin
+Xtrim0 trim0 0 vdd 0 pin
+
+* test mode on, mux on vref
+Xtest test_en vdd vdd 0 pin
+Xsel0 sel0 0 vdd 0 pin
+Xsel1 sel1 0 vdd 0 pin
+
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
+Xload vref 0 vref_load
+Xtester pad 0 tester
+
+.control
+set wr_singlescale
+set wr_vecnames
+save vref pad xdut.va xdut.vb xdut.xstartup.kick
+tran 0.05u 60u
+
+* hand the waveforms to the measurement
+let va = v(xdut.va)
+let vb = v(xdut.vb)
+let kick = v(xdut.xstartup.kick)
+wrdata testoffset.txt pad vref va vb kick
+.endc
+.end

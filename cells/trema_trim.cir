@@ -88,5 +88,5 @@ XMroot1n vref trimt3 node3_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; small gate
 XMroot1p vref trimb3 node3_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; small gate, helps at low VGS
 
 * vref decoupling
-XCvref vref vss cap_cmim w=58u l=58u m=1 ; 5 pF takes the test buffer's entry and exit charge at any allowed load
+XCvref vref vss cap_cmim w=41u l=41u m=1 ; 2.5 pF takes the test buffer's entry and exit charge at any allowed load
 .ends trema_trim

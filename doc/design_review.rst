@@ -54,8 +54,8 @@ First review
      - medium
      - Nothing switched hangs on vg. The buffer mirrors from nbias, a filtered copy of the
        amplifier's bias line, with its enable switches in series on the drain side
-     - ``testmode_excursion`` and ``testmode_recovery`` at every corner: the core holds, but at
-       fast VREF steps 6.4 mV and sits 3.8 mV low in test mode from mux leakage (pending)
+     - ``testmode_excursion``, ``testmode_recovery`` and ``testmode_shift`` at every corner, with
+       vref loaded by gates alone
    * - R8
      - npn13G2 defaults to selft = 1 and stalls at zero current or cold
      - medium
@@ -87,15 +87,15 @@ Second review
    * - C2
      - VREF is a 340 kohm node with no stated load
      - medium
-     - The load is stated as at most 5 pF and no DC current (gate inputs only), and every bench
-       loads vref with 2.2 pF of MIM and two comparator gates
+     - The load is stated as 0.2 to 5 pF of gates and no DC current, and trema_trim holds 2.5 pF
+       on vref. The testmode bench loads vref with the two comparator gates alone, every other
+       bench with 2.2 pF of MIM and the same gates
      - every bench that reads vref
    * - C3
      - Only vref is read through the buffer
      - medium
-     - Buffer input range 0.37 to 0.72 V; testpath reads all four inputs and reports the worst
-     - ``test_path`` and ``test_path_inputs`` at -40 and 105 C at every corner: worst 1.32 mV
-       (fast, -40 C)
+     - Buffer input range 0.37 to 0.72 V; testinputs reads all four inputs and reports the worst
+     - ``test_path`` at every corner, and ``test_path_inputs`` at -40 and 105 C at every corner
    * - C4
      - Clearing a partial key match rejects a correct key after an odd idle run
      - medium

@@ -111,3 +111,89 @@ mux wants PMOS-led switches; that is open.
 The same runs showed that the off switches of channels 1 to 3 load va, vb and vq2 by a few nA at
 fast, 105 C: taking them out moves VREF there by 3.9 mV. This is inside the drift and corner rows
 but is the largest leakage on the core; it is listed for the next round of the mux.
+
+Mux leakage into the core nodes
+-------------------------------
+
+With NMOS in every mux channel, the off switches on va, vb and vq2 and the NMOS clear of the mux
+output each leaked about 10 nA at fast, 105 C (kit model), so VREF moved by 3.9 mV when they were
+taken out, and sat 3.8 mV low through test mode. An operating point of single devices at ff,
+105 C gives 9.9 nA for an off NMOS of 0.5 um by 0.5 um at 0.6 V, and 44 pA for an off PMOS of
+2 um by 0.13 um with its gate at 1.32 V.
+
+Fix: every channel is one PMOS with its n-well on vdd, and the NMOS halves and the output clear
+are gone. While test_en is low the decoder holds channel 0 on, so the mux output and the buffer
+gate rest on vref and nothing changes on vref when test mode is entered with vref selected. The
+PMOS passes the lowest input (vq2, about 0.37 V at fast, 105 C) in weak inversion, which is enough
+because its only load is a gate. The testload bench compares VREF of the macro with a copy of the
+same blocks without the mux and the buffer, each from its own start-up, with test mode off and
+vq2 selected. It reads 0.012 and 0.017 mV at tt (-40 and 105 C) and 0.026 mV at fast, 105 C
+(`signoff sim signoff/trema.toml testload --corner tt` and `--corner fast`, schematic). VREF in
+test mode moves by 0.001 mV at tt and 0.008 mV at fast against its level before entry (testmode
+bench).
+
+Test buffer offset
+------------------
+
+Eight mismatch samples of the testpath bench at tt read the pad 1.3 to 10.4 mV away from VREF.
+The 2 um2 input pair gave about 3.9 mV sigma, and the mismatch of the PMOS load and of the two
+tails flowed through the 1 Mohm degeneration for about 4 mV more.
+
+Fix: the pair is 20 um by 6 um (120 um2 a side) in weak inversion on one tail of 0.45 uA, with no
+degeneration. The PMOS load is 8 um by 10 um near 0.1 V overdrive, which is as strong as the
+headroom at a 0.72 V input and 1.08 V allows, so its share is about a quarter of the pair's. The
+output stage sinks 2.7 uA, and a 6 pF Miller capacitor with a 40 kohm zero resistor holds the
+phase margin into 20 pF. The testoffset bench runs the macro with test mode on from power-up and
+reads the pad against VREF over the last 10 us. Over 40 samples at tt the offset is -0.12 mV mean
+and 0.52 mV sigma, from -1.34 to +0.89 mV (`signoff sim signoff/trema.toml testoffset --corner tt
+--samples 40`, schematic).
+
+Bias line kicks from large current sources
+------------------------------------------
+
+The first cut of the rebuilt buffer copied nbias into a tail of 1 um by 20 um and a sink of
+6 um by 20 um (each in two devices of 10 um length). On entry and exit VREF rang at about
+100 kHz for 20 us, and the testmode bench read 6.02 mV at tt and 8.41 mV at fast. The channel
+charge of those long copies changes when their drain switches close, and it reaches the
+amplifier's bias through nbias, so the whole core loop rings.
+
+Fix: the copies keep the diode's aspect ratio at a small area (tail 0.5 um by 10 um, sink
+1.5 um by 5 um), which carry the same currents. The testmode bench then read 2.59 mV at tt and
+3.01 mV at fast with 2.2 pF on vref, and the ringing was gone.
+
+Entry and exit charge at the smallest VREF load
+-----------------------------------------------
+
+The testmode bench loaded vref with 2.2 pF, while the port allows any gate load. With only the two
+comparator gates (about 0.2 pF, vref_gates in benches/board.inc) the entry and exit steps of the
+rebuilt test path were 9.78 mV at tt and 10.57 mV at fast. They come from the channel charge of the
+120 um2 input device and the overlap charge of its drain, which vref supplies when the tail
+switches on and takes back when it switches off.
+
+Fix: trema_trim holds a 2.5 pF MIM capacitor on vref. At the gate load alone the testmode bench
+reads 2.15 mV at tt and 2.49 mV at fast. A 5 pF capacitor gave 1.25 and 1.42 mV, but it delayed
+start-up at slow from 24.2 us to 37.8 us (startup bench, 1.08 V). With 2.5 pF the slow start-up
+takes 31.0 us. Without the capacitor the new mux and buffer leave it at 24.3 us, so the delay is
+the capacitor's and not the larger buffer gate's. Note that the capacitor low-passes the fast
+rise of VREF, which is why it costs more time than its own time constant of about 1 us.
+
+Buffer still slewing in the testpath window
+-------------------------------------------
+
+The shortened testpath deck entered test mode at 40 us and read the pad from 56 to 70 us. At slow
+it read 22.9 mV, because the pad had not yet reached VREF. On entry the first stage must first
+pull the output gate down from vdd through the Miller capacitor, and then the pad slews at about
+0.05 V/us (the tail current over the Miller capacitor). At slow the pad reaches VREF about 22 us
+after entry.
+
+Fix: testpath and testinputs enter test mode at 30 us, after start-up, and read VREF from 56 to
+70 us or later. testpath then reads 0.22 mV at slow.
+
+Core not running at fast, -40 C
+-------------------------------
+
+At fast, -40 C the testinputs and testload benches find the start-up's kick toggling and vb
+about 40 mV off va for the whole run, so they print no figure. The same happens with the previous
+mux, buffer and trim cells, so the cause lies in the reference loop and its start-up, not in the
+test path. Because the kick toggles at about 1 MHz, these runs take about 4 to 5 minutes, where
+the same decks take under a minute at the other corners and temperatures.

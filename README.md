@@ -37,10 +37,10 @@ common-centroid array with a dummy ring of 64 more units, so that the HBT area s
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V core supply and ground |
-| vref | output | 600 mV reference. Load: MOS gates and at most 5 pF, no DC current. A switched-capacitor ADC input needs its own buffer, because the node's source resistance is about 340 kohm |
+| vref | output | 600 mV reference. Load: MOS gates of 0.2 to 5 pF (the brown-out comparator's input at least), no DC current. The macro holds 2.5 pF on vref itself. A switched-capacitor ADC input needs its own buffer, because the node's source resistance is about 340 kohm |
 | trim3..trim0 | input | Static trim code, 1000 untrimmed, one code about 0.5 % of VREF |
 | test_en | input | Test mode: mux and buffer on |
-| sel1, sel0 | input | Mux input: 0 vref, 1 va (VBE1), 2 vb, 3 vq2 (VBE2) |
+| sel1, sel0 | input | Mux input: 0 vref, 1 va (VBE1), 2 vb, 3 vq2 (VBE2). Set 0 before test_en falls |
 | pad | output | Buffered test node, high impedance when test_en is low |
 
 The IP trema adds the test-mode controller tmctl, which is not built yet.
@@ -102,10 +102,25 @@ and in each of the 40 samples their collector currents at one fixed bias spread 
 steadier than that of 25, as it should be for independent draws.
 
 Not built yet, and so not measured: the real-number model, the test-mode controller tmctl and its
-flow, the layout of trema_core and the planted faults (see signoff/pending). Known limits of the
-test path, seen in block runs and not yet rows: at fast and 105 C each off NMOS switch of the mux
-leaks about 10 nA (kit model), which moves VREF by a few mV while the mux output changes level;
-see doc/failures.rst.
+flow, the layout of trema_core and the planted faults (see signoff/pending).
+
+## Test path
+
+The mux passes each input through one PMOS, because an off NMOS of the kit leaks about 10 nA at
+fast and 105 C. While test_en is low, channel 0 stays on, so the buffer's input rests on vref and
+test mode can be entered with vref selected without disturbing it. When test mode is left with
+another input selected, channel 0 closes again and the buffer input shares its charge with vref,
+so you should return sel to 0 before test_en falls. The pad reaches VREF about 22 us after entry
+at slow, because the buffer slews at about 0.05 V/us into 20 pF.
+
+| Test-path row (own rows) | Bench | Limit |
+|---|---|---|
+| VREF with against without the test path, test mode off, -40 and 105 C | testload | at most 0.3 mV |
+| VREF settled in test mode against VREF before entry | testmode | at most 0.5 mV |
+| Pad against VREF, sigma of 40 mismatch samples at tt | testoffset | at most 1 mV |
+| Pad against each mux input, -40 and 105 C | testinputs | at most 5 mV |
+| VREF step on entering or leaving test mode, vref loaded by gates alone | testmode | at most 6 mV |
+| VREF back within 0.5 mV after the step | testmode | at most 20 us |
 
 The whole `signoff run` took 18 min 46 s on 8 cores (1125 s in its spec group), and `.ci/run`
 on a clean clone with an empty HOME took 18 min 18 s. The longest

@@ -1,4 +1,4 @@
-* testoffset: pad against VREF, test mode on from power-up
+* testoffset: pad against VREF after test-mode entry
 .include ../spice/trema_analog.sp
 .include board.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -13,8 +13,9 @@ Xtrim2 trim2 0 vdd 0 pin
 Xtrim1 trim1 0 vdd 0 pin
 Xtrim0 trim0 0 vdd 0 pin
 
-* test mode on, mux on vref
-Xtest test_en vdd vdd 0 pin
+* test mode from 30 us, after start-up, mux on vref
+Vtest test_level 0 PWL(0 0 30u 0 30.001u {vdd})
+Xtest test_en test_level vdd 0 pin
 Xsel0 sel0 0 vdd 0 pin
 Xsel1 sel1 0 vdd 0 pin
 

@@ -197,3 +197,16 @@ about 40 mV off va for the whole run, so they print no figure. The same happens 
 mux, buffer and trim cells, so the cause lies in the reference loop and its start-up, not in the
 test path. Because the kick toggles at about 1 MHz, these runs take about 4 to 5 minutes, where
 the same decks take under a minute at the other corners and temperatures.
+
+A mismatch sample that crawls through start-up
+----------------------------------------------
+
+In the 40-sample runs of testoffset at tt one sample takes about 280 s, where every other sample
+takes 10 to 21 s with about the same number of output points, so ngspice is rejecting steps. With
+test mode held on from power-up it was sample 36 (279 s). With test mode entered at 30 us,
+sample 36 runs in 14 s and gives the same offset (0.168 mV), but sample 13 takes 288 s. A run of
+sample 13 up to 25 us, before test mode is entered, takes 3 min 35 s on its own. Taking either the
+mux and buffer or the 2.5 pF vref capacitor out of that run brings it down to 26 to 29 s, and
+neither is switching at that time, so this is a numerical trap of the netlist in ngspice rather
+than a circuit fault. It is not fixed. The testoffset deck enters test mode at 30 us, after
+start-up, as the tester does.

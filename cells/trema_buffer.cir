@@ -8,6 +8,7 @@ XMinn n2 pad tail vss sg13_lv_nmos w=20u l=6u ng=2 m=1 ; matches XMinp
 * tail source and enable switch
 XMsw tail en ts vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ; drain side switch keeps nbias quiet
 XMtail ts nbias vss vss sg13_lv_nmos w=0.5u l=10u ng=1 m=1 ; bias diode's w/l at a small area, so its channel charge barely kicks nbias
+XCbias nbias vss cap_cmim w=22u l=22u m=1 ; 0.73 pF restores the gate load that the amplifier's bias filter had with larger copies
 
 * mirror load
 XMloadd n2 n2 vdd vdd sg13_lv_pmos w=8u l=10u ng=1 m=1 ; 80 um2, near 0.1 V overdrive leaves headroom at 0.72 V input

@@ -161,6 +161,13 @@ Fix: the copies keep the diode's aspect ratio at a small area (tail 0.5 um by 10
 1.5 um by 5 um), which carry the same currents. The testmode bench then read 2.59 mV at tt and
 3.01 mV at fast with 2.2 pF on vref, and the ringing was gone.
 
+The smaller copies also took about 0.8 pF of gate off nbias, which the amplifier's bias filter
+had counted on. The psrr bench at slow moved from 37.70 dB and 0.486 % vg tracking (previous
+cells) to 37.35 dB and 0.498 %, against the own limit of 0.5 %. A 0.73 pF MIM capacitor from nbias
+to vss in trema_buffer brings it to 37.45 dB and 0.494 % (`signoff sim signoff/trema.toml psrr
+--corner slow`, schematic) and shortens the recovery after test-mode entry at fast from 6.3 to
+3.2 us. The rest of the difference is not traced yet.
+
 Entry and exit charge at the smallest VREF load
 -----------------------------------------------
 

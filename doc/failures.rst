@@ -143,10 +143,10 @@ Fix: the pair is 20 um by 6 um (120 um2 a side) in weak inversion on one tail of
 degeneration. The PMOS load is 8 um by 10 um near 0.1 V overdrive, which is as strong as the
 headroom at a 0.72 V input and 1.08 V allows, so its share is about a quarter of the pair's. The
 output stage sinks 2.7 uA, and a 6 pF Miller capacitor with a 40 kohm zero resistor holds the
-phase margin into 20 pF. The testoffset bench runs the macro with test mode on from power-up and
-reads the pad against VREF over the last 10 us. Over 40 samples at tt the offset is -0.12 mV mean
-and 0.52 mV sigma, from -1.34 to +0.89 mV (`signoff sim signoff/trema.toml testoffset --corner tt
---samples 40`, schematic).
+phase margin into 20 pF. The testoffset bench enters test mode after start-up and reads the pad
+against VREF over the last 10 us. Over 40 samples at tt the offset is -0.10 mV mean and 0.53 mV
+sigma, from -1.40 to +0.80 mV (`signoff sim signoff/trema.toml testoffset --corner tt --samples 40`,
+schematic).
 
 Bias line kicks from large current sources
 ------------------------------------------
@@ -180,7 +180,7 @@ switches on and takes back when it switches off.
 Fix: trema_trim holds a 2.5 pF MIM capacitor on vref. At the gate load alone the testmode bench
 reads 2.15 mV at tt and 2.49 mV at fast. A 5 pF capacitor gave 1.25 and 1.42 mV, but it delayed
 start-up at slow from 24.2 us to 37.8 us (startup bench, 1.08 V). With 2.5 pF the slow start-up
-takes 31.0 us. Without the capacitor the new mux and buffer leave it at 24.3 us, so the delay is
+takes 31.0 us, and 32.2 us once the nbias capacitor of trema_buffer is in. Without the capacitor the new mux and buffer leave it at 24.3 us, so the delay is
 the capacitor's and not the larger buffer gate's. Note that the capacitor low-passes the fast
 rise of VREF, which is why it costs more time than its own time constant of about 1 us.
 
@@ -216,4 +216,5 @@ sample 13 up to 25 us, before test mode is entered, takes 3 min 35 s on its own.
 mux and buffer or the 2.5 pF vref capacitor out of that run brings it down to 26 to 29 s, and
 neither is switching at that time, so this is a numerical trap of the netlist in ngspice rather
 than a circuit fault. It is not fixed. The testoffset deck enters test mode at 30 us, after
-start-up, as the tester does.
+start-up, as the tester does. Once the 0.73 pF nbias capacitor was added, the slowest of 40
+samples took 73 s and the whole run 373 s on two cores.

@@ -37,7 +37,7 @@ Xbareload bare 0 vref_load
 set wr_singlescale
 set wr_vecnames
 save vref bare xdut.va xdut.vb xdut.xstartup.kick va vb xstartup.kick
-tran 0.05u 60u
+tran 0.05u 80u
 
 * hand the waveforms to the measurement
 let dut_va = v(xdut.va)

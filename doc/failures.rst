@@ -218,3 +218,11 @@ neither is switching at that time, so this is a numerical trap of the netlist in
 than a circuit fault. It is not fixed. The testoffset deck enters test mode at 30 us, after
 start-up, as the tester does. Once the 0.73 pF nbias capacitor was added, the slowest of 40
 samples took 73 s and the whole run 373 s on two cores.
+
+Load bench read before both copies settled
+------------------------------------------
+
+After the nbias capacitor was added, testload at slow, 105 C read 0.166 mV. The macro's VREF came
+up about 2 us later than that of the bare copy and was still 0.03 mV apart at the end of the
+60 us run, so the last 10 us held start-up, not load. The deck now runs for 80 us and reads
+0.015 mV there.

@@ -28,7 +28,10 @@ XMgatem0 gatem0 slow0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast 
 XMgatepa0 gateb0 fast0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 XMgatepb0 gateb0 slow0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 * channel 0 switch
-XMpass0 out gateb0 in0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos alone, an off nmos leaks nA at ff, 105 C
+XMdrvn0 gate0 gateb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives one small nmos
+XMdrvp0 gate0 gateb0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
+XMpassp0 out gateb0 in0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; carries the upper inputs, off it leaks pA
+XMpassn0 out gate0 in0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; small, helps at 0.37 V; off, its gate sits 0.37 V or more below both ends
 
 * channel 1 decode
 XMdecna1 dec1 en deca1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; three high stack
@@ -49,7 +52,10 @@ XMgatem1 gatem1 slow1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast 
 XMgatepa1 gateb1 fast1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 XMgatepb1 gateb1 slow1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 * channel 1 switch
-XMpass1 out gateb1 in1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos alone, an off nmos leaks nA at ff, 105 C
+XMdrvn1 gate1 gateb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives one small nmos
+XMdrvp1 gate1 gateb1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
+XMpassp1 out gateb1 in1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; carries the upper inputs, off it leaks pA
+XMpassn1 out gate1 in1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; small, helps at 0.37 V; off, its gate sits 0.37 V or more below both ends
 
 * channel 2 decode
 XMdecna2 dec2 en deca2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; three high stack
@@ -70,7 +76,10 @@ XMgatem2 gatem2 slow2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast 
 XMgatepa2 gateb2 fast2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 XMgatepb2 gateb2 slow2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 * channel 2 switch
-XMpass2 out gateb2 in2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos alone, an off nmos leaks nA at ff, 105 C
+XMdrvn2 gate2 gateb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives one small nmos
+XMdrvp2 gate2 gateb2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
+XMpassp2 out gateb2 in2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; carries the upper inputs, off it leaks pA
+XMpassn2 out gate2 in2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; small, helps at 0.37 V; off, its gate sits 0.37 V or more below both ends
 
 * channel 3 decode
 XMdecna3 dec3 en deca3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; three high stack
@@ -91,6 +100,9 @@ XMgatem3 gatem3 slow3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; nand of fast 
 XMgatepa3 gateb3 fast3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 XMgatepb3 gateb3 slow3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; parallel pull-up
 * channel 3 switch
-XMpass3 out gateb3 in3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; pmos alone, an off nmos leaks nA at ff, 105 C
+XMdrvn3 gate3 gateb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; drives one small nmos
+XMdrvp3 gate3 gateb3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; twice nmos to balance edges
+XMpassp3 out gateb3 in3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; carries the upper inputs, off it leaks pA
+XMpassn3 out gate3 in3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ; small, helps at 0.37 V; off, its gate sits 0.37 V or more below both ends
 
 .ends trema_mux

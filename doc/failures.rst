@@ -121,16 +121,19 @@ taken out, and sat 3.8 mV low through test mode. An operating point of single de
 105 C gives 9.9 nA for an off NMOS of 0.5 um by 0.5 um at 0.6 V, and 44 pA for an off PMOS of
 2 um by 0.13 um with its gate at 1.32 V.
 
-Fix: every channel is one PMOS with its n-well on vdd, and the NMOS halves and the output clear
-are gone. While test_en is low the decoder holds channel 0 on, so the mux output and the buffer
-gate rest on vref and nothing changes on vref when test mode is entered with vref selected. The
-PMOS passes the lowest input (vq2, about 0.37 V at fast, 105 C) in weak inversion, which is enough
-because its only load is a gate. The testload bench compares VREF of the macro with a copy of the
+Fix: the output clear is gone, and while test_en is low the decoder holds channel 0 on, so the
+mux output and the buffer gate rest on vref and nothing changes on vref when test mode is entered
+with vref selected. The leakage came from NMOS switches whose gate sat at their source (the output
+cleared to vss). Now every input and the output lie at 0.37 V or more, so an off NMOS has its gate
+at least 0.37 V below both ends and leaks orders of magnitude less. A first cut with one PMOS a
+channel and no NMOS gave the same figures; the NMOS halves were kept small (0.3 um by 0.13 um) so
+that each channel stays a transmission gate that helps at the lowest input (vq2, about 0.37 V at
+fast, 105 C). The testload bench compares VREF of the macro with a copy of the
 same blocks without the mux and the buffer, each from its own start-up, with test mode off and
-vq2 selected. It reads 0.012 and 0.017 mV at tt (-40 and 105 C) and 0.026 mV at fast, 105 C
-(`signoff sim signoff/trema.toml testload --corner tt` and `--corner fast`, schematic). VREF in
-test mode moves by 0.001 mV at tt and 0.008 mV at fast against its level before entry (testmode
-bench).
+vq2 selected. With the transmission gates it reads 0.0015 and 0.017 mV at tt (-40 and 105 C) and 0.026 mV
+at fast, 105 C (`signoff sim signoff/trema.toml testload --corner tt,slow` and `--corner fast
+--at temp=105`, schematic). VREF in test mode moves by 0.001 mV at tt and 0.008 mV at fast against
+its level before entry (testmode bench).
 
 Test buffer offset
 ------------------

@@ -106,9 +106,11 @@ flow, the layout of trema_core and the planted faults (see signoff/pending).
 
 ## Test path
 
-The mux passes each input through one PMOS, because an off NMOS of the kit leaks about 10 nA at
-fast and 105 C. While test_en is low, channel 0 stays on, so the buffer's input rests on vref and
-test mode can be entered with vref selected without disturbing it. When test mode is left with
+The mux is a transmission gate a channel. While test_en is low, channel 0 stays on, so the mux
+output and the buffer's input rest on vref and test mode can be entered with vref selected without
+disturbing it. Every input lies at 0.37 V or more, so the gate of an off NMOS sits at least 0.37 V
+below both of its ends and leaks nothing worth naming, where an off NMOS with its gate at its
+source leaks about 10 nA at fast and 105 C. When test mode is left with
 another input selected, channel 0 closes again and the buffer input shares its charge with vref,
 so you should return sel to 0 before test_en falls. The pad reaches VREF about 22 us after entry
 at slow, because the buffer slews at about 0.05 V/us into 20 pF.

@@ -31,11 +31,11 @@ XR4S13 tap14 tap13 vss rppd w=1u l=6.35u m=1 b=0    ; 1.71k step
 XR4S14 tap15 tap14 vss rppd w=1u l=6.35u m=1 b=0    ; 1.71k step
 XR4T r4top tap15 vss rppd w=1u l=6.35u m=1 b=0      ; 1.71k above tap 15
 
-* amplifier input pair with dummies
-XM1 nd1 va ntail vss sg13_lv_nmos w=35u l=10u ng=1 m=1    ; 350 um2, Vos 0.3 mV sigma
-XM2 nd2 vb ntail vss sg13_lv_nmos w=35u l=10u ng=1 m=1    ; matched to XM1
-XMD1 vss vss vss vss sg13_lv_nmos w=35u l=10u ng=1 m=1    ; end dummy
-XMD2 vss vss vss vss sg13_lv_nmos w=35u l=10u ng=1 m=1    ; end dummy
+* amplifier input pair with dummies, four 8.75 um fingers a device
+XM1 nd1 va ntail vss sg13_lv_nmos w=35u l=10u ng=4 m=1    ; 350 um2, Vos 0.3 mV sigma
+XM2 nd2 vb ntail vss sg13_lv_nmos w=35u l=10u ng=4 m=1    ; matched to XM1
+XMD1 vss vss vss vss sg13_lv_nmos w=35u l=10u ng=4 m=1    ; end dummy
+XMD2 vss vss vss vss sg13_lv_nmos w=35u l=10u ng=4 m=1    ; end dummy
 
 * wire loads
 XCW1 va vss cparasitic C=60f                        ; array and R2A routing

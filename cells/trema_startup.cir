@@ -19,5 +19,5 @@ XMI2P kick sensebar vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1   ; long, low cro
 XMI2N kick sensebar vss vss sg13_lv_nmos w=0.15u l=4u ng=1 m=1   ; long, low crowbar current
 
 * pull-down on vg
-XMK vg kick vss vss sg13_lv_nmos w=0.15u l=4u ng=1 m=1   ; a few uA, brings vg down without overshoot
+XMK vg kick vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1  ; about 1 uA: slow enough on vg that the replica releases before va passes its working value
 .ends

@@ -27,6 +27,8 @@ set wr_vecnames
 save vref vdd xdut.va xdut.vb xdut.xstartup.kick
 save @n.xdut.xmirror.xma.nsg13_lv_pmos[vds] @n.xdut.xmirror.xma.nsg13_lv_pmos[vdss]
 save @n.xdut.xmirror.xmb.nsg13_lv_pmos[vds] @n.xdut.xmirror.xmb.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
 tran 0.05u 110u
 
 * hand the waveforms to the measurement, PSP gives magnitudes for the PMOS legs
@@ -37,6 +39,11 @@ let sda = @n.xdut.xmirror.xma.nsg13_lv_pmos[vds]
 let ssa = @n.xdut.xmirror.xma.nsg13_lv_pmos[vdss]
 let sdb = @n.xdut.xmirror.xmb.nsg13_lv_pmos[vds]
 let ssb = @n.xdut.xmirror.xmb.nsg13_lv_pmos[vdss]
-wrdata lowv.txt vref va vb kick vdd sda ssa sdb ssb
+* the amplifier's input pair, NMOS
+let pd1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[vds]
+let ps1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+let pd2 = @n.xdut.xcore.xm2.nsg13_lv_nmos[vds]
+let ps2 = @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
+wrdata lowv.txt vref va vb kick vdd sda ssa sdb ssb pd1 ps1 pd2 ps2
 .endc
 .end

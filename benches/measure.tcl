@@ -433,7 +433,7 @@ proc measure_psrr {path} {
 }
 
 proc measure_lowv {path} {
-    set data [read_columns $path {time vref va vb kick vdd sda ssa sdb ssb}]
+    set data [read_columns $path {time vref va vb kick vdd sda ssa sdb ssb pd1 ps1 pd2 ps2}]
     set time [dict get $data time]
     check_rising $time time
     set vref [dict get $data vref]
@@ -454,6 +454,10 @@ proc measure_lowv {path} {
         [difference [dict get $data sda] [dict get $data ssa]] $from $step]
     set headroom_b [window_mean $time \
         [difference [dict get $data sdb] [dict get $data ssb]] $from $step]
+    set pair_1 [window_mean $time \
+        [difference [dict get $data pd1] [dict get $data ps1]] $from $step]
+    set pair_2 [window_mean $time \
+        [difference [dict get $data pd2] [dict get $data ps2]] $from $step]
 
     set low_reason [working_reason $time $data $from $step "before the step"]
     set high_reason [working_reason $time $data $tail $end "in the last 10 us"]
@@ -468,6 +472,7 @@ proc measure_lowv {path} {
     lappend figures started $started
     if {$started} {
         lappend figures headroom_mv [expr {min($headroom_a, $headroom_b) * 1e3}]
+        lappend figures pair_headroom_mv [expr {min($pair_1, $pair_2) * 1e3}]
     }
     if {$started && $high_reason eq ""} {
         lappend figures line_mv [expr {abs($low_mean - $high_mean) * 1e3}]

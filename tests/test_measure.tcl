@@ -352,7 +352,7 @@ write_broken psrr psrr_peaks
 expect_broken psrr
 
 # Low supply
-proc write_lowv {case leg_a leg_b {bad_low 0} {bad_high 0} {step 1}} {
+proc write_lowv {case leg_a leg_b {bad_low 0} {bad_high 0} {step 1} {pair_1 0.090} {pair_2 0.110}} {
     set times [join_grids [uneven 0 100e-6 0.3e-6] [uniform 49.9e-6 50.2e-6 0.01e-6]]
     set rows {}
     foreach t $times {
@@ -371,25 +371,28 @@ proc write_lowv {case leg_a leg_b {bad_low 0} {bad_high 0} {step 1}} {
         set sdb [expr {$early ? 0.05 : 0.25}]
         set kick [expr {$bad_low && $t > 45e-6 && $t < 46e-6 ? 0.3 : 0.0}]
         set vb [expr {$bad_high && $t > 95e-6 ? 0.31 : 0.3}]
+        # the input pair's drains start low too, and its margin is read before the step
+        set pd [expr {$early ? 0.02 : 0.2}]
         lappend rows [list $t $vref 0.3 $vb $kick $vdd \
-            $sda [expr {0.25 - $leg_a}] $sdb [expr {0.25 - $leg_b}]]
+            $sda [expr {0.25 - $leg_a}] $sdb [expr {0.25 - $leg_b}] \
+            $pd [expr {0.2 - $pair_1}] $pd [expr {0.2 - $pair_2}]]
     }
-    write_table $case lowv {time vref va vb kick vdd sda ssa sdb ssb} $rows
+    write_table $case lowv {time vref va vb kick vdd sda ssa sdb ssb pd1 ps1 pd2 ps2} $rows
 }
 write_lowv lowv_b_smaller 0.120 0.080
-write_lowv lowv_a_smaller 0.070 0.095
+write_lowv lowv_a_smaller 0.070 0.095 0 0 1 0.130 0.085
 write_lowv lowv_idle 0.120 0.080 1 0
 write_lowv lowv_idle_high 0.120 0.080 0 1
 write_lowv lowv_no_step 0.120 0.080 0 0 0
 
 puts "bench lowv"
 expect "lowv leg b smaller" lowv lowv_b_smaller \
-    {started 1 0 line_mv 1.2 0.001 headroom_mv 80.0 0.001}
+    {started 1 0 line_mv 1.2 0.001 headroom_mv 80.0 0.001 pair_headroom_mv 90.0 0.001}
 expect "lowv leg a smaller" lowv lowv_a_smaller \
-    {started 1 0 line_mv 1.2 0.001 headroom_mv 70.0 0.001}
+    {started 1 0 line_mv 1.2 0.001 headroom_mv 70.0 0.001 pair_headroom_mv 85.0 0.001}
 expect_idle "lowv kick before step" lowv lowv_idle {started 0 0}
 expect_idle "lowv split at the end" lowv lowv_idle_high \
-    {started 1 0 headroom_mv 80.0 0.001}
+    {started 1 0 headroom_mv 80.0 0.001 pair_headroom_mv 90.0 0.001}
 expect_error "lowv no supply step" lowv lowv_no_step
 write_broken lowv lowv_b_smaller
 expect_broken lowv

@@ -1,5 +1,5 @@
 * trema_startup
-.subckt trema_startup vdd vss vg va
+.subckt trema_startup vdd vss vg va nd2
 
 * replica sense
 XQS sense va vss vss npn13G2 Nx=10 selft=0                ; 10 units, about 340 nA when running
@@ -19,5 +19,9 @@ XMI2P kick sensebar vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1   ; long, low cro
 XMI2N kick sensebar vss vss sg13_lv_nmos w=0.15u l=4u ng=1 m=1   ; long, low crowbar current
 
 * pull-down on vg
-XMK vg kick vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1  ; about 1 uA: slow enough on vg that the replica releases before va passes its working value
+XMK vg kick vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1  ; about 1 uA, slow enough on vg that the replica releases before va passes its working value
+
+* hold the amplifier's second stage off while the pull-down is on, so that the amplifier never drives vg up
+* against it and is not left saturated when it lets go; off, it leaks under 1 fA into nd2
+XMKP nd2 sensebar vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 ; a few uA, beats the first stage's 0.1 uA
 .ends

@@ -14,7 +14,7 @@ xcore vss va vb vq2 r4top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap1
 + nd1 nd2 ntail trema_core
 xmirror vdd vg va vb r4top ibias trema_mirror
 xamp vdd vss ibias nd1 nd2 ntail vg nbias trema_amp
-xstartup vdd vss vg va trema_startup
+xstartup vdd vss vg va nd2 trema_startup
 
 * static trim
 xtrim vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15

@@ -111,3 +111,33 @@ mux wants PMOS-led switches; that is open.
 The same runs showed that the off switches of channels 1 to 3 load va, vb and vq2 by a few nA at
 fast, 105 C: taking them out moves VREF there by 3.9 mV. This is inside the drift and corner rows
 but is the largest leakage on the core; it is listed for the next round of the mux.
+
+No start at 1.32 V and cold: the start-up and the amplifier fought
+------------------------------------------------------------------
+
+At -40 C with a 10 us ramp to 1.32 V the reference did not start at any process (vref bench,
+signoff sim at slow, tt and fast with --at vdd=1.32): the kick toggled about once a microsecond to
+the end of the run and VREF wandered between 0.39 and 0.50 V. Probe runs that saved vg, nd1,
+nd2, ntail, sense and kick showed the cycle. The pull-down (0.15 um by 4 um, gate at vdd) moved
+vg at about 1 V/us, faster than the replica's sense node could follow, so va passed its working
+value (vb - va +5 to +18 mV) before the kick let go. All that time the amplifier was driving vg
+up against the pull-down: its first stage slews nd2 at only Itail / Cc, about 0.1 V/us, so nd2
+followed vg through Cc and XM6 acted as a diode on vg. At the release XM6 carried the whole
+pull-down current, vg ran up by about 0.15 V in 0.4 us, to 0.80 V, and the core fell below the
+HBT turn-on, where vb - va is a fraction of a millivolt and the amplifier has nothing to act on;
+va reached 0.49 V and the kick fired again. At 1.32 V the kick and the replica's stacked load are
+about twice as strong as at 1.08 V, which is why 1.08 and 1.2 V started.
+
+Runs that changed one thing: a replica three times larger (release 22 mV lower) and a kick that
+lets go slowly (0.3 pF on its gate, weak pull-down) still cycled; a weaker kick (l = 10 um)
+started at every process at 1.32 V, -40 C, but only because the amplifier woke up in time. With
+a larger first-stage load (6 um by 30 um) or a narrower pair (10 um by 35 um), the same weak kick
+could not beat XM6 at all: the pair is off at the start, nd2 stays low with vg, and the kick held
+vg near 0.52 V with va at 0.1 V to the end of the run.
+
+Fix: the start-up now also drives a PMOS (0.15 um by 1 um) from vdd to nd2 with sensebar, so the
+second stage is held off while the pull-down is on, and the pull-down is l = 10 um. The amplifier
+is never driving vg against the kick and is not saturated when it lets go. trema_startup has a
+fifth port, nd2, wired in trema_analog and in the loop and bufloop benches. Probe runs of the
+whole circuit: one kick at every point of slow, tt and fast at 1.32 V and -40 and 105 C, at
+1.08 V at each corner's temperature and at tt 1.2 V, settled in 14 to 26 us.

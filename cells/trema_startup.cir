@@ -2,7 +2,9 @@
 .subckt trema_startup vdd vss vg va nd2
 
 * replica sense
-XQS sense va vss vss npn13G2 Nx=10 selft=0                ; 10 units, about 340 nA when running
+XQS sense va vss vss npn13G2 Nx=10 selft=0                ; three devices of 10 units, about 1 uA when running, so
+XQS2 sense va vss vss npn13G2 Nx=10 selft=0               ; that the release comes about 20 mV below va's working value
+XQS3 sense va vss vss npn13G2 Nx=10 selft=0               ; and the pull-down lets go before the current overshoots
 XML1 sense vss load1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load, about 80 nA, fast to charge
 XML2 load1 vss load2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
 XML3 load2 vss load3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load

@@ -141,3 +141,33 @@ is never driving vg against the kick and is not saturated when it lets go. trema
 fifth port, nd2, wired in trema_analog and in the loop and bufloop benches. Probe runs of the
 whole circuit: one kick at every point of slow, tt and fast at 1.32 V and -40 and 105 C, at
 1.08 V at each corner's temperature and at tt 1.2 V, settled in 14 to 26 us.
+
+The longer R4 leg below (four times the gate area on vg) brought the cycle back in a new form at
+fast, 1.32 V, -40 C: the kick still let go with va just past its working value, and with nd2 at
+vdd the amplifier then needed about 3 us to bring XM6 back on, while XM7 pulled vg down; VREF
+overshot to 1.1 V and the core fell back below the turn-on (62 kicks in 100 us; 14 at tt). A
+replica of three 10-unit HBTs (XQS, XQS2, XQS3, each its own draw) moves the release about
+VT ln 3, 20 mV at -40 C, below va's working value, and gave one kick at all 12 probe points
+(slow, tt, fast at 1.32 V and -40 and 105 C, at 1.08 V and -40, 27 and 105 C, tt at 1.2 V),
+settled in 19 to 30 us. The replicas take about three times the base current from va, which
+moved VREF by -2 to -3 mV.
+
+Supply rejection at fast: the R4 leg's output conductance
+--------------------------------------------------------
+
+The psrr row missed at slow (37.7 dB) and fast (35.3 dB) at 1.08 V. Probe runs (operating point
+from the circuit's own start-up, then the DC gain of each node to vdd) at ff, 105 C, 1.08 V:
+VREF 13.7 mV/V, va 0.72 mV/V, vb 1.08 mV/V, so the amplifier's error moved by 0.36 mV/V (about
+2.2 mV/V of VREF, through the 6.1 gain from its input to VREF) and the rest came from the R4 leg's
+current moving against legs A and B. The R4 leg sits at a lower VSD (r4top 0.62 V against va
+0.44 V at 105 C). A copy of the deck without xmux and xbuffer gave 12.8 mV/V, so the test path
+took about 1 mV/V (7 %) of the slope at fast.
+
+One change at a time at ff, 105 C, 1.08 V (VREF slope): the R4 leg as three series devices of
+15 um by 10 um, 9.8 mV/V (VREF at tt moved to 594.0 mV, at the edge of its row); all four legs
+so, 10.5 mV/V; the R4 leg as four series devices of 20 um by 10 um (two fingers), 8.2 mV/V, with
+VREF within 0.3 mV of before; five of 25 um by 10 um, 9.3 mV/V. The four-device leg is kept. At
+tt, 1.08 V it gives 3.6 mV/V and at slow 0.08 mV/V. The slow corner had already moved from 37.7
+to 47.1 dB with the re-entered devices of the first commit of this round (the input pair in
+four 8.75 um fingers sits at a lower ntail, 0.450 in place of 0.482 V at slow, which gives the
+pair 40 mV more drain headroom and the first stage its gain back at the bottom of the supply).

@@ -5,14 +5,22 @@
 XQS sense va vss vss npn13G2 Nx=10 selft=0                ; three devices of 10 units, about 1 uA when running, so
 XQS2 sense va vss vss npn13G2 Nx=10 selft=0               ; that the release comes about 20 mV below va's working value
 XQS3 sense va vss vss npn13G2 Nx=10 selft=0               ; and the pull-down lets go before the current overshoots
-XML1 sense vss load1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load, about 80 nA, fast to charge
-XML2 load1 vss load2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML3 load2 vss load3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML4 load3 vss load4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML5 load4 vss load5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML6 load5 vss load6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML7 load6 vss load7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML8 load7 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1     ; stacked load
+XML1 sense vss load1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load of 16, half the current of 8, so that its supply-dependent
+XML2 load1 vss load2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; current, which the saturated replicas take out of their base current from va,
+XML3 load2 vss load3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; moves VREF less (slope at ff, 105 C, 1.08 V 7.4 in place of 10 mV/V)
+XML4 load3 vss load4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML5 load4 vss load5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML6 load5 vss load6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML7 load6 vss load7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML8 load7 vss load8 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML9 load8 vss load9 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML10 load9 vss load10 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML11 load10 vss load11 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML12 load11 vss load12 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML13 load12 vss load13 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML14 load13 vss load14 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML15 load14 vss load15 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML16 load15 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
 
 * two inverters to a clean off
 XMI1P sensebar sense vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1  ; long, low crowbar current

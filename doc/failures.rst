@@ -171,3 +171,11 @@ tt, 1.08 V it gives 3.6 mV/V and at slow 0.08 mV/V. The slow corner had already 
 to 47.1 dB with the re-entered devices of the first commit of this round (the input pair in
 four 8.75 um fingers sits at a lower ntail, 0.450 in place of 0.482 V at slow, which gives the
 pair 40 mV more drain headroom and the first stage its gain back at the bottom of the supply).
+
+The three replicas cost 0.4 dB at fast (39.9 dB in the psrr bench against 40.3 dB with one). The
+replicas sit saturated at the working point, with their collectors at a few tens of mV, so they
+carry the stacked load's current, and their emitter current is fixed by va: a change of the load
+current with vdd comes out of their base current, which is drawn from va. With 16 stacked load
+devices in place of 8 (half the current) the slope at ff, 105 C, 1.08 V fell to 7.4 mV/V in the
+probe (12 stacked: 7.8 mV/V; two replicas with 8: 9.0 mV/V), and the start-up still gave one kick
+at all 12 probe points, settled in 19.5 to 33 us.

@@ -179,3 +179,33 @@ current with vdd comes out of their base current, which is drawn from va. With 1
 devices in place of 8 (half the current) the slope at ff, 105 C, 1.08 V fell to 7.4 mV/V in the
 probe (12 stacked: 7.8 mV/V; two replicas with 8: 9.0 mV/V), and the start-up still gave one kick
 at all 12 probe points, settled in 19.5 to 33 us.
+
+Input pair headroom and first-stage load: tried, not kept
+---------------------------------------------------------
+
+The new pair_headroom row (lowv, vds - vdss of XM1 and XM2 before the supply step, slow, 40
+samples, at least 80 mV) reads 35.7 to 40.7 mV. Two changes aimed at it and at the load's share
+of the VREF spread were tried in probe runs and taken out again:
+
+- The first-stage load XM3/XM4 as three series devices of 4 um by 10 um or of 6 um by 10 um
+  (120 and 180 um2 in place of 20 um2), with the pair as it is: the start-up stuck with the kick
+  on and va at 0.1 V (the larger gate capacitance on nd1 keeps the mirror off while the pair
+  carries a few nA, so nd2 stays low with vg and XM6 beats the kick). With the hold on nd2 in
+  place, two series devices of 4 um by 10 um started at 1.08 V but cycled at slow and fast,
+  1.32 V, -40 C, with vb - va at +150 to +260 mV.
+- The pair as four series devices of 10 um by 8.75 um (W/L 0.29 in place of 3.5, the same
+  area), which raises its VGS by about 65 mV at -40 C and so lowers ntail: with or without the
+  larger load, the start-up stuck or cycled at 1.32 V, -40 C.
+
+Both need the start-up to be reworked with them and rechecked at all 12 probe points, which did
+not fit this round. The row stays open in signoff/pending.
+
+VREF's supply slope at the bottom of the range, 1.04 V
+------------------------------------------------------
+
+Operating points from the circuit's own start-up (optran), DC gain of VREF to vdd, at 1.04 V:
+slow (-40 C) -45.7 mV/V, tt (27 C) +0.30 mV/V, fast (105 C) +12.4 mV/V. At slow the amplifier's
+input error moves by 5.8 mV/V there (vb -7.0 mV/V, va -1.1 mV/V): the pair runs out of drain
+headroom below 1.08 V, which is the pair_headroom row above. At 1.08 V the same probe gives
+7.4 mV/V at fast; with xmux and xbuffer left out it gives 6.4 mV/V, so the test path's leakage
+takes about 1 mV/V (13 %) of the slope at fast.

@@ -191,11 +191,13 @@ of the VREF spread were tried in probe runs and taken out again:
   (120 and 180 um2 in place of 20 um2), with the pair as it is: the start-up stuck with the kick
   on and va at 0.1 V (the larger gate capacitance on nd1 keeps the mirror off while the pair
   carries a few nA, so nd2 stays low with vg and XM6 beats the kick). With the hold on nd2 in
-  place, two series devices of 4 um by 10 um started at 1.08 V but cycled at slow and fast,
+  place (and one replica), two series devices of 4 um by 10 um started at 1.08 V but cycled at slow and fast,
   1.32 V, -40 C, with vb - va at +150 to +260 mV.
 - The pair as four series devices of 10 um by 8.75 um (W/L 0.29 in place of 3.5, the same
-  area), which raises its VGS by about 65 mV at -40 C and so lowers ntail: with or without the
-  larger load, the start-up stuck or cycled at 1.32 V, -40 C.
+  area), which raises its VGS by about 65 mV at -40 C (estimated) and so lowers ntail; it was
+  tried only together with the larger load, and the start-up stuck (without the hold on nd2) or
+  cycled (with it) at 1.32 V, -40 C. A pair of two series devices of 17.5 um by 10 um with the
+  larger load stuck the same way.
 
 Both need the start-up to be reworked with them and rechecked at all 12 probe points, which did
 not fit this round. The row stays open in signoff/pending.

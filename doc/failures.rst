@@ -168,9 +168,10 @@ One change at a time at ff, 105 C, 1.08 V (VREF slope): the R4 leg as three seri
 so, 10.5 mV/V; the R4 leg as four series devices of 20 um by 10 um (two fingers), 8.2 mV/V, with
 VREF within 0.3 mV of before; five of 25 um by 10 um, 9.3 mV/V. The four-device leg is kept. At
 tt, 1.08 V it gives 3.6 mV/V and at slow 0.08 mV/V. The slow corner had already moved from 37.7
-to 47.1 dB with the re-entered devices of the first commit of this round (the input pair in
-four 8.75 um fingers sits at a lower ntail, 0.450 in place of 0.482 V at slow, which gives the
-pair 40 mV more drain headroom and the first stage its gain back at the bottom of the supply).
+to 47.1 dB with the re-entered devices of the first commit of this round. The likely reason:
+the input pair in four 8.75 um fingers sits at a lower ntail at slow, 1.08 V (0.450 in place of
+0.482 V, nd1 0.575 in place of 0.566 V), so its VDS rose from 0.084 to 0.125 V and the first
+stage kept more of its gain at the bottom of the supply; this was not run one change at a time.
 
 The three replicas cost 0.4 dB at fast (39.9 dB in the psrr bench against 40.3 dB with one). The
 replicas sit saturated at the working point, with their collectors at a few tens of mV, so they

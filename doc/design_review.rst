@@ -25,9 +25,9 @@ First review
    * - R2
      - A start-up that watches I or VREF has a 2:1 window at slow and cold
      - high
-     - trema_startup senses three replica npn13G2 (Nx = 10 each) with their bases on va and releases
-       about 20 mV below va's working value; while it pulls vg down it holds nd2 up, so the
-       amplifier is never saturated against it (see doc/failures.rst)
+     - trema_startup senses a replica npn13G2 (Nx = 10) with its base on va against a 16-device
+       stacked load; while it pulls vg down it holds nd2 up, so the amplifier is never saturated
+       against it (see doc/failures.rst)
      - ``lowv_startup`` over 40 samples at slow, ``startup`` at every corner, ``startup_high`` at
        1.32 V, -40 and 105 C, every corner
    * - R3

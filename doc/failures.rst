@@ -212,3 +212,19 @@ input error moves by 5.8 mV/V there (vb -7.0 mV/V, va -1.1 mV/V): the pair runs 
 headroom below 1.08 V, which is the pair_headroom row above. At 1.08 V the same probe gives
 7.4 mV/V at fast; with xmux and xbuffer left out it gives 6.4 mV/V, so the test path's leakage
 takes about 1 mV/V (13 %) of the slope at fast.
+
+Three replicas tilted VREF
+--------------------------
+
+The drift bench on the design with three replicas gave 33.5, 30.4 and 31.7 ppm/C (tt, slow,
+fast) against 7.2 to 8.9 before: VREF fell almost linearly from 600.6 mV at -40 C to 597.8 mV at
+105 C (tt, 1.08 V). Operating points at tt, 1.08 V, -40 and 105 C: three replicas, -2.84 mV; one
+replica with the same 16-device load and the long R4 leg, +0.19 mV; three replicas with the R4
+leg as before, -3.29 mV. The saturated replicas draw their base current from va, and three times
+that current, with its own temperature law, is enough to tilt the reference. The design is back
+to one replica. The 16-device load alone moves the release about VT ln 2 lower than the 8-device
+load, and in probe runs one replica with it started at all nine points tried (slow, tt and fast
+at 1.32 V and -40 and 105 C, and at 1.08 V at each corner's temperature): one kick, two at fast,
+1.32 V, -40 C, settled in 21 to 29 us. A replica whose collector is kept out of saturation (a
+cascode, or a clamp on sense) would take neither this current nor its supply dependence from va;
+that is left for the next round.

@@ -20,8 +20,8 @@ common-centroid array with a dummy ring of 64 more units, so that the HBT area s
       +--------+---------+-----------+----------+
       |        |         |           |          |
    [ trema_mirror: legs A, B, R4, bias on vg ]  [ trema_startup ]
-      |        |         |           |            replica HBTs on va
-      va       vb      r4top       ibias          pull vg down, hold nd2 up
+      |        |         |           |            replica HBT on va
+      va       vb      r4top       ibias          pulls vg down, holds nd2 up
       |        |         |           |
    [ trema_core: Q1 x25 || R2A, R1 + Q2 x200 || R2B, R4 taps 0..15, input pair ]
       |        |         |                  nd1, nd2, ntail

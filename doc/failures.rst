@@ -225,6 +225,6 @@ that current, with its own temperature law, is enough to tilt the reference. The
 to one replica. The 16-device load alone moves the release about VT ln 2 lower than the 8-device
 load, and in probe runs one replica with it started at all nine points tried (slow, tt and fast
 at 1.32 V and -40 and 105 C, and at 1.08 V at each corner's temperature): one kick, two at fast,
-1.32 V, -40 C, settled in 21 to 29 us. A replica whose collector is kept out of saturation (a
+1.32 V, -40 C, settled in 20.5 to 29.2 us. A replica whose collector is kept out of saturation (a
 cascode, or a clamp on sense) would take neither this current nor its supply dependence from va;
 that is left for the next round.

@@ -228,3 +228,13 @@ at 1.32 V and -40 and 105 C, and at 1.08 V at each corner's temperature): one ki
 1.32 V, -40 C, settled in 20.5 to 29.2 us. A replica whose collector is kept out of saturation (a
 cascode, or a clamp on sense) would take neither this current nor its supply dependence from va;
 that is left for the next round.
+
+The rejection at fast, 10 kHz
+-----------------------------
+
+With one replica the psrr bench at fast gives 41.68 dB from 1 Hz to 1 kHz, 41.48 dB at 3.2 kHz,
+41.08 dB at 5.6 kHz and 39.97 dB at 10 kHz, so the row is set at the top of its band, where the
+loop gain has fallen: the longer R4 leg's gate area took the unity gain at fast from 125 to about
+90 kHz. Cc at 2.0 pF in place of 2.4 pF gave 40.28 dB at fast (unity gain 114 kHz, phase margin
+54.2 deg), but the start-up then cycled at fast, 1.32 V, -40 C (|vb - va| up to 215 mV in the last
+10 us), so Cc is back at 2.4 pF and the row stays open by 0.03 dB.

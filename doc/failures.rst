@@ -234,7 +234,6 @@ The rejection at fast, 10 kHz
 
 With one replica the psrr bench at fast gives 41.68 dB from 1 Hz to 1 kHz, 41.48 dB at 3.2 kHz,
 41.08 dB at 5.6 kHz and 39.97 dB at 10 kHz, so the row is set at the top of its band, where the
-loop gain has fallen: the longer R4 leg's gate area took the unity gain at fast from 125 to about
-90 kHz. Cc at 2.0 pF in place of 2.4 pF gave 40.28 dB at fast (unity gain 114 kHz, phase margin
+loop gain has fallen (unity gain about 88 to 100 kHz at fast in this round's loop runs). Cc at 2.0 pF in place of 2.4 pF gave 40.28 dB at fast (unity gain 114 kHz, phase margin
 54.2 deg), but the start-up then cycled at fast, 1.32 V, -40 C (|vb - va| up to 215 mV in the last
 10 us), so Cc is back at 2.4 pF and the row stays open by 0.03 dB.

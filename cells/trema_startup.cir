@@ -4,8 +4,8 @@
 * replica sense
 XQS sense va vss vss npn13G2 Nx=10 selft=0                ; 10 units, saturated when running; one device, because three tilted VREF by -2.8 mV from -40 to 105 C
 XML1 sense vss load1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load of 16, half the current of 8: the release comes about VT ln 2 lower, and the supply-dependent
-XML2 load1 vss load2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; current, which the saturated replicas take out of their base current from va,
-XML3 load2 vss load3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; moves VREF less (slope at ff, 105 C, 1.08 V 7.4 in place of 10 mV/V)
+XML2 load1 vss load2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; current, which the saturated replica takes out of its base current from va,
+XML3 load2 vss load3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; moves VREF less (psrr at ff, 105 C, 1.08 V 41.7 dB at DC)
 XML4 load3 vss load4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
 XML5 load4 vss load5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
 XML6 load5 vss load6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load

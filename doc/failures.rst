@@ -185,7 +185,7 @@ Input pair headroom and first-stage load: tried, not kept
 ---------------------------------------------------------
 
 The new pair_headroom row (lowv, vds - vdss of XM1 and XM2 before the supply step, slow, 40
-samples, at least 80 mV) reads 35.7 to 40.7 mV. Two changes aimed at it and at the load's share
+samples, at least 80 mV) reads 35.5 to 40.5 mV. Two changes aimed at it and at the load's share
 of the VREF spread were tried in probe runs and taken out again:
 
 - The first-stage load XM3/XM4 as three series devices of 4 um by 10 um or of 6 um by 10 um

@@ -1,16 +1,24 @@
 * trema_startup
-.subckt trema_startup vdd vss vg va
+.subckt trema_startup vdd vss vg va nd2
 
 * replica sense
-XQS sense va vss vss npn13G2 Nx=10 selft=0                ; 10 units, about 340 nA when running
-XML1 sense vss load1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load, about 80 nA, fast to charge
-XML2 load1 vss load2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML3 load2 vss load3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML4 load3 vss load4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML5 load4 vss load5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML6 load5 vss load6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML7 load6 vss load7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load
-XML8 load7 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1     ; stacked load
+XQS sense va vss vss npn13G2 Nx=10 selft=0                ; 10 units, saturated when running; one device, because three tilted VREF by -2.8 mV from -40 to 105 C
+XML1 sense vss load1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1   ; stacked load of 16, half the current of 8: the release comes about VT ln 2 lower, and the supply-dependent
+XML2 load1 vss load2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; current, which the saturated replica takes out of its base current from va,
+XML3 load2 vss load3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; moves VREF less (psrr at ff, 105 C, 1.08 V 41.7 dB at DC)
+XML4 load3 vss load4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML5 load4 vss load5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML6 load5 vss load6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML7 load6 vss load7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML8 load7 vss load8 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML9 load8 vss load9 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1  ; stacked load
+XML10 load9 vss load10 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML11 load10 vss load11 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML12 load11 vss load12 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML13 load12 vss load13 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML14 load13 vss load14 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML15 load14 vss load15 vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
+XML16 load15 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 m=1 ; stacked load
 
 * two inverters to a clean off
 XMI1P sensebar sense vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1  ; long, low crowbar current
@@ -19,5 +27,9 @@ XMI2P kick sensebar vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1   ; long, low cro
 XMI2N kick sensebar vss vss sg13_lv_nmos w=0.15u l=4u ng=1 m=1   ; long, low crowbar current
 
 * pull-down on vg
-XMK vg kick vss vss sg13_lv_nmos w=0.15u l=4u ng=1 m=1   ; a few uA, brings vg down without overshoot
+XMK vg kick vss vss sg13_lv_nmos w=0.15u l=10u ng=1 m=1  ; about 1 uA, slow enough on vg that the replica releases before va passes its working value
+
+* hold the amplifier's second stage off while the pull-down is on, so that the amplifier never drives vg up
+* against it and is not left saturated when it lets go; off, it leaks under 1 fA into nd2
+XMKP nd2 sensebar vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1 ; a few uA, beats the first stage's 0.1 uA
 .ends

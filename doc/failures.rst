@@ -229,3 +229,129 @@ After the nbias capacitor was added, testload at slow, 105 C read 0.166 mV. The 
 up about 2 us later than that of the bare copy and was still 0.03 mV apart at the end of the
 60 us run, so the last 10 us held start-up, not load. The deck now runs for 80 us and reads
 0.015 mV there.
+
+No start at 1.32 V and cold: the start-up and the amplifier fought
+------------------------------------------------------------------
+
+At -40 C with a 10 us ramp to 1.32 V the reference did not start at any process (vref bench,
+signoff sim at slow, tt and fast with --at vdd=1.32): the kick toggled about once a microsecond to
+the end of the run and VREF wandered between 0.39 and 0.50 V. Probe runs that saved vg, nd1,
+nd2, ntail, sense and kick showed the cycle. The pull-down (0.15 um by 4 um, gate at vdd) moved
+vg at about 1 V/us, faster than the replica's sense node could follow, so va passed its working
+value (vb - va +5 to +18 mV) before the kick let go. All that time the amplifier was driving vg
+up against the pull-down: its first stage slews nd2 at only Itail / Cc, about 0.1 V/us, so nd2
+followed vg through Cc and XM6 acted as a diode on vg. At the release XM6 carried the whole
+pull-down current, vg ran up by about 0.15 V in 0.4 us, to 0.80 V, and the core fell below the
+HBT turn-on, where vb - va is a fraction of a millivolt and the amplifier has nothing to act on;
+va reached 0.49 V and the kick fired again. At 1.32 V the kick and the replica's stacked load are
+about twice as strong as at 1.08 V, which is why 1.08 and 1.2 V started.
+
+Runs that changed one thing: a replica three times larger (release 22 mV lower) and a kick that
+lets go slowly (0.3 pF on its gate, weak pull-down) still cycled; a weaker kick (l = 10 um)
+started at every process at 1.32 V, -40 C, but only because the amplifier woke up in time. With
+a larger first-stage load (6 um by 30 um) or a narrower pair (10 um by 35 um), the same weak kick
+could not beat XM6 at all: the pair is off at the start, nd2 stays low with vg, and the kick held
+vg near 0.52 V with va at 0.1 V to the end of the run.
+
+Fix: the start-up now also drives a PMOS (0.15 um by 1 um) from vdd to nd2 with sensebar, so the
+second stage is held off while the pull-down is on, and the pull-down is l = 10 um. The amplifier
+is never driving vg against the kick and is not saturated when it lets go. trema_startup has a
+fifth port, nd2, wired in trema_analog and in the loop and bufloop benches. Probe runs of the
+whole circuit: one kick at every point of slow, tt and fast at 1.32 V and -40 and 105 C, at
+1.08 V at each corner's temperature and at tt 1.2 V, settled in 14 to 26 us.
+
+The longer R4 leg below (four times the gate area on vg) brought the cycle back in a new form at
+fast, 1.32 V, -40 C: the kick still let go with va just past its working value, and with nd2 at
+vdd the amplifier then needed about 3 us to bring XM6 back on, while XM7 pulled vg down; VREF
+overshot to 1.1 V and the core fell back below the turn-on (62 kicks in 100 us; 14 at tt). A
+replica of three 10-unit HBTs (XQS, XQS2, XQS3, each its own draw) moves the release about
+VT ln 3, 20 mV at -40 C, below va's working value, and gave one kick at all 12 probe points
+(slow, tt, fast at 1.32 V and -40 and 105 C, at 1.08 V and -40, 27 and 105 C, tt at 1.2 V),
+settled in 19 to 30 us. The replicas take about three times the base current from va, which
+moved VREF by -2 to -3 mV.
+
+Supply rejection at fast: the R4 leg's output conductance
+--------------------------------------------------------
+
+The psrr row missed at slow (37.7 dB) and fast (35.3 dB) at 1.08 V. Probe runs (operating point
+from the circuit's own start-up, then the DC gain of each node to vdd) at ff, 105 C, 1.08 V:
+VREF 13.7 mV/V, va 0.72 mV/V, vb 1.08 mV/V, so the amplifier's error moved by 0.36 mV/V (about
+2.2 mV/V of VREF, through the 6.1 gain from its input to VREF) and the rest came from the R4 leg's
+current moving against legs A and B. The R4 leg sits at a lower VSD (r4top 0.62 V against va
+0.44 V at 105 C). A copy of the deck without xmux and xbuffer gave 12.8 mV/V, so the test path
+took about 1 mV/V (7 %) of the slope at fast.
+
+One change at a time at ff, 105 C, 1.08 V (VREF slope): the R4 leg as three series devices of
+15 um by 10 um, 9.8 mV/V (VREF at tt moved to 594.0 mV, at the edge of its row); all four legs
+so, 10.5 mV/V; the R4 leg as four series devices of 20 um by 10 um (two fingers), 8.2 mV/V, with
+VREF within 0.3 mV of before; five of 25 um by 10 um, 9.3 mV/V. The four-device leg is kept. At
+tt, 1.08 V it gives 3.6 mV/V and at slow 0.08 mV/V. The slow corner had already moved from 37.7
+to 47.1 dB with the re-entered devices of the first commit of this round. The likely reason:
+the input pair in four 8.75 um fingers sits at a lower ntail at slow, 1.08 V (0.450 in place of
+0.482 V, nd1 0.575 in place of 0.566 V), so its VDS rose from 0.084 to 0.125 V and the first
+stage kept more of its gain at the bottom of the supply; this was not run one change at a time.
+
+The three replicas cost 0.4 dB at fast (39.9 dB in the psrr bench against 40.3 dB with one). The
+replicas sit saturated at the working point, with their collectors at a few tens of mV, so they
+carry the stacked load's current, and their emitter current is fixed by va: a change of the load
+current with vdd comes out of their base current, which is drawn from va. With 16 stacked load
+devices in place of 8 (half the current) the slope at ff, 105 C, 1.08 V fell to 7.4 mV/V in the
+probe (12 stacked: 7.8 mV/V; two replicas with 8: 9.0 mV/V), and the start-up still gave one kick
+at all 12 probe points, settled in 19.5 to 33 us.
+
+Input pair headroom and first-stage load: tried, not kept
+---------------------------------------------------------
+
+The new pair_headroom row (lowv, vds - vdss of XM1 and XM2 before the supply step, slow, 40
+samples, at least 80 mV) reads 35.5 to 40.5 mV. Two changes aimed at it and at the load's share
+of the VREF spread were tried in probe runs and taken out again:
+
+- The first-stage load XM3/XM4 as three series devices of 4 um by 10 um or of 6 um by 10 um
+  (120 and 180 um2 in place of 20 um2), with the pair as it is: the start-up stuck with the kick
+  on and va at 0.1 V (the larger gate capacitance on nd1 keeps the mirror off while the pair
+  carries a few nA, so nd2 stays low with vg and XM6 beats the kick). With the hold on nd2 in
+  place (and one replica), two series devices of 4 um by 10 um started at 1.08 V but cycled at slow and fast,
+  1.32 V, -40 C, with vb - va at +150 to +260 mV.
+- The pair as four series devices of 10 um by 8.75 um (W/L 0.29 in place of 3.5, the same
+  area), which raises its VGS by about 65 mV at -40 C (estimated) and so lowers ntail; it was
+  tried only together with the larger load, and the start-up stuck (without the hold on nd2) or
+  cycled (with it) at 1.32 V, -40 C. A pair of two series devices of 17.5 um by 10 um with the
+  larger load stuck the same way.
+
+Both need the start-up to be reworked with them and rechecked at all 12 probe points, which did
+not fit this round. The row stays open in signoff/pending.
+
+VREF's supply slope at the bottom of the range, 1.04 V
+------------------------------------------------------
+
+Operating points from the circuit's own start-up (optran), DC gain of VREF to vdd, at 1.04 V:
+slow (-40 C) -45.7 mV/V, tt (27 C) +0.30 mV/V, fast (105 C) +12.4 mV/V. At slow the amplifier's
+input error moves by 5.8 mV/V there (vb -7.0 mV/V, va -1.1 mV/V): the pair runs out of drain
+headroom below 1.08 V, which is the pair_headroom row above. At 1.08 V the same probe gives
+7.4 mV/V at fast; with xmux and xbuffer left out it gives 6.4 mV/V, so the test path's leakage
+takes about 1 mV/V (13 %) of the slope at fast.
+
+Three replicas tilted VREF
+--------------------------
+
+The drift bench on the design with three replicas gave 33.5, 30.4 and 31.7 ppm/C (tt, slow,
+fast) against 7.2 to 8.9 before: VREF fell almost linearly from 600.6 mV at -40 C to 597.8 mV at
+105 C (tt, 1.08 V). Operating points at tt, 1.08 V, -40 and 105 C: three replicas, -2.84 mV; one
+replica with the same 16-device load and the long R4 leg, +0.19 mV; three replicas with the R4
+leg as before, -3.29 mV. The saturated replicas draw their base current from va, and three times
+that current, with its own temperature law, is enough to tilt the reference. The design is back
+to one replica. The 16-device load alone moves the release about VT ln 2 lower than the 8-device
+load, and in probe runs one replica with it started at all nine points tried (slow, tt and fast
+at 1.32 V and -40 and 105 C, and at 1.08 V at each corner's temperature): one kick, two at fast,
+1.32 V, -40 C, settled in 20.5 to 29.2 us. A replica whose collector is kept out of saturation (a
+cascode, or a clamp on sense) would take neither this current nor its supply dependence from va;
+that is left for the next round.
+
+The rejection at fast, 10 kHz
+-----------------------------
+
+With one replica the psrr bench at fast gives 41.68 dB from 1 Hz to 1 kHz, 41.48 dB at 3.2 kHz,
+41.08 dB at 5.6 kHz and 39.97 dB at 10 kHz, so the row is set at the top of its band, where the
+loop gain has fallen (unity gain about 88 to 100 kHz at fast in this round's loop runs). Cc at 2.0 pF in place of 2.4 pF gave 40.28 dB at fast (unity gain 114 kHz, phase margin
+54.2 deg), but the start-up then cycled at fast, 1.32 V, -40 C (|vb - va| up to 215 mV in the last
+10 us), so Cc is back at 2.4 pF and the row stays open by 0.03 dB.

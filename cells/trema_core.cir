@@ -9,8 +9,10 @@ XQD[63:0] vss vss vss vss npn13G2 Nx=1 selft=0      ; dummy ring of the 17 x 17 
 
 * PTAT and CTAT resistors
 XR1 vb vq2 vss rppd w=1u l=266u m=1 b=0             ; 68.8k, R2/R1 = 8.73 for zero tt slope
-XR2A va vss vss rppd w=1u l=2322u m=1 b=0           ; 600k, about 1.0 uA CTAT
-XR2B vb vss vss rppd w=1u l=2322u m=1 b=0           ; equal to R2A
+XR2A va ga vss rppd w=1u l=185.8u m=1 b=0           ; top 8 % of the 600k R2A, about 1.0 uA CTAT
+XR2AL ga vss vss rppd w=1u l=2136.2u m=1 b=0        ; lower 92 %, its tap feeds the pair 56 mV below va at -40 C
+XR2B vb gb vss rppd w=1u l=185.8u m=1 b=0           ; equal to XR2A
+XR2BL gb vss vss rppd w=1u l=2136.2u m=1 b=0        ; equal to XR2AL
 
 * R4 string, 0.5 % a step, tap 8 gives 600 mV
 XR4B tap0 vss vss rppd w=1u l=1268.8u m=1 b=0       ; 328k base, tap 0 at -4 %
@@ -32,8 +34,8 @@ XR4S14 tap15 tap14 vss rppd w=1u l=6.35u m=1 b=0    ; 1.71k step
 XR4T r4top tap15 vss rppd w=1u l=6.35u m=1 b=0      ; 1.71k above tap 15
 
 * amplifier input pair with dummies, four 8.75 um fingers a device
-XM1 nd1 va ntail vss sg13_lv_nmos w=35u l=10u ng=4 m=1    ; 350 um2, Vos 0.3 mV sigma
-XM2 nd2 vb ntail vss sg13_lv_nmos w=35u l=10u ng=4 m=1    ; matched to XM1
+XM1 nd1 ga ntail vss sg13_lv_nmos w=35u l=10u ng=4 m=1    ; 350 um2, Vos 0.3 mV sigma
+XM2 nd2 gb ntail vss sg13_lv_nmos w=35u l=10u ng=4 m=1    ; matched to XM1
 XMD1 vss vss vss vss sg13_lv_nmos w=35u l=10u ng=4 m=1    ; end dummy
 XMD2 vss vss vss vss sg13_lv_nmos w=35u l=10u ng=4 m=1    ; end dummy
 

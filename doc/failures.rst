@@ -355,3 +355,25 @@ With one replica the psrr bench at fast gives 41.68 dB from 1 Hz to 1 kHz, 41.48
 loop gain has fallen (unity gain about 88 to 100 kHz at fast in this round's loop runs). Cc at 2.0 pF in place of 2.4 pF gave 40.28 dB at fast (unity gain 114 kHz, phase margin
 54.2 deg), but the start-up then cycled at fast, 1.32 V, -40 C (|vb - va| up to 215 mV in the last
 10 us), so Cc is back at 2.4 pF and the row stays open by 0.03 dB.
+
+Input pair at the edge of saturation at slow and cold
+-----------------------------------------------------
+
+With its gates on va and vb, the input pair's drain sat at vdd minus the VSG of the first-stage
+load and its source at va minus its own VGS. At slow, 1.08 V, -40 C that left vds - vdss of 35.5
+to 40.5 mV over 40 samples (lowv, schematic), against 4 VT (80 mV). A narrower pair and a larger
+first-stage load had stopped the start-up in probe runs.
+
+Fix: R2A and R2B are each split at 92 % of their length from vss, and the pair's gates sit on the
+two taps (ga, gb), 56 mV below va at -40 C. Both halves are equal, so VREF does not move (601.27
+mV at tt against 601.28 mV before) and the amplifier sees 0.92 of the error. Runs of the probe
+copy (`signoff sim signoff/trema.toml BENCH --corner tt,slow,fast`, schematic) gave:
+
+- pair headroom 86.3 to 87.2 mV in two mismatch samples of lowv at slow;
+- psrr 45.6, 43.6 and 41.1 dB at tt, slow and fast (46.5, 44.5 and 40.5 dB before);
+- loop phase margin 59.4, 63.3 and 57.7 deg, and every start-up case within 31.4 us.
+
+Taps at 88 % gave more headroom (105.6 mV at slow) but left psrr at fast at 39.98 dB. Other trials
+for the margin of psrr at fast, each one change against the tapped or untapped core, did not help:
+2 pF from vg to vdd (40.48 against 40.52 dB), a 0.3 uA tail (37.5 dB, and 43.1 dB at tt), and Cc at
+2.2 pF with 88 % taps (40.24 dB, and no start-up at fast, 1.32 V, -40 C).

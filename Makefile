@@ -38,6 +38,7 @@ unit: netlists
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_breakdown.tcl
 	tclsh tests/test_sweep_table.tcl
+	tclsh tests/test_device_range.tcl
 
 signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -v || exit 1; done
@@ -55,6 +56,7 @@ MM_OK_SEEDS := 1 2 3
 breakdown: netlists
 	tclsh tests/test_breakdown.tcl
 	tclsh tests/test_sweep_table.tcl
+	tclsh tests/test_device_range.tcl
 	tclsh tools/breakdown.tcl build build/breakdown
 	@mkdir -p build/breakdown/mm_ok
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/breakdown/mm_ok/

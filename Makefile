@@ -49,7 +49,7 @@ test: unit signoff
 # Sweeps outside sign-off; JOBS=3 on a shared machine
 JOBS ?= 8
 BREAKDOWN_GROUPS := all hbt pair load mirror resistors rest
-CROSSING_BENCHES := vref startup loop bufloop psrr testpath ramp1us ramp1ms dip
+CROSSING_BENCHES := vref startup loop bufloop psrr testinputs ramp1us ramp1ms dip
 MM_OK_SEEDS := 1 2 3
 
 # Share of VREF sigma by device group, 40 samples at tt

@@ -38,7 +38,7 @@ startup    settle_us            Within 1 % of the final VREF, from the start  at
 loop       pm_deg               Phase margin of the core loop                 at least 45 deg
 bufloop    pm_deg               Phase margin of the buffer into its pad load  at least 45 deg
 psrr       psrr_db              Supply rejection, DC to 10 kHz, at 1.08 V     at least 40 dB
-testpath   error_mv             Pad against each mux input                    at most 5 mV
+testinputs error_mv           Pad against each mux input                    at most 5 mV
 ramp1us    settle_us            Within 1 % of the final VREF after a 1 us     at most 50 us
                                 ramp
 ramp1ms    settle_us            Within 1 % of the final VREF after a 1 ms     at most 50 us
@@ -72,27 +72,56 @@ Running the crossings
 
 Run every bench at its crossings with::
 
-    make crossings JOBS=3
+    make crossings JOBS=8
 
-The target runs ``signoff sim sweeps/crossings.toml`` on all nine benches and then writes
-build/crossings/crossings.csv and build/crossings/crossings.rst with ``tools/sweep_table.tcl``.
-A missed row does not stop the target, because the table records it. The configuration uses the
-same library and ngspice options as signoff/trema.toml, so you can rerun it on the merged cells.
-
-The 49 runs took about 125 minutes of core time in the baseline run below. The longest single run
-is testpath at ss_cold_high (15 minutes), followed by the startup run at ss_cold_high (10
-minutes), so on 8 cores the target is expected to take about 17 to 20 minutes.
+The target runs ``signoff sim sweeps/crossings.toml`` on all nine benches and copies signoff's
+own table of the rows, with each row's status, to build/crossings/crossings.md with
+``tools/sweep_table.tcl``, which also lists the rows that are not met. A missed row does not stop
+the target, because the table records it. The configuration uses the same library and ngspice
+options as signoff/trema.toml, and signoff's per-run figures are in
+build/crossings/runs/spec/values.csv.
 
 Results
 -------
 
-The figures below are from the schematic (xschem netlists of the leaf cells, no layout), run on
-2026-12-25 on the cells of commit "Drop the loop bench's unused operating point". They were made
-with ``signoff sim sweeps/crossings.toml`` on one core a run, split into several invocations
-(vref and startup, the start-up cases, loop, bufloop with psrr, and testpath) to share three
-cores, and the run folders were merged before ``tools/sweep_table.tcl`` wrote the table. A
-missed row with "not running" printed no figure because the circuit was not in its working
-state.
+The figures below are from the schematic (xschem netlists of the leaf cells, no layout), from
+``make crossings JOBS=8`` on 2026-12-25 on the cells of commit "Feed the input pair from taps at
+92 % of R2A and R2B for its drain headroom", which took 5 min 53 s. In that run the test-path row
+read the testpath deck, which now reads VREF alone, and signoff refused its figures for their
+small size, so the pad column comes from a second run with the testinputs deck, which reads all
+four mux inputs (``signoff sim sweeps/crossings.toml testinputs -j 2``), and which the
+configuration now names. PSRR runs at 1.08 V and so is left out at the two crossings at 1.32 V.
+
+============  =========  =============  ==========  ============  =========  ========
+Crossing      VREF (mV)  Start-up (us)  Loop (deg)  Buffer (deg)  PSRR (dB)  Pad (mV)
+============  =========  =============  ==========  ============  =========  ========
+ss_cold_high  603.30     19.5           58.7        76.1          (1.32 V)   0.17
+ff_hot_low    598.74     25.2           58.8        66.5          41.10      0.12
+ff_cold_low   599.57     19.1           52.3        67.5          45.20      0.06
+ff_cold_high  598.80     22.1           49.8        67.4          (1.32 V)   0.02
+ss_hot_bcs    599.77     27.6           66.7        67.4          40.18      0.08
+tt_wcs        604.10     25.6           60.0        74.3          44.79      0.08
+tt_bcs        599.57     22.2           58.0        67.3          46.15      0.03
+============  =========  =============  ==========  ============  =========  ========
+
+Every row is met at every crossing. The start-up cases are met at tt, slow and fast: after a 1 us
+ramp VREF settles 16.2 to 17.9 us after vdd reaches its final value, after a 1 ms ramp it is
+already within 1 % when the ramp ends (0 us), and after the dip to 0.5 V it settles 7.6 to
+11.8 us after vdd returns.
+
+Two figures have little margin. Supply rejection at ss_hot_bcs (ss MOS at 105 C, 1.08 V, with
+best-case passives and HBT) is 40.18 dB against 40 dB, a case that no corner of the
+specification runs. The core loop's phase margin falls to 49.8 deg at ff_cold_high (ff MOS,
+-40 C, 1.32 V) against 45 deg. Both are recorded here and not yet rows.
+
+First run, before the review repairs
+------------------------------------
+
+The first run of the crossings, on 2026-12-25 on the cells of commit "Drop the loop bench's unused
+operating point", was made with ``signoff sim sweeps/crossings.toml`` on one core a run, split
+into several invocations, and its table was written by an earlier form of the table script. Its
+testpath figures came from a deck that read all four inputs without a working-state check, and
+its loop and bufloop figures had no working-state check either.
 
 ============  ========  ===========  ===============  =======
 Crossing      Bench     Figure       Limit            Verdict
@@ -148,8 +177,8 @@ slow          dip       6.08 us      at most 50 us    met
 fast          dip       10.88 us     at most 50 us    met
 ============  ========  ===========  ===============  =======
 
-Findings
---------
+Findings of the first run
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Six of the 49 runs missed their rows, in two groups. The others were met.
 
@@ -184,3 +213,9 @@ The start-up cases are all met at tt, slow and fast. After a 1 us ramp VREF sett
 16.4 to 19.4 us of the end of the ramp. With a 1 ms ramp VREF is already within 1 % of its final
 value when vdd reaches it, so the figure is 0. After the dip to 0.5 V, VREF settles within 6.1 to
 10.9 us of the return of vdd and comes back to its value before the dip within 0.0001 mV.
+
+Each finding was mended. Start-up at -40 C and 1.32 V now passes at every process (the start-up
+holds the amplifier's second stage off while it pulls vg down), and the case is kept as the own
+row startup_high in signoff/trema.toml. Supply rejection at 1.08 V is met at every corner and
+crossing above. loop, bufloop and the test-path decks now check the working state before they
+print a figure.

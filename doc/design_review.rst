@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reading it against the specification, with hand
-calculations from the kit's model cards. A second review of the plan added cases C1 to C5. Each row
-gives the failing case, its severity, what was changed and the run that covers it.
+calculations from the kit's model cards. A second review of the plan added cases C1 to C5, and a
+review of the first whole circuit, by reading its netlists and by runs of its own benches, added
+D1 to D10. Each row gives the failing case, its severity, what was changed and the run that covers
+it.
 
 First review
 ------------
@@ -109,6 +111,98 @@ Second review
      - The sink's gate is fed through a long NMOS held on by vdd (about 1.3 Mohm at tt, by hand)
        and 1.35 pF, a pole near 90 kHz at tt that rises at fast, so it is not well below the
        crossing. The loop bench breaks the loop ahead of all four mirror gates, so this path is
-       inside the measured loop gain: 65.5 deg at tt, 67.4 at slow, 64.0 at fast (signoff run,
-       schematic)
+       inside the measured loop gain: 59.4 deg at tt, 63.3 at slow, 57.7 at fast (the sign-off run
+       named in the README, schematic)
      - ``loop_stability`` at every corner
+
+Review of the first whole circuit
+---------------------------------
+
+Figures in this table come from the schematic. Where a row is named, its figures at tt, slow and
+fast are in the README's results table, from the sign-off run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - No start-up at -40 C from a 10 us ramp to 1.32 V at any process. The kick and the
+       amplifier fought at about 1 MHz: the amplifier, saturated against the pull-down, drove vg up
+       at each release and va fell back to where the kick fired again
+     - high
+     - While the pull-down is on, XMKP holds nd2 at vdd, so the second stage is off and the
+       amplifier resumes from a neutral state when the kick releases. The pull-down is weaker
+       (0.15 um by 10 um) and the replica's load is 16 stacked devices, so the release comes
+       before va passes its working value
+     - ``startup_high`` (1.32 V at -40 and 105 C, every corner), ``startup``, ``lowv_startup``;
+       the crossings in doc/crossings.rst
+   * - D2
+     - Supply rejection at 1.08 V of 37.7 dB at slow and 35.3 dB at fast, a DC sensitivity
+     - high
+     - The R4 leg is 20 um by 40 um at the W/L of the A and B legs, for its output conductance at
+       fast. The replica's load current is halved, which shrinks the supply-dependent base current
+       that the saturated replica takes from va. The input pair's headroom at slow (D6) is mended.
+       The test path's share at fast was about 1 mV/V of 7.4 mV/V before the mux was rebuilt
+     - ``psrr`` and ``vg_tracking`` at every corner at 1.08 V. The VREF slope at 1.04 V was
+       -45.7 mV/V at slow, 0.30 mV/V at tt and 12.4 mV/V at fast, from operating points taken
+       from their own start-ups in a probe copy of the psrr deck, before the pair taps
+   * - D3
+     - Off NMOS mux switches with their gate at their source leaked about 10 nA each from va,
+       vb and vq2 at fast, 105 C, moving VREF by 3.9 mV
+     - high
+     - The output clear is gone and channel 0 stays on while test_en is low, so the mux output
+       rests on vref. Every node of the mux lies at 0.37 V or more, so an off NMOS half has its
+       gate at least 0.37 V below both ends
+     - ``test_path_load`` (at most 0.3 mV, -40 and 105 C, every corner), ``testmode_shift`` (at
+       most 0.5 mV), ``testmode_excursion`` and ``testmode_recovery`` at every corner
+   * - D4
+     - Eight mismatch samples read the pad 1.3 to 10.4 mV from VREF
+     - high
+     - The buffer has one tail and no degeneration, a 120 um2 pair a side in weak inversion, an
+       80 um2 PMOS load, and 6 pF with 40 kohm of compensation for the 20 pF pad
+     - ``test_path_offset`` (at most 1 mV sigma, 40 samples at tt), ``buffer_stability``
+   * - D5
+     - loop, bufloop, testpath and testmode printed figures without checking that the core runs
+     - medium
+     - loop and bufloop write their operating point and are judged on it as psrr is; testpath,
+       testinputs, testload and testmode check va, vb and the kick over every window they read
+     - ``tests/test_measure.tcl`` (a dead core, a kick at the operating point, a kick while an
+       input is read, a split before exit)
+   * - D6
+     - The input pair's vds - vdss was 0.08 V at slow in an operating point, and 35.5 to 40.5 mV
+       over 40 samples, against 4 VT
+     - medium
+     - R2A and R2B are split at 92 % of their length from vss, and the pair's gates sit on the two
+       taps, 56 mV below va at -40 C. Taps at 88 % gave more headroom but cost psrr at fast
+       (doc/failures.rst)
+     - ``pair_headroom`` (at least 80 mV, 40 samples at slow)
+   * - D7
+     - L of 20 and 40 um and fingers of 35 and 20 um lay outside the model's range
+     - medium
+     - Every MOS is re-entered with series devices for length and ng for width
+     - ``tests/test_device_range.tcl`` on every leaf cell
+   * - D8
+     - The testmode steps were measured with 2.2 pF on vref and grow tenfold at two gates
+     - medium
+     - trema_trim holds 2.5 pF of MIM on vref, and the README gives the load as 0.2 to 5 pF of
+       gates. The testmode bench loads vref with the two comparator gates alone
+     - ``testmode_excursion``, ``testmode_recovery``, ``testmode_shift``
+   * - D9
+     - VREF sigma 5.37 mV against a 4.2 mV budget
+     - medium
+     - ``make breakdown`` gives each device group's share (doc/mismatch.rst). The amplifier's
+       pair and first-stage load were the groups over budget. The first-stage load could not be
+       enlarged without breaking the start-up in probe runs, and the HBT array was kept at 25 +
+       200 units
+     - ``vref_sigma`` (40 samples at tt); doc/mismatch.rst
+   * - D10
+     - CI's last 6 minutes were one testpath run at fast, -40 C, alone
+     - low
+     - testpath reads VREF alone at the corner temperature, the four inputs moved to testinputs,
+       and testmode is shorter
+     - the CI time in the README

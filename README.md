@@ -63,36 +63,44 @@ size beside the device). `tools/spice2sch.tcl` types each list out as an xschem 
 them are hand-written SPICE in spice/. Benches are plain ngspice decks in benches/, and
 `benches/measure.tcl` turns the waveforms that they write into figures.
 
-Rows that are not met yet, and parts that are not built yet, are listed with their reasons in
-signoff/pending, which `make test` prints after the sign-off.
+signoff/trema.toml holds every row of the macro on the transistors, and signoff/trema_core.toml
+the row of the drawn core. Both include the locked limits files beside them. Rows that are not met
+yet, and parts that are not built yet, are listed with their reasons in signoff/pending, which
+`make test` prints after the sign-off. The configurations in sweeps/ serve `make breakdown` and
+`make crossings` and are never run by CI.
 
 ## Results
 
 Every figure below is from the schematic (xschem netlists of the leaf cells, no layout, no
-extraction), from one `signoff run signoff/trema.toml` on 2026-12-25 at commit "Hold the idle buffer
-pair off, shrink it, and clear the mux output only after every switch is off". Corners: tt is
-27 C, 1.2 V; slow is ss MOS, worst-case passives and HBT, -40 C, 1.08 V; fast is ff MOS, best-case
-passives and HBT, 105 C, 1.32 V. Rows marked "at 1.08 V" run at 1.08 V at every corner. The
-untrimmed code 1000 is used throughout.
+extraction), from the `signoff run signoff/trema.toml` of one `.ci/run` on a clean clone on
+2026-12-25 at commit "Feed the input pair from taps at 92 % of R2A and R2B for its drain headroom".
+Corners: tt is 27 C, 1.2 V; slow is ss MOS, worst-case passives and HBT, -40 C, 1.08 V; fast is ff
+MOS, best-case passives and HBT, 105 C, 1.32 V. Rows marked "at 1.08 V" run at 1.08 V at every
+corner. The untrimmed code 1000 is used throughout.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| VREF, untrimmed | 594 to 606 mV at tt, 582 to 618 mV at every corner | 599.28 mV | 601.17 mV | 598.49 mV | met |
-| Drift, box method, -40 to 105 C at 1.08 V | at most 60 ppm/C (goal 25 at tt) | 7.20 | 7.75 | 8.90 | met |
-| VREF sigma, 40 mismatch samples, tt | at most 6 mV (goal 4) | 5.37 mV | | | met; goal missed |
-| Start-up at 1.08 V, slow, 40 samples | every sample starts | 40 of 40 | | | met |
-| Line, 1.08 V against 1.32 V, slow, 40 samples | at most 3 mV | | 0.12 to 0.46 mV | | met |
-| Mirror headroom, slow, 40 samples (own budget) | at least 150 mV | | 174 to 182 mV | | met |
-| Supply rejection at 1.08 V, DC to 10 kHz | at least 40 dB | 41.2 dB | 37.7 dB | 35.3 dB | missed at slow and fast, pending |
-| vg tracking at 1.08 V (own budget) | at most 0.5 % | 0.11 % | 0.49 % | 0.12 % | met |
-| Settling after a 10 us ramp to 1.08 V | at most 50 us | 26.8 us | 24.2 us | 29.8 us | met |
-| Supply current, test mode off, tt | at most 30 uA | 8.27 uA | | | met |
-| Pad against VREF | at most 5 mV | 0.67 mV | 1.04 mV | 0.93 mV | met |
-| Pad against each mux input, -40 and 105 C (own row) | at most 5 mV | 0.97 mV | 1.26 mV | 1.32 mV | met |
-| Core loop phase margin | at least 45 deg | 65.5 deg | 67.4 deg | 64.0 deg | met |
-| Buffer phase margin into 1 Mohm and 20 pF | at least 45 deg | 76.7 deg | 80.5 deg | 72.2 deg | met |
-| VREF step on entering or leaving test mode (own row) | at most 6 mV | 3.60 mV | 3.78 mV | 6.42 mV | missed at fast, pending |
-| VREF back within 0.5 mV after the step (own row) | at most 20 us | 11.7 us | 4.5 us | never (60 us window) | missed at fast, pending |
+| VREF, untrimmed | 594 to 606 mV at tt, 582 to 618 mV at every corner | 601.27 mV | 604.22 mV | 599.47 mV | met |
+| Drift, box method, -40 to 105 C at 1.08 V | at most 60 ppm/C (goal 25 at tt) | 3.71 | 16.01 | 12.54 | met, goal met |
+| VREF sigma, 40 mismatch samples, tt | at most 6 mV (goal 4) | 4.18 mV | | | met, goal missed |
+| Start-up at 1.08 V, slow, 40 samples | every sample starts | | 40 of 40 | | met |
+| Line, 1.08 V against 1.32 V, slow, 40 samples | at most 3 mV | | 0.89 to 1.01 mV | | met |
+| Supply rejection at 1.08 V, DC to 10 kHz | at least 40 dB | 45.6 dB | 43.6 dB | 41.1 dB | met |
+| Settling after a 10 us ramp to 1.08 V | at most 50 us | 25.1 us | 25.8 us | 25.2 us | met |
+| Supply current, test mode off, tt | at most 30 uA | 8.21 uA | | | met |
+| Pad against VREF into 1 Mohm and 20 pF | at most 5 mV | 0.054 mV | 0.188 mV | 0.029 mV | met |
+| Core loop phase margin | at least 45 deg | 59.4 deg | 63.3 deg | 57.7 deg | met |
+| Buffer phase margin into 1 Mohm and 20 pF | at least 45 deg | 71.0 deg | 76.0 deg | 66.3 deg | met |
+| Settling after a 10 us ramp to 1.32 V, -40 and 105 C (own row) | at most 50 us | 19.8, 27.0 us | 19.5, 31.3 us | 22.1, 23.1 us | met |
+| Mirror headroom, slow, 40 samples (own row) | at least 150 mV | | 158.5 to 166.7 mV | | met |
+| Input pair headroom, slow, 40 samples (own row) | at least 80 mV | | 84.6 to 89.3 mV | | met |
+| vg tracking at 1.08 V (own row) | at most 0.5 % | 0.15 % | 0.22 % | 0.13 % | met |
+| Pad against each mux input, -40 and 105 C (own row) | at most 5 mV | 0.12, 0.08 mV | 0.24, 0.17 mV | 0.02, 0.09 mV | met |
+| Pad against VREF, sigma of 40 samples, tt (own row) | at most 1 mV | 0.55 mV | | | met |
+| VREF with against without the test path, test mode off, -40 and 105 C (own row) | at most 0.3 mV | 0.002, 0.017 mV | 0.003, 0.015 mV | 0.005, 0.026 mV | met |
+| VREF step on entering or leaving test mode, gate load alone (own row) | at most 6 mV | 2.23 mV | 2.26 mV | 2.54 mV | met |
+| VREF back within 0.5 mV after the step (own row) | at most 20 us | 1.9 us | 6.7 us | 7.6 us | met |
+| VREF settled in test mode against before entry (own row) | at most 0.5 mV | 0.001 mV | 0.003 mV | 0.008 mV | met |
 | Spread of collector current over the units of Q1 and Q2, 40 samples (own row) | at least 1 % | Q1 5.6 to 13.1 %, Q2 9.1 to 10.9 % | | | met |
 
 The last row is the check that the kit draws the mismatch of each npn13G2 instance on its own:
@@ -101,8 +109,21 @@ and in each of the 40 samples their collector currents at one fixed bias spread 
 (Q1) and 9.1 to 10.9 % (Q2). A draw shared by all units would give 0 %. The spread of 200 draws is
 steadier than that of 25, as it should be for independent draws.
 
-Not built yet, and so not measured: the real-number model, the test-mode controller tmctl and its
-flow, the layout of trema_core and the planted faults (see signoff/pending).
+The planted fault swapped_pair (tests/faults/swapped_pair.patch, the error amplifier's inputs
+exchanged) is caught by vref_typical: the patched copy prints no VREF because its core never
+reaches the working state.
+
+`signoff run signoff/trema_core.toml` judges VREF with trema_core drawn and extracted. The core
+is not drawn yet, so that row stands open in signoff/pending; on the schematic it gives 599.47 to
+604.22 mV over the three corners.
+
+Not built yet, and so not measured: the layout of trema_core and its own rule checks, the
+real-number model, the test-mode controller tmctl and its flow, and the planted faults of the model,
+the layout and the logic (see signoff/pending).
+
+`make breakdown` gives the share of VREF sigma of each device group (doc/mismatch.rst), and
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges
+and the start-up cases (doc/crossings.rst). Neither is part of CI.
 
 ## Test path
 
@@ -110,8 +131,7 @@ The mux is a transmission gate a channel. While test_en is low, channel 0 stays 
 output and the buffer's input rest on vref and test mode can be entered with vref selected without
 disturbing it. Every input lies at 0.37 V or more, so the gate of an off NMOS sits at least 0.37 V
 below both of its ends and leaks nothing worth naming, where an off NMOS with its gate at its
-source leaks about 10 nA at fast and 105 C. When test mode is left with
-another input selected, channel 0 closes again and the buffer input shares its charge with vref,
+source leaks about 10 nA at fast and 105 C. When test mode is left with another input selected, channel 0 closes again and the buffer input shares its charge with vref,
 so you should return sel to 0 before test_en falls. The pad reaches VREF about 22 us after entry
 at slow, because the buffer slews at about 0.05 V/us into 20 pF.
 
@@ -124,9 +144,11 @@ at slow, because the buffer slews at about 0.05 V/us into 20 pF.
 | VREF step on entering or leaving test mode, vref loaded by gates alone | testmode | at most 6 mV |
 | VREF back within 0.5 mV after the step | testmode | at most 20 us |
 
-The whole `signoff run` took 18 min 46 s on 8 cores (1125 s in its spec group), and `.ci/run`
-on a clean clone with an empty HOME took 18 min 18 s. The longest
-single runs, with eight runs sharing the cores, were the three drift runs (about 8 min each), a
-lowv mismatch sample (8 min) and the testpath run at fast, -40 C (7 min). `make test` adds the
-build and the unit tests, which take under a minute. `make run` took 9 min, 7 of them in the drift
-run, which takes 11 operating points one after another.
+## Run time
+
+`.ci/run` on a clean clone with an empty HOME took 16 min 19 s on 8 cores, 946 s of it in the
+spec group of `signoff run signoff/trema.toml`. The longest single runs, with eight runs sharing
+the cores, were the three drift runs (about 7 min 45 s each), which take 11 operating points one
+after another, and single mismatch samples of testoffset and vref (up to 5 min 30 s) that crawl
+through start-up in ngspice (doc/failures.rst). `make test` adds the build and the unit tests,
+which take under a minute.

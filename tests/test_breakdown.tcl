@@ -6,8 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set script [file join [file dirname $here] tools breakdown.tcl]
 set cases [file join $here cases breakdown]
 set output [file join [file dirname $here] build test_breakdown]
-set passed 0
-set failed 0
+source [file join $here report.tcl]
 
 proc run {case} {
     set target [file join $::output $case]
@@ -16,19 +15,6 @@ proc run {case} {
         exec [info nameofexecutable] $::script [file join $::cases $case] $target 2>@1
     } text]
     list $status $text
-}
-
-proc report {label problems text} {
-    if {[llength $problems] == 0} {
-        incr ::passed
-        puts "pass  $label"
-    } else {
-        incr ::failed
-        puts "FAIL  $label: [join $problems {; }]"
-        foreach line [split $text \n] {
-            puts "        | $line"
-        }
-    }
 }
 
 # List the instances of one written cell that still draw mismatch
@@ -124,5 +110,4 @@ expect_failure missing "*group load: no netlist *trema_amp.spice*"
 expect_failure unknown "*XM6 uses sg13_lv_pmos_rf*"
 expect_failure absent "*no netlists in*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

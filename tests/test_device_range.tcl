@@ -4,8 +4,7 @@ package require Tcl 8.6
 
 set here [file dirname [file normalize [info script]]]
 set cells [file join [file dirname $here] cells]
-set passed 0
-set failed 0
+source [file join $here report.tcl]
 
 # Convert a SPICE size such as 10u or 0.13u to um
 proc microns {text} {
@@ -48,16 +47,6 @@ proc check_cell {path} {
     list $count $problems
 }
 
-proc report {label problems} {
-    if {[llength $problems] == 0} {
-        incr ::passed
-        puts "pass  $label"
-    } else {
-        incr ::failed
-        puts "FAIL  $label: [join $problems {; }]"
-    }
-}
-
 # Check the checker on sizes just inside and just outside the range
 set cases [file join [file dirname $here] build test_device_range]
 file mkdir $cases
@@ -82,5 +71,4 @@ foreach path [lsort [glob -directory $cells *.cir]] {
     report "[file tail $path], $count MOS" $problems
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

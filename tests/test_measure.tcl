@@ -6,8 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set script [file join [file dirname $here] benches measure.tcl]
 # Generated inputs go to the build folder, which git ignores
 set cases [file join [file dirname $here] build test_measure]
-set passed 0
-set failed 0
+source [file join $here report.tcl]
 set pi [expr {acos(-1)}]
 
 # Build time grids
@@ -111,19 +110,6 @@ proc run {bench case} {
     list $code [lsearch -all -inline -not -exact $lines ""]
 }
 
-proc report {label problems lines} {
-    if {[llength $problems] == 0} {
-        incr ::passed
-        puts "pass  $label"
-    } else {
-        incr ::failed
-        puts "FAIL  $label: [join $problems {; }]"
-        foreach line $lines {
-            puts "        | $line"
-        }
-    }
-}
-
 # Check figures, an idle report, or an error
 proc expect {label bench case expected {idle 0}} {
     lassign [run $bench $case] code lines
@@ -159,7 +145,7 @@ proc expect {label bench case expected {idle 0}} {
             lappend problems "unexpected figure $name"
         }
     }
-    report $label $problems $lines
+    report $label $problems [join $lines \n]
 }
 
 proc expect_idle {label bench case {expected {}}} {
@@ -175,7 +161,7 @@ proc expect_error {label bench case} {
     if {[llength $lines] != 1 || ![string match "Error: *" [lindex $lines 0]]} {
         lappend problems "expected one 'Error:' line"
     }
-    report $label $problems $lines
+    report $label $problems [join $lines \n]
 }
 
 proc expect_broken {bench} {
@@ -786,12 +772,11 @@ set saved [array get env SIGNOFF_DIR]
 unset -nocomplain env(SIGNOFF_DIR)
 set status [catch {exec [info nameofexecutable] $script vref 2>@1} output]
 report "no folder given" [expr {$status && [string match "Error: *" $output] ? {} :
-    {"expected an Error: line"}}] [split $output \n]
+    {"expected an Error: line"}}] $output
 set env(SIGNOFF_DIR) [file join $cases vref_ramp]
 set status [catch {exec [info nameofexecutable] $script vref 2>@1} output]
 report "folder from SIGNOFF_DIR" [expr {!$status && $output eq "vref_mv = 600" ? {} :
-    {"expected vref_mv = 600"}}] [split $output \n]
+    {"expected vref_mv = 600"}}] $output
 array set env $saved
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

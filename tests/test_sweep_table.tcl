@@ -6,8 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set script [file join [file dirname $here] tools sweep_table.tcl]
 set cases [file join $here cases sweep_table]
 set target [file join [file dirname $here] build test_sweep_table]
-set passed 0
-set failed 0
+source [file join $here report.tcl]
 
 proc run {args} {
     set status [catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output]
@@ -15,14 +14,7 @@ proc run {args} {
 }
 
 proc check {label ok output} {
-    if {$ok} {
-        incr ::passed
-        puts "pass  $label"
-    } else {
-        incr ::failed
-        puts "FAIL  $label"
-        puts [join [lmap line [split $output \n] {string cat "        | " $line}] \n]
-    }
+    report $label [expr {$ok ? {} : {unexpected result}}] $output
 }
 
 file delete -force $target
@@ -60,5 +52,4 @@ check "crossings empty table fails" [expr {$status == 1}] $output
 lassign [run crossings [file join $cases nothing] $target] status output
 check "crossings missing table fails" [expr {$status == 1}] $output
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -2,10 +2,10 @@ Mismatch breakdown
 ==================
 
 The untrimmed spread of VREF is set by the random mismatch of the devices in the loop. At 27 C,
-1.2 V and the typical corner, 40 fixed-seed samples of the vref bench give a sigma of 5.37 mV.
-The specification allows at most 6 mV (goal 4 mV), and the design budget is 4.2 mV. The
-breakdown shows how much of the variance each group of devices contributes, so that you can see
-which part of the circuit to improve.
+1.2 V and the typical corner, 40 fixed-seed samples of the vref bench give a sigma of 4.18 mV
+(5.37 mV before the review repairs). The specification allows at most 6 mV (goal 4 mV), and the
+design budget is 4.2 mV. The breakdown shows how much of the variance each group of devices
+contributes, so that you can see which part of the circuit to improve.
 
 Every device of the kit takes the instance parameter mm_ok, which is 1 by default. With mm_ok = 0
 the device takes its nominal values in a mismatch run. For each group, a copy of the netlists is
@@ -57,8 +57,9 @@ run. Note that the stdcell buffers that drive the logic pins in the bench and th
 vref keep their mismatch in every run. A run of group ``none`` over three samples gave VREF within
 0.001 mV of each other, so their share is negligible.
 
-Expect the target to take well over an hour on three cores, because a single sample of the vref
-bench can run for 20 minutes or more (see Results).
+The target took 23 min 24 s on eight cores in the run below. A single sample of the vref bench
+can crawl through start-up in ngspice for several minutes, and in an earlier run for 20 minutes
+and more, so allow for it.
 
 Honouring mm_ok
 ---------------
@@ -75,37 +76,39 @@ Results
 -------
 
 The figures below are from the schematic (xschem netlists of the leaf cells, no layout), from
-runs of ``signoff sim sweeps/breakdown.toml vref --corner tt --samples 40 -D group=GROUP`` on
-2026-12-25 on the cells of commit "Drop the loop bench's unused operating point". The shares are
-each group's variance over the variance of the full run (5.37 mV, the value of the locked row
-vref_sigma).
+``make breakdown JOBS=8`` on 2026-12-25 on the cells of commit "Feed the input pair from taps at
+92 % of R2A and R2B for its drain headroom", which took 23 min 24 s. The shares are each group's
+variance over the variance of the full run (4.18 mV, the same draw as the row vref_sigma of the
+sign-off run named in the README).
 
 ==========  =======  ==========  =====================  ======
 Group       Samples  Sigma (mV)  Share of variance (%)  Budget
 ==========  =======  ==========  =====================  ======
-all         40       5.37        100                    4.2
-hbt         40       2.66        24.6                   3.3
-pair        11       2.22        17.1                   1.8
-load        28       1.69        9.9                    (pair)
-mirror      40       1.18        4.8                    1.75
-resistors   31       0.40        0.6                    0.5
-rest        14       0.14        0.1                    none
-sum                  4.05        57.0
+all         40       4.18        100                    4.2
+hbt         40       2.68        41.2                   3.3
+pair        40       1.86        19.7                   1.8
+load        40       1.99        22.7                   (pair)
+mirror      40       1.06        6.4                    1.75
+resistors   40       0.60        2.0                    0.5
+rest        40       0.61        2.1                    none
+sum                  4.05        94.1
 ==========  =======  ==========  =====================  ======
 
-Some runs were stopped before all 40 samples had finished, and the table gives the number of
-samples that each sigma is taken over. A few samples of the vref bench take far longer than the
-rest (20 minutes and more, against about 20 s). Their waveforms hold about as many points and the
-same start-up as the fast samples, and the cause of the long run time was not analysed. The
-pair's sample 12 was still running after 22 minutes when its run was stopped, so the pair's
-figure rests on 11 samples and is the least certain one.
+The HBT array (2.68 mV) and the mirror (1.06 mV) are inside their budgets. The amplifier is not:
+its input pair and first-stage load together give about 2.7 mV against the 1.8 mV of its budget,
+and the load (XM3 and XM4, 2 um by 10 um, 20 um2 each), which the budget left out, now gives as
+much as the pair. Because the pair reads 92 % of the error on its taps (the input pair's headroom
+fix), both of their offsets reach VREF 1.09 times larger than before. A larger first-stage load is
+the first place to gain margin toward the 4 mV goal, but every larger load tried in probe runs
+broke the start-up (doc/failures.rst), so it waits for a start-up that tolerates it. The HBT
+array stays at 25 + 200 units: the target of 4.5 mV is met, and a larger array would cut only the
+array's share, by the square root of the unit count.
 
-The HBT array (2.66 mV), the mirror (1.18 mV) and the resistors (0.40 mV) are inside their
-budgets. The amplifier is not. Its input pair and first-stage load together give about 2.8 mV
-against the 1.8 mV of its budget. The load (XM3 and XM4, 2 um by 10 um, 20 um2 each) was not part
-of the budget's 0.3 mV offset estimate, yet it gives 1.69 mV on its own, about as much as the
-pair. A larger first-stage load, or a pair and load with more area, is the first place to gain
-margin against the 6 mV limit and toward the 4 mV goal.
+The first run, on the cells of commit "Drop the loop bench's unused operating point", gave a full
+sigma of 5.37 mV with HBT 2.66, pair 2.22 (11 samples), load 1.69 (28 samples), mirror 1.18,
+resistors 0.40 and rest 0.14 mV. Several of its groups were stopped early, because single
+samples of the vref bench ran for 20 minutes or more. In the run above the slowest samples took
+about 3 minutes.
 
 Reading the shares
 ------------------
@@ -117,7 +120,6 @@ devices: the deviations of the groups in one sample do not add up to the deviati
 run in that sample. Each share is therefore an independent estimate, and the groups also
 interact through the operating point.
 
-In this run the groups add up to 57 % of the variance, or 4.05 mV against the full run's 5.37 mV.
-That is about at the edge of what 40-sample estimates allow (the 95 % interval of the full run's
-sigma is about 4.4 to 6.9 mV). You should rerun the pair and the load over all 40 samples before
-reading more into the gap.
+In the run above the groups add up to 94 % of the variance, or 4.05 mV against the full run's
+4.18 mV, well inside what 40-sample estimates allow. In the first run they added up to only 57 %,
+with several groups cut short.

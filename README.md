@@ -74,6 +74,8 @@ yet, and parts that are not built yet, are listed with their reasons in signoff/
 Every figure below is from the schematic (xschem netlists of the leaf cells, no layout, no
 extraction), from the `signoff run signoff/trema.toml` of one `.ci/run` on a clean clone on
 2026-12-25 at commit "Feed the input pair from taps at 92 % of R2A and R2B for its drain headroom".
+A second `.ci/run` at commit "Mismatch breakdown of the mended circuit", which changed only tests,
+sweeps and documents, gave the same figures.
 Corners: tt is 27 C, 1.2 V; slow is ss MOS, worst-case passives and HBT, -40 C, 1.08 V; fast is ff
 MOS, best-case passives and HBT, 105 C, 1.32 V. Rows marked "at 1.08 V" run at 1.08 V at every
 corner. The untrimmed code 1000 is used throughout.
@@ -147,7 +149,7 @@ at slow, because the buffer slews at about 0.05 V/us into 20 pF.
 ## Run time
 
 `.ci/run` on a clean clone with an empty HOME took 16 min 19 s on 8 cores, 946 s of it in the
-spec group of `signoff run signoff/trema.toml`. The longest single runs, with eight runs sharing
+spec group of `signoff run signoff/trema.toml`, and 16 min 8 s in the second run. The longest single runs, with eight runs sharing
 the cores, were the three drift runs (about 7 min 45 s each), which take 11 operating points one
 after another, and single mismatch samples of testoffset and vref (up to 5 min 30 s) that crawl
 through start-up in ngspice (doc/failures.rst). `make test` adds the build and the unit tests,

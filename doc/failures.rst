@@ -208,6 +208,11 @@ mux, buffer and trim cells, so the cause lies in the reference loop and its star
 test path. Because the kick toggles at about 1 MHz, these runs take about 4 to 5 minutes, where
 the same decks take under a minute at the other corners and temperatures.
 
+Fix: this is the start-up fight at -40 C and 1.32 V (the fast corner's supply), described under
+"No start at 1.32 V and cold" below and mended by holding nd2 at vdd while the start-up pulls vg
+down. In the sign-off run named in the README, testinputs and testload run at
+fast, -40 C and read 0.021 mV and 0.005 mV.
+
 A mismatch sample that crawls through start-up
 ----------------------------------------------
 

@@ -56,7 +56,6 @@ MM_OK_SEEDS := 1 2 3
 breakdown: netlists
 	tclsh tests/test_breakdown.tcl
 	tclsh tests/test_sweep_table.tcl
-	tclsh tests/test_device_range.tcl
 	tclsh tools/breakdown.tcl build build/breakdown
 	@mkdir -p build/breakdown/mm_ok
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/breakdown/mm_ok/

@@ -1,17 +1,16 @@
 * bufloop: loop gain of the test buffer into the pad and tester
 .include ../spice/trema_analog.sp
 .include board.inc
+.include macro.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
 
 Vsupply supply 0 {vdd}
-Rsupply supply vdd 2
 
-* untrimmed code 1000
-Xtrim3 trim3 vdd vdd 0 pin
-Xtrim2 trim2 0 vdd 0 pin
-Xtrim1 trim1 0 vdd 0 pin
-Xtrim0 trim0 0 vdd 0 pin
+* test mode on, mux on vref
+Vtest test_level vdd 0
+Vsel0 sel0_level 0 0
+Vsel1 sel1_level 0 0
 
 * blocks as in trema_analog, with an AC source between the mux and the buffer
 xcore 0 va vb vq2 r4top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
@@ -23,14 +22,10 @@ xtrim vdd 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 
 + trim0 trim1 trim2 trim3 vref trema_trim
 Xload vref 0 vref_load
 
-* test mode on, mux on vref
-Xtest test_en vdd vdd 0 pin
-Xsel0 sel0 0 vdd 0 pin
-Xsel1 sel1 0 vdd 0 pin
+* mux and buffer of the macro
 xmux vdd 0 vref va vb vq2 sel0 sel1 test_en muxout trema_mux
 Vstimulus muxout vin dc 0 ac 1
 xbuffer vdd 0 nbias test_en vin pad trema_buffer
-Xtester pad 0 tester
 
 * start the operating point near the working state; where Newton iteration from there fails,
 * the operating point comes from a transient with the supplies ramped over 20 us and held to

@@ -1,24 +1,19 @@
 * drift: VREF over temperature, box method
 .include ../spice/trema_analog.sp
 .include board.inc
+.include macro.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.08
 
 Vsupply supply 0 {vdd}
-Rsupply supply vdd 2
 
-* untrimmed code 1000, test mode off
-Xtrim3 trim3 vdd vdd 0 pin
-Xtrim2 trim2 0 vdd 0 pin
-Xtrim1 trim1 0 vdd 0 pin
-Xtrim0 trim0 0 vdd 0 pin
-Xtest test_en 0 vdd 0 pin
-Xsel0 sel0 0 vdd 0 pin
-Xsel1 sel1 0 vdd 0 pin
+* test mode off
+Vtest test_level 0 0
+Vsel0 sel0_level 0 0
+Vsel1 sel1_level 0 0
 
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
 Xload vref 0 vref_load
-Xtester pad 0 tester
 
 * start the operating point near the working state; where Newton iteration from there fails,
 * the operating point comes from a transient with the supplies ramped over 20 us and held to

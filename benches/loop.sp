@@ -1,17 +1,16 @@
 * loop: core loop gain, broken at vg ahead of every mirror gate
 .include ../spice/trema_analog.sp
 .include board.inc
+.include macro.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
 
 Vsupply supply 0 {vdd}
-Rsupply supply vdd 2
 
-* untrimmed code 1000
-Xtrim3 trim3 vdd vdd 0 pin
-Xtrim2 trim2 0 vdd 0 pin
-Xtrim1 trim1 0 vdd 0 pin
-Xtrim0 trim0 0 vdd 0 pin
+* test mode off
+Vtest test_level 0 0
+Vsel0 sel0_level 0 0
+Vsel1 sel1_level 0 0
 
 * loop blocks as in trema_analog, vg split into the amplifier side (vga) and the mirror side (vgm)
 xcore 0 va vb vq2 r4top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
@@ -24,12 +23,8 @@ xtrim vdd 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 
 Xload vref 0 vref_load
 
 * the test mux and buffer, off, load va, vb, vq2 and nbias as in the macro
-Xtest test_en 0 vdd 0 pin
-Xsel0 sel0 0 vdd 0 pin
-Xsel1 sel1 0 vdd 0 pin
 xmux vdd 0 vref va vb vq2 sel0 sel1 test_en muxout trema_mux
 xbuffer vdd 0 nbias test_en muxout pad trema_buffer
-Xtester pad 0 tester
 
 * injection at the break, voltage and current in turn
 Vinject vgm vga dc 0 ac 0

@@ -1,25 +1,20 @@
 * ramp1ms: VREF settling after a 1 ms supply ramp
 .include ../spice/trema_analog.sp
 .include board.inc
+.include macro.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
 
 * supply, 1 ms ramp through the board
 Vsupply supply 0 PWL(0 0 1m {vdd})
-Rsupply supply vdd 2
 
-* untrimmed code 1000, test mode off
-Xtrim3 trim3 vdd vdd 0 pin
-Xtrim2 trim2 0 vdd 0 pin
-Xtrim1 trim1 0 vdd 0 pin
-Xtrim0 trim0 0 vdd 0 pin
-Xtest test_en 0 vdd 0 pin
-Xsel0 sel0 0 vdd 0 pin
-Xsel1 sel1 0 vdd 0 pin
+* test mode off
+Vtest test_level 0 0
+Vsel0 sel0_level 0 0
+Vsel1 sel1_level 0 0
 
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
 Xload vref 0 vref_load
-Xtester pad 0 tester
 
 .control
 set wr_singlescale

@@ -1,27 +1,20 @@
 * testload: VREF with and without the test path, test mode off
 .include ../spice/trema_analog.sp
 .include board.inc
+.include macro.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
 
 Vsupply supply 0 PWL(0 0 10u {vdd})
-Rsupply supply vdd 2
-
-* untrimmed code 1000
-Xtrim3 trim3 vdd vdd 0 pin
-Xtrim2 trim2 0 vdd 0 pin
-Xtrim1 trim1 0 vdd 0 pin
-Xtrim0 trim0 0 vdd 0 pin
 
 * test mode off with vq2 selected, so the idle mux must rest on vref by itself
-Xtest test_en 0 vdd 0 pin
-Xsel0 sel0 vdd vdd 0 pin
-Xsel1 sel1 vdd vdd 0 pin
+Vtest test_level 0 0
+Vsel0 sel0_level vdd 0
+Vsel1 sel1_level vdd 0
 
 * whole macro
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
 Xload vref 0 vref_load
-Xtester pad 0 tester
 
 * the same blocks without the mux and the buffer, from their own start-up
 xcore 0 va vb vq2 r4top tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15

@@ -38,8 +38,10 @@ $(GDS): layout/trema_core.tcl tools/extblock.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trema_core.tcl > build/gds/trema_core_magic.log 2>&1 < /dev/null
 	tclsh tools/extblock.tcl build/gds/trema_core_magic.gds $@
 
-# Picture of the layout for the documents
+# Pictures for the documents; the curves come from the last signoff run of signoff/trema.toml
+SPEC_RUN ?= build/signoff/trema/spec
 plots: doc/trema_core_layout.png
+	tclsh tools/plots.tcl $(SPEC_RUN) build/plots doc
 
 doc/trema_core_layout.png: $(GDS) tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $(GDS) $@ 900

@@ -11,10 +11,10 @@ SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/%.spice)
 GDS := build/gds/trema_core.gds
 
-.PHONY: all schematics netlists layout rules plots run test unit signoff clean breakdown crossings
+.PHONY: all schematics netlists layout flow logic rules plots run test unit signoff clean breakdown crossings
 .DELETE_ON_ERROR:
 
-all: netlists layout
+all: netlists layout flow build/tmctl.spice
 
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
@@ -38,6 +38,32 @@ $(GDS): layout/trema_core.tcl tools/extblock.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trema_core.tcl > build/gds/trema_core_magic.log 2>&1 < /dev/null
 	tclsh tools/extblock.tcl build/gds/trema_core_magic.gds $@
 
+# Test-mode controller through the stock flow, at most 2 cores
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/tmctl/base
+FLOW_SOURCES := rtl/tmctl.sv flow/config.mk flow/tmctl.sdc flow/post_cts.tcl flow/tracks.tcl \
+	flow/fastroute.tcl flow/fill.tcl
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+# Rerun the whole flow on any change; it takes under a minute
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@echo "stock flow for tmctl, log in $(FLOW_WORK)/flow.log"
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
+		NUM_CORES=2 > $(FLOW_WORK)/flow.log 2>&1 || { tail -20 $(FLOW_WORK)/flow.log; exit 1; }
+
+# The placed netlist as a subcircuit of kit cells for the IP level
+build/tmctl.spice: $(FLOW_RESULTS)/6_final.odb tools/tmctl_spice.tcl
+	TMCTL_NETLIST=$(FLOW_RESULTS)/1_2_yosys.v TMCTL_SPICE=$@ STDCELL_SPICE=$(STDCELL_SPICE) \
+		yosys -q -l build/tmctl_spice.log -c tools/tmctl_spice.tcl
+
+# Controller bench and reset test in Icarus
+logic:
+	tclsh benches/logic.tcl
+
 # Picture of the layout for the documents
 plots: doc/trema_core_layout.png
 
@@ -58,12 +84,14 @@ unit: netlists
 	tclsh tests/test_device_range.tcl
 	tclsh tests/test_extblock.tcl
 	tclsh tests/test_layout_rules.tcl
+	tclsh tests/test_logic.tcl
+	tclsh tests/test_flow.tcl
 
 # Measure LU.b and the wide-line spacing on the drawn core
 rules: $(GDS)
 	tclsh tools/layout_rules.tcl $(GDS) trema_core
 
-signoff: netlists layout
+signoff: netlists layout flow
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -v || exit 1; done
 	@echo "Open rows (signoff/pending):"; cat signoff/pending
 

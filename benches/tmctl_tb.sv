@@ -48,8 +48,8 @@ module tmctl_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // Reference model
-    // It keeps every key sample since reset and finds the key in the 16 samples that end one clock
-    // earlier; a step acts on the third rising clock after it rises, behind two synchroniser stages.
+    // The key is found when the 16 samples up to the previous clock, all taken after reset, equal it.
+    // A step acts on the third rising clock after it rises, behind two synchroniser stages.
     bit samples[$];
     int taken;
     logic [2:0] step_seen;
@@ -160,7 +160,7 @@ module tmctl_tb;
     endfunction
 
     // Stimulus
-    // Every task starts and ends just after a falling clock edge; inputs change there.
+    // Every task starts and ends just after a falling clock edge, where inputs change.
     task automatic send_bit(input logic value);
         key <= value;
         @(negedge clk);
@@ -223,8 +223,8 @@ module tmctl_tb;
     endtask
 
     // Entry after idle runs at both levels
-    // A key that begins with zeros after an idle run of zeros is found only by a full window compare;
-    // odd and even run lengths leave a bit-counting matcher at different partial matches.
+    // A key that begins with zeros after an idle run of zeros is found only by a full window compare.
+    // Odd and even run lengths leave a bit-counting matcher at different partial matches.
     task automatic check_entry();
         int lengths[10] = '{0, 1, 2, 3, 4, 5, 16, 17, 30, 33};
         begin_check("entry");

@@ -20,9 +20,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 
-# Repair after the tree in our own step
-# The stock step repairs with the SDC of the placement stage; the hook reads the SDC again with
-# the tree marked as built, so the clocks are propagated while it repairs.
+# Repair after the tree in a hook
+# The stock step would repair with the placement stage's ideal clocks. The hook reads the SDC
+# again with the tree marked as built, so the clocks are propagated while it repairs.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export TMCTL_SDC = $(FLOW_DIR)/tmctl.sdc

@@ -11,7 +11,7 @@ SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/%.spice)
 GDS := build/gds/trema_core.gds
 
-.PHONY: all schematics netlists layout rules plots run test unit signoff clean breakdown crossings
+.PHONY: all schematics netlists layout rules plots run test unit signoff clean breakdown crossings model-params
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -53,11 +53,22 @@ run: netlists layout
 unit: netlists
 	tclsh tests/test_spice2sch.tcl
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_model.tcl
 	tclsh tests/test_breakdown.tcl
 	tclsh tests/test_sweep_table.tcl
 	tclsh tests/test_device_range.tcl
 	tclsh tests/test_extblock.tcl
 	tclsh tests/test_layout_rules.tcl
+
+# Fit the model at each corner and keep its parameter files beside it
+# A missed row does not stop the copy; a bench that wrote no file does.
+MODEL_CORNERS := tt slow fast
+
+model-params: netlists layout
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/trema.toml model --corner $$corner -j 1 --out build/model/$$corner; \
+		cp build/model/$$corner/spec/model/$$corner/trema_$$corner.params model/trema_$$corner.params || exit 1; \
+	done
 
 # Measure LU.b and the wide-line spacing on the drawn core
 rules: $(GDS)

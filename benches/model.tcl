@@ -1,0 +1,828 @@
+# TREMA model bench
+
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set fit_temperatures {-40 32.5 105}
+set check_temperatures {-4 68}
+set cold -40
+set hot 105
+set drift_supply 1.08
+set sweep_step 0.5
+set untrimmed_code 8
+set tap_count 16
+set split_limit 5e-3
+set kick_limit 0.1
+set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+set parameter_names {
+    supply_v
+    vref_v vref_tc1 vref_tc2
+    vbe1_v vbe1_tc1 vbe1_tc2
+    vb_v vb_tc1 vb_tc2
+    vbe2_v vbe2_tc1 vbe2_tc2
+    trim_step
+    supply_gain supply_zero_hz
+    startup_vdd_v startup_delay_s startup_tau_s
+}
+
+# Report outcomes
+proc fail {message} {
+    return -code error -errorcode {MODEL FAIL} $message
+}
+
+proc idle {message} {
+    return -code error -errorcode {MODEL IDLE} $message
+}
+
+proc progress {message} {
+    puts stderr "model: $message"
+}
+
+proc parse_number {text where} {
+    if {![regexp $::number_pattern $text]} {
+        fail "$where: '$text' is not a number"
+    }
+    set value [scan $text %g]
+    if {abs($value) == Inf} {
+        fail "$where: '$text' is not a finite number"
+    }
+    return $value
+}
+
+proc read_lines {path kind} {
+    if {![file isfile $path]} {
+        fail "no $kind file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    return $lines
+}
+
+# Read 'name = value' lines, as ngspice's print writes them
+proc read_state {path names} {
+    set state {}
+    set line_number 0
+    foreach line [read_lines $path state] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name text]} {
+            fail "$path line $line_number: expected 'name = value'"
+        }
+        dict set state $name [parse_number $text "$path line $line_number"]
+    }
+    foreach name $names {
+        if {![dict exists $state $name]} {
+            fail "$path: no value for $name"
+        }
+    }
+    return $state
+}
+
+# Read a wrdata table with a header of names
+proc read_columns {path names {least 2}} {
+    set lines [read_lines $path data]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $header]
+    set positions {}
+    foreach name $names {
+        set position [lsearch -exact $header $name]
+        if {$position < 0} {
+            fail "$path: no column $name (header: $header)"
+        }
+        lappend positions $position
+    }
+
+    set columns [lrepeat $width {}]
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            fail "$path line $line_number: [llength $fields] fields, header has $width"
+        }
+        for {set index 0} {$index < $width} {incr index} {
+            lset columns $index end+1 \
+                [parse_number [lindex $fields $index] "$path line $line_number"]
+        }
+    }
+    if {[llength [lindex $columns 0]] < $least} {
+        fail "$path: [llength [lindex $columns 0]] points, needs $least"
+    }
+
+    set result {}
+    foreach name $names position $positions {
+        dict set result $name [lindex $columns $position]
+    }
+    return $result
+}
+
+proc check_rising {scale name} {
+    set previous [lindex $scale 0]
+    foreach value [lrange $scale 1 end] {
+        if {$value <= $previous} {
+            fail "$name is not increasing at $value"
+        }
+        set previous $value
+    }
+}
+
+# Interpolate a column at x
+proc value_at {scale values x} {
+    set low 0
+    set high [expr {[llength $scale] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $scale $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $scale $low]
+    set x1 [lindex $scale $high]
+    set y0 [lindex $values $low]
+    set y1 [lindex $values $high]
+    if {$x1 == $x0} {
+        return $y1
+    }
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+}
+
+# Average over a window with trapezoids
+proc window_mean {scale values from to} {
+    if {$from < [lindex $scale 0] || $to > [lindex $scale end] || $to <= $from} {
+        fail [format "window %.6g to %.6g is outside the data (%.6g to %.6g)" \
+            $from $to [lindex $scale 0] [lindex $scale end]]
+    }
+    set t_previous $from
+    set y_previous [value_at $scale $values $from]
+    set area 0.0
+    foreach t $scale y $values {
+        if {$t <= $from || $t >= $to} {
+            continue
+        }
+        set area [expr {$area + ($t - $t_previous) * ($y + $y_previous) / 2.0}]
+        set t_previous $t
+        set y_previous $y
+    }
+    set y_end [value_at $scale $values $to]
+    set area [expr {$area + ($to - $t_previous) * ($y_end + $y_previous) / 2.0}]
+    expr {$area / ($to - $from)}
+}
+
+# First crossing of a level after from
+proc crossing {scale values level direction {from -Inf}} {
+    set count [llength $scale]
+    for {set index 1} {$index < $count} {incr index} {
+        set t0 [lindex $scale [expr {$index - 1}]]
+        if {$t0 < $from} {
+            continue
+        }
+        set y0 [lindex $values [expr {$index - 1}]]
+        set y1 [lindex $values $index]
+        if {($direction eq "up" && $y0 <= $level && $y1 > $level)
+                || ($direction eq "down" && $y0 >= $level && $y1 < $level)} {
+            set t1 [lindex $scale $index]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $y0) / ($y1 - $y0)}]
+        }
+    }
+    return ""
+}
+
+# Time at which a waveform enters a band around its final value for good
+proc settle_time {scale values center half} {
+    set last ""
+    set count [llength $scale]
+    for {set index 0} {$index < $count} {incr index} {
+        if {abs([lindex $values $index] - $center) > $half} {
+            set last $index
+        }
+    }
+    if {$last eq ""} {
+        return [lindex $scale 0]
+    }
+    if {$last == $count - 1} {
+        idle [format "the waveform ends outside %.3g of its final %.6g" $half $center]
+    }
+    set t0 [lindex $scale $last]
+    set t1 [lindex $scale [expr {$last + 1}]]
+    set y0 [lindex $values $last]
+    set y1 [lindex $values [expr {$last + 1}]]
+    set edge [expr {$y0 > $center ? $center + $half : $center - $half}]
+    expr {$t0 + ($t1 - $t0) * ($y0 - $edge) / ($y0 - $y1)}
+}
+
+# Judge the working state of one point or a window
+proc working_reason {split kick where} {
+    if {$split < $::split_limit && $kick < $::kick_limit} {
+        return ""
+    }
+    format "|vb - va| up to %.3g mV and kick up to %.3g V %s (limits %.3g mV, %.3g V)" \
+        [expr {$split * 1e3}] $kick $where [expr {$::split_limit * 1e3}] $::kick_limit
+}
+
+# Worst magnitude of model minus transistors
+proc worst_error {model transistors} {
+    if {[llength $model] != [llength $transistors] || [llength $model] == 0} {
+        fail "[llength $model] model values against [llength $transistors] transistor values"
+    }
+    set worst 0.0
+    foreach a $model b $transistors {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return $worst
+}
+
+# Box drift in ppm/C
+proc box_drift {temperatures values} {
+    set high [tcl::mathfunc::max {*}$values]
+    set low [tcl::mathfunc::min {*}$values]
+    set span [expr {[tcl::mathfunc::max {*}$temperatures] - [tcl::mathfunc::min {*}$temperatures]}]
+    if {$span <= 0} {
+        fail "the temperatures span nothing"
+    }
+    expr {($high - $low) / (($high + $low) / 2.0) / $span * 1e6}
+}
+
+# Least-squares polynomial in (x - center), coefficients from the constant up
+proc fit_polynomial {xs ys order center} {
+    set size [expr {$order + 1}]
+    if {[llength $xs] != [llength $ys] || [llength $xs] < $size} {
+        fail "[llength $xs] points for a polynomial of order $order"
+    }
+
+    # Build the normal equations
+    set matrix {}
+    set vector {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column < $size} {incr column} {
+            set sum 0.0
+            foreach x $xs {
+                set sum [expr {$sum + ($x - $center) ** ($row + $column)}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+        set sum 0.0
+        foreach x $xs y $ys {
+            set sum [expr {$sum + $y * ($x - $center) ** $row}]
+        }
+        lappend vector $sum
+    }
+
+    # Solve by elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {[lindex $matrix $best $pivot] == 0} {
+            fail "the points do not fix a polynomial of order $order"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        set swap [lindex $vector $pivot]
+        lset vector $pivot [lindex $vector $best]
+        lset vector $best $swap
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column]
+                    - $factor * [lindex $matrix $pivot $column]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $pivot]}]
+        }
+    }
+    set coefficients [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $coefficients $column]}]
+        }
+        lset coefficients $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $coefficients
+}
+
+# Fraction of VREF per trim step, from the tap voltages
+# The taps carry no DC current, so each tap reads the code's VREF.
+proc fit_trim_step {taps center} {
+    set count [llength $taps]
+    if {$count < 2 || $center < 0 || $center >= $count} {
+        fail "$count taps, untrimmed tap $center"
+    }
+    set reference [lindex $taps $center]
+    if {$reference <= 0} {
+        fail "the untrimmed tap reads $reference V"
+    }
+    set numerator 0.0
+    set denominator 0.0
+    set index 0
+    foreach tap $taps {
+        set offset [expr {$index - $center}]
+        set numerator [expr {$numerator + $offset * ($tap / $reference - 1.0)}]
+        set denominator [expr {$denominator + $offset ** 2}]
+        incr index
+    }
+    set step [expr {$numerator / $denominator}]
+
+    # Require equal steps, which is all that the model holds
+    set index 0
+    foreach tap $taps {
+        set residual [expr {$tap / $reference - 1.0 - $step * ($index - $center)}]
+        if {abs($residual) > 0.1 * abs($step)} {
+            fail [format "tap %d is %.3g steps off a straight line" $index [expr {$residual / $step}]]
+        }
+        incr index
+    }
+    return $step
+}
+
+# DC gain and zero frequency of the supply transfer
+proc fit_supply {frequencies real imaginary} {
+    check_rising $frequencies frequency
+    if {[lindex $frequencies 0] <= 0} {
+        fail "frequency [lindex $frequencies 0] is not positive"
+    }
+    set gain [lindex $real 0]
+    set magnitude [expr {hypot($gain, [lindex $imaginary 0])}]
+    if {$magnitude == 0} {
+        fail "the supply transfer is zero at [lindex $frequencies 0] Hz"
+    }
+    if {abs([lindex $imaginary 0]) > 0.1 * abs($gain)} {
+        fail [format "the supply transfer at %.6g Hz is not yet flat" [lindex $frequencies 0]]
+    }
+
+    # Find where the magnitude leaves 3 dB from its low-frequency value
+    set previous_log ""
+    foreach f $frequencies re $real im $imaginary {
+        set ratio [expr {hypot($re, $im) / $magnitude}]
+        set log_ratio [expr {log($ratio)}]
+        if {$ratio < sqrt(0.5)} {
+            fail [format "the supply transfer falls by 3 dB at %.6g Hz, a pole, where the model has a zero" $f]
+        }
+        if {$ratio >= sqrt(2.0)} {
+            set target [expr {log(sqrt(2.0))}]
+            set x1 [expr {log($f)}]
+            set zero [expr {exp($previous_x + ($x1 - $previous_x) * ($target - $previous_log)
+                / ($log_ratio - $previous_log))}]
+            return [list $gain $zero]
+        }
+        set previous_log $log_ratio
+        set previous_x [expr {log($f)}]
+    }
+    fail [format "the supply transfer stays within 3 dB up to %.6g Hz" [lindex $frequencies end]]
+}
+
+# Start-up: the level where timing starts, a delay and one time constant
+# The model's envelope 1 - exp(-(t - delay) / tau) is placed through the first
+# crossing of half the final value and the entry into the 1 % band.
+proc fit_startup {time vref vdd supply} {
+    check_rising $time time
+    set end [lindex $time end]
+    set final [window_mean $time $vref [expr {$end - 10e-6}] $end]
+    if {$final <= 0} {
+        idle [format "vref ends at %.6g V" $final]
+    }
+    set level [expr {$supply / 2.0}]
+    set on [crossing $time $vdd $level up]
+    if {$on eq ""} {
+        fail [format "vdd never rises through %.6g V" $level]
+    }
+    set half [crossing $time $vref [expr {$final / 2.0}] up $on]
+    if {$half eq ""} {
+        idle "vref never rises through half its final value"
+    }
+    set settle [settle_time $time $vref $final [expr {0.01 * $final}]]
+    set tau [expr {($settle - $half) / log(50.0)}]
+    set delay [expr {$half - $on - $tau * log(2.0)}]
+    if {$tau <= 0 || $delay < 0} {
+        fail [format "start-up gives delay %.3g us and time constant %.3g us" \
+            [expr {$delay * 1e6}] [expr {$tau * 1e6}]]
+    }
+    list $level $delay $tau $settle
+}
+
+# Write and read parameter files
+proc write_parameters {path values comments} {
+    set channel [open $path w]
+    foreach line $comments {
+        puts $channel "# $line"
+    }
+    foreach name $::parameter_names {
+        if {![dict exists $values $name]} {
+            close $channel
+            fail "no value for parameter $name"
+        }
+        puts $channel [format "%-16s %.9g" $name [dict get $values $name]]
+    }
+    close $channel
+}
+
+proc read_parameters {path} {
+    set values {}
+    set line_number 0
+    foreach line [read_lines $path parameter] {
+        incr line_number
+        set line [regsub {#.*} $line ""]
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[llength $words] != 2} {
+            fail "$path line $line_number: expected 'name value'"
+        }
+        lassign $words name text
+        if {$name ni $::parameter_names} {
+            fail "$path line $line_number: unknown parameter $name"
+        }
+        dict set values $name [parse_number $text "$path line $line_number"]
+    }
+    foreach name $::parameter_names {
+        if {![dict exists $values $name]} {
+            fail "$path: no value for $name"
+        }
+    }
+    return $values
+}
+
+# Read the model bench's lines from Icarus
+proc read_model_run {lines} {
+    set run [dict create startup {} sweep {} drift {}]
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set kind [lindex $fields 0]
+        switch -- $kind {
+            startup {
+                if {[llength $fields] != 4} {
+                    fail "model run: '$line' is not 'startup t vref vdd'"
+                }
+                dict lappend run startup [lmap text [lrange $fields 1 end] {parse_number $text "model run"}]
+            }
+            sweep -
+            drift {
+                if {[llength $fields] != 3} {
+                    fail "model run: '$line' is not '$kind temp vref'"
+                }
+                dict lappend run $kind [lmap text [lrange $fields 1 end] {parse_number $text "model run"}]
+            }
+        }
+    }
+    foreach kind {startup sweep drift} {
+        if {[llength [dict get $run $kind]] < 2} {
+            fail "model run: [llength [dict get $run $kind]] $kind lines"
+        }
+    }
+    return $run
+}
+
+# Decks
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+# The macro's subcircuit without its includes, which name the schematic netlists
+proc macro_text {} {
+    set lines {}
+    foreach line [read_lines [file join $::root spice trema_analog.sp] netlist] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            lappend lines $line
+        }
+    }
+    join $lines \n
+}
+
+proc deck_head {title supply_source} {
+    set pdk [environment PDK_ROOT]
+    return "* model: $title
+.include [environment SIGNOFF_HEADER]
+.include [environment SIGNOFF_NETLIST]
+.include $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include [file join $::root benches board.inc]
+[macro_text]
+
+$supply_source
+Vtest test_level 0 0
+Vsel0 sel0_level 0 0
+Vsel1 sel1_level 0 0
+Xload vref 0 vref_load
+
+* board and pins, untrimmed code 1000, test mode off
+Rsupply supply vdd 2
+Xtrim3 trim3 vdd vdd 0 pin
+Xtrim2 trim2 0 vdd 0 pin
+Xtrim1 trim1 0 vdd 0 pin
+Xtrim0 trim0 0 vdd 0 pin
+Xtest test_en test_level vdd 0 pin
+Xsel0 sel0 sel0_level vdd 0 pin
+Xsel1 sel1 sel1_level vdd 0 pin
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
+Xtester pad 0 tester
+"
+}
+
+# Operating point at one temperature, from the circuit's own start-up as in
+# the drift bench; the ac run, where asked, follows at the same point
+proc point_deck {celsius step with_ac} {
+    set source [expr {$with_ac ? "Vsupply supply 0 dc {vdd} ac 1" : "Vsupply supply 0 {vdd}"}]
+    set taps [tap_names]
+    set text [deck_head "operating point at $celsius C" $source]
+    append text "
+.option klu
+.nodeset v(xdut.vg)={vdd-0.64} v(xdut.nd1)={vdd-0.45} v(xdut.nd2)={vdd-0.45} v(xdut.va)=0.6 v(xdut.vb)=0.6 v(vref)=0.6
++ v(xdut.ibias)=0.43 v(xdut.nbias)=0.43 v(xdut.muxout)=0 v(pad)=0
+
+.control
+optran 1 0 0 $step 100u 20u
+save vref vdd xdut.va xdut.vb xdut.vq2 xdut.xstartup.kick [lmap tap $taps {string cat xdut. $tap}]
+option temp=$celsius
+op
+let temp = $celsius
+let va = v(xdut.va)
+let vb = v(xdut.vb)
+let vq2 = v(xdut.vq2)
+let kick = v(xdut.xstartup.kick)
+"
+    foreach tap $taps {
+        append text "let $tap = v(xdut.$tap)\n"
+    }
+    append text "print temp vref va vb vq2 kick $taps > point.txt\n"
+    if {$with_ac} {
+        append text "
+ac dec 10 1 100k
+let transfer = v(vref) / v(vdd)
+let hr = real(transfer)
+let hi = imag(transfer)
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt hr hi
+"
+    }
+    append text ".endc\n.end\n"
+}
+
+proc startup_deck {} {
+    set text [deck_head "start-up after a 10 us supply ramp" "Vsupply supply 0 PWL(0 0 10u {vdd})"]
+    append text "
+.control
+save vref vdd xdut.va xdut.vb xdut.xstartup.kick
+tran 0.05u 80u
+let va = v(xdut.va)
+let vb = v(xdut.vb)
+let kick = v(xdut.xstartup.kick)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vref vdd va vb kick
+.endc
+.end
+"
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Run ngspice on a folder's deck
+proc simulate {folder} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp >& run.log} message]
+    cd $here
+    return $status
+}
+
+# Run an operating point; a point whose transient op stops at 20 ns is run again at 10 ns
+proc run_point {folder celsius with_ac} {
+    set outputs [expr {$with_ac ? {point.txt supply.txt} : {point.txt}}]
+    foreach step {20n 10n} {
+        file mkdir $folder
+        foreach output $outputs {
+            file delete [file join $folder $output]
+        }
+        write_file [file join $folder run.sp] [point_deck $celsius $step $with_ac]
+        progress "operating point at $celsius C, optran step $step"
+        set failed [simulate $folder]
+        foreach output $outputs {
+            if {![file isfile [file join $folder $output]]} {
+                set failed 1
+            }
+        }
+        if {!$failed} {
+            return
+        }
+        file rename -force [file join $folder run.log] [file join $folder run_$step.log]
+        progress "operating point at $celsius C failed at step $step (see [file join $folder run_$step.log])"
+    }
+    fail "ngspice found no operating point at $celsius C (see [file join $folder run.log])"
+}
+
+proc tap_names {} {
+    set names {}
+    for {set index 0} {$index < $::tap_count} {incr index} {
+        lappend names tap$index
+    }
+    return $names
+}
+
+proc point_name {celsius} {
+    string map {- m . p} $celsius
+}
+
+# Transistor runs at the corner
+proc run_transistors {folder} {
+    set points {}
+    set with_ac 1
+    foreach celsius [concat [lindex $::fit_temperatures 1] [lreplace $::fit_temperatures 1 1] \
+            $::check_temperatures] {
+        set point_folder [file join $folder point_[point_name $celsius]]
+        run_point $point_folder $celsius $with_ac
+        set with_ac 0
+    }
+
+    set startup_folder [file join $folder startup]
+    file mkdir $startup_folder
+    file delete [file join $startup_folder startup.txt]
+    write_file [file join $startup_folder run.sp] [startup_deck]
+    progress "start-up transient"
+    if {[simulate $startup_folder]
+            || ![file isfile [file join $startup_folder startup.txt]]} {
+        fail "the start-up transient failed (see [file join $startup_folder run.log])"
+    }
+}
+
+# Gather the transistor results and judge the working state
+proc read_transistors {folder} {
+    set taps [tap_names]
+    set points {}
+    foreach celsius [concat $::fit_temperatures $::check_temperatures] {
+        set path [file join $folder point_[point_name $celsius] point.txt]
+        set state [read_state $path [concat {temp vref va vb vq2 kick} $taps]]
+        if {abs([dict get $state temp] - $celsius) > 1e-9} {
+            fail "$path holds [dict get $state temp] C, expected $celsius C"
+        }
+        set reason [working_reason [expr {abs([dict get $state vb] - [dict get $state va])}] \
+            [dict get $state kick] "at $celsius C"]
+        if {$reason ne ""} {
+            idle $reason
+        }
+        dict set points $celsius $state
+    }
+
+    set supply_path [file join $folder point_[point_name [lindex $::fit_temperatures 1]] supply.txt]
+    set supply [read_columns $supply_path {frequency hr hi} 10]
+
+    set startup_path [file join $folder startup startup.txt]
+    set startup [read_columns $startup_path {time vref vdd va vb kick} 100]
+    set time [dict get $startup time]
+    check_rising $time time
+    set end [lindex $time end]
+    set split 0.0
+    set kick -Inf
+    foreach t $time va [dict get $startup va] vb [dict get $startup vb] k [dict get $startup kick] {
+        if {$t >= $end - 10e-6} {
+            set split [expr {max($split, abs($vb - $va))}]
+            set kick [expr {max($kick, $k)}]
+        }
+    }
+    set reason [working_reason $split $kick "in the last 10 us of the start-up"]
+    if {$reason ne ""} {
+        idle $reason
+    }
+    list $points $supply $startup
+}
+
+# Fit every parameter of the model
+proc fit_model {points supply startup supply_v} {
+    set values [dict create supply_v $supply_v]
+    set temperatures $::fit_temperatures
+    foreach {prefix node} {vref vref vbe1 va vb vb vbe2 vq2} {
+        set ys [lmap celsius $temperatures {dict get $points $celsius $node}]
+        lassign [fit_polynomial $temperatures $ys 2 27.0] c0 c1 c2
+        dict set values ${prefix}_v $c0
+        dict set values ${prefix}_tc1 $c1
+        dict set values ${prefix}_tc2 $c2
+    }
+
+    set middle [dict get $points [lindex $::fit_temperatures 1]]
+    set taps [lmap tap [tap_names] {dict get $middle $tap}]
+    dict set values trim_step [fit_trim_step $taps $::untrimmed_code]
+
+    lassign [fit_supply [dict get $supply frequency] [dict get $supply hr] [dict get $supply hi]] \
+        gain zero
+    dict set values supply_gain $gain
+    dict set values supply_zero_hz $zero
+
+    lassign [fit_startup [dict get $startup time] [dict get $startup vref] \
+        [dict get $startup vdd] $supply_v] level delay tau settle
+    dict set values startup_vdd_v $level
+    dict set values startup_delay_s $delay
+    dict set values startup_tau_s $tau
+    list $values $settle
+}
+
+# Run the model in Icarus
+proc run_model {folder parameter_path supply start_temp} {
+    set binary [file join $folder model_tb.vvp]
+    file delete $binary
+    progress "model in Icarus"
+    if {[catch {exec iverilog -g2012 -o $binary \
+            [file join $::root model trema_analog.sv] [file join $::root benches model_tb.sv]} message]} {
+        fail "iverilog: [lindex [split $message \n] 0]"
+    }
+    if {[catch {exec vvp -n $binary +trema_params=$parameter_path +supply=$supply \
+            +drift_supply=$::drift_supply +start_temp=$start_temp +cold=$::cold +hot=$::hot \
+            +temp_step=$::sweep_step} output]} {
+        fail "vvp: [lindex [split $output \n] 0]"
+    }
+    write_file [file join $folder model_run.txt] $output
+    read_model_run [split $output \n]
+}
+
+# Compare the model with the transistors
+proc model_figures {run points} {
+    set sweep [dict get $run sweep]
+    set model {}
+    set transistors {}
+    foreach celsius $::check_temperatures {
+        set found ""
+        foreach row $sweep {
+            if {abs([lindex $row 0] - $celsius) < 1e-6} {
+                set found [lindex $row 1]
+            }
+        }
+        if {$found eq ""} {
+            fail "the model sweep has no point at $celsius C"
+        }
+        lappend model $found
+        lappend transistors [dict get $points $celsius vref]
+    }
+    set error [worst_error $model $transistors]
+
+    set drift [dict get $run drift]
+    set drift_ppm [box_drift [lmap row $drift {lindex $row 0}] [lmap row $drift {lindex $row 1}]]
+
+    set startup [dict get $run startup]
+    set time [lmap row $startup {lindex $row 0}]
+    set vref [lmap row $startup {lindex $row 1}]
+    set end [lindex $time end]
+    set final [window_mean $time $vref [expr {$end - 10e-6}] $end]
+    set settle [settle_time $time $vref $final [expr {0.01 * $final}]]
+
+    list error_mv [expr {$error * 1e3}] drift_ppm $drift_ppm startup_us [expr {$settle * 1e6}]
+}
+
+proc main {} {
+    set folder [environment SIGNOFF_DIR]
+    set corner [environment SIGNOFF_CORNER]
+    set supply [parse_number [environment SIGNOFF_VDD] SIGNOFF_VDD]
+    set start_temp [parse_number [environment SIGNOFF_TEMP] SIGNOFF_TEMP]
+    set process [environment SIGNOFF_PROCESS]
+
+    run_transistors $folder
+    lassign [read_transistors $folder] points supply_data startup
+    lassign [fit_model $points $supply_data $startup $supply] values settle
+
+    set parameter_path [file join $folder trema_$corner.params]
+    write_parameters $parameter_path $values [list \
+        "trema_analog model parameters, corner $corner ($process, $supply V)" \
+        "Written by benches/model.tcl (make model-params) from ngspice runs of the" \
+        "transistors with trema_core extracted from its layout, at -40, 32.5 and 105 C," \
+        "one .ac run of vdd to vref at 32.5 C and one start-up after a 10 us ramp at $start_temp C."]
+    progress "parameters written to $parameter_path"
+
+    set run [run_model $folder $parameter_path $supply $start_temp]
+    set figures [model_figures $run $points]
+    lappend figures startup_transistors_us [expr {$settle * 1e6}]
+    return $figures
+}
+
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    try {
+        set figures [main]
+    } trap {MODEL IDLE} message {
+        puts "not running: $message"
+        exit 0
+    } on error message {
+        puts "Error: [lindex [split $message \n] 0]"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

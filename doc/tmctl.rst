@@ -1,0 +1,93 @@
+Test-mode controller
+====================
+
+tmctl puts TREMA into test mode when the tester sends a 16-bit key, and then steps the
+multiplexer through its four inputs. It is synthesised on sg13g2_stdcell from rtl/tmctl.sv. Its
+outputs come straight from registers, and every register is cleared by rst_n.
+
+Ports
+-----
+
+=======  =========  ============================================================
+Port     Direction  Function
+=======  =========  ============================================================
+clk      input      clock, 50 MHz in the flow's constraints
+rst_n    input      asynchronous reset, active low
+key      input      key bits, sampled on every rising clk edge
+step     input      mux step from the tester, asynchronous to clk
+test_en  output     test mode, drives the buffer and mux enable of trema_analog
+sel[1:0] output     mux input: 0 vref, 1 va (VBE1), 2 vb, 3 vq2 (VBE2)
+=======  =========  ============================================================
+
+Entering test mode
+------------------
+
+The key is 0x35CB (parameter KEY). Send it most significant bit first, one bit a clock:
+
+::
+
+    0 0 1 1  0 1 0 1  1 1 0 0  1 0 1 1
+
+Drive key away from the rising edge of clk, for example on the falling edge. The last 16
+samples are compared with the key as a whole, so the key is found after any idle run on key,
+at either level. test_en rises on the clock after the key's last bit is sampled.
+
+The key is not compared until 16 samples have been taken after reset. Because reset clears the
+window to zeros and the key begins with two zeros, an earlier compare could complete the key
+from its last 14 or 15 bits. The earliest entry is therefore at the 17th rising edge after
+reset, with the key sent as the first 16 samples.
+
+In test mode key is ignored. Only rst_n leaves test mode.
+
+Stepping the multiplexer
+------------------------
+
+sel is 0 whenever test_en is low. In test mode each rising edge of step advances sel by one,
+from 3 back to 0. step passes through two synchroniser stages before its edge is detected, so
+sel changes on the third rising clk edge after step rises. Hold step high and low for longer than
+one clock period each.
+
+Verification
+------------
+
+``make logic`` runs the controller bench and the reset test in Icarus, and
+``signoff sim signoff/trema.toml logic --corner tt`` gives their figures, ``failures`` and
+``reset_unknowns``.
+
+The controller bench (benches/tmctl_tb.sv) drives tmctl into the real-number model of
+trema_analog with model/trema_tt.params. A reference model inside the bench predicts test_en and
+sel on every clock, and the pad is compared with the selected model node within 1 uV. The
+checks are:
+
+===========  ===================================================================================
+Check        Cases
+===========  ===================================================================================
+entry        the key after idle runs of 0 to 33 clocks at both levels, odd and even lengths
+wrong_bit    the key with one wrong bit at each of the 16 positions, idle at both levels
+holdoff      the key's last 1 to 15 bits straight after reset, and the key as the first 16 samples
+leave        steps and key traffic in test mode, rst_n in test mode, in the middle of an entry,
+             during a step, and step and key toggling while in reset
+ignore_key   a second key and 2,000 clocks of random key traffic in test mode
+hold         10,000 clocks in test mode with random key traffic and steps
+steps        steps outside test mode, then nine steps with the pad read at each input
+random       10,000 sequences from a fixed seed, judged by the reference model
+===========  ===================================================================================
+
+The reset test (benches/tmctl_reset_tb.sv) starts five copies of tmctl from unknown or forced
+states, with inputs unknown or toggling and, in one copy, no clock. After rst_n falls, every
+output must be a known 0 at once, and it must stay known through the release and 40 clocks.
+
+Flow
+----
+
+``make flow`` takes tmctl through the stock OpenROAD flow into build/flow with flow/config.mk,
+on 2 cores in under a minute. The flow repairs and times the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate on cell and net delays, and places the pins on
+the top and bottom edges. ``signoff sim signoff/trema.toml flow --corner tt`` reads the setup
+slack at the slow corner and the hold slack at the fast corner from 6_final.odb with its SDC and
+SPEF, and the routing violations from the router's log and report.
+
+``make build/tmctl.spice`` writes the synthesised netlist that the flow places as a subcircuit
+of kit cells for the IP level, with the ports vdd, vss, clk, rst_n, key, step, test_en, sel0
+and sel1 in that order. ngspice runs it with the kit's sg13g2_stdcell.spice at about 15 s of CPU
+time a clock.

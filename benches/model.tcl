@@ -537,7 +537,7 @@ Xtester pad 0 tester
 
 # Operating point at one temperature, from the circuit's own start-up as in
 # the drift bench; the ac run, where asked, follows at the same point
-proc point_deck {celsius step with_ac} {
+proc point_deck {celsius step stop with_ac} {
     set source [expr {$with_ac ? "Vsupply supply 0 dc {vdd} ac 1" : "Vsupply supply 0 {vdd}"}]
     set taps [tap_names]
     set text [deck_head "operating point at $celsius C" $source]
@@ -547,7 +547,7 @@ proc point_deck {celsius step with_ac} {
 + v(xdut.ibias)=0.43 v(xdut.nbias)=0.43 v(xdut.muxout)=0 v(pad)=0
 
 .control
-optran 1 0 0 $step 100u 20u
+optran 1 0 0 $step $stop 20u
 save vref vdd xdut.va xdut.vb xdut.vq2 xdut.xstartup.kick [lmap tap $taps {string cat xdut. $tap}]
 option temp=$celsius
 op
@@ -607,16 +607,20 @@ proc simulate {folder} {
     return $status
 }
 
-# Run an operating point; a point whose transient op stops at 20 ns is run again at 10 ns
+# Run an operating point, its transient op in steps of 20 ns up to 100 us
+# Where the extracted HBTs' self-heating stops that transient (at once, at the fast
+# corner), the point is run again in steps of 10 ns, as in the drift bench, up to
+# 60 us. The circuit settles within about 15 us of the end of its supply ramp, so
+# 60 us leaves room after optran's 20 us ramp and saves a third of the time.
 proc run_point {folder celsius with_ac} {
     set outputs [expr {$with_ac ? {point.txt supply.txt} : {point.txt}}]
-    foreach step {20n 10n} {
+    foreach {step stop} {20n 100u 10n 60u} {
         file mkdir $folder
         foreach output $outputs {
             file delete [file join $folder $output]
         }
-        write_file [file join $folder run.sp] [point_deck $celsius $step $with_ac]
-        progress "operating point at $celsius C, optran step $step"
+        write_file [file join $folder run.sp] [point_deck $celsius $step $stop $with_ac]
+        progress "operating point at $celsius C, optran in steps of $step up to $stop"
         set failed [simulate $folder]
         foreach output $outputs {
             if {![file isfile [file join $folder $output]]} {
@@ -646,13 +650,15 @@ proc point_name {celsius} {
 
 # Transistor runs at the corner
 proc run_transistors {folder} {
-    set points {}
     set with_ac 1
     foreach celsius [concat [lindex $::fit_temperatures 1] [lreplace $::fit_temperatures 1 1] \
             $::check_temperatures] {
         set point_folder [file join $folder point_[point_name $celsius]]
         run_point $point_folder $celsius $with_ac
         set with_ac 0
+
+        # Stop at the first point that is not working, to save the remaining runs
+        read_point $point_folder $celsius
     }
 
     set startup_folder [file join $folder startup]
@@ -666,22 +672,26 @@ proc run_transistors {folder} {
     }
 }
 
+# Read one operating point and judge its working state
+proc read_point {folder celsius} {
+    set path [file join $folder point.txt]
+    set state [read_state $path [concat {temp vref va vb vq2 kick} [tap_names]]]
+    if {abs([dict get $state temp] - $celsius) > 1e-9} {
+        fail "$path holds [dict get $state temp] C, expected $celsius C"
+    }
+    set reason [working_reason [expr {abs([dict get $state vb] - [dict get $state va])}] \
+        [dict get $state kick] "at $celsius C"]
+    if {$reason ne ""} {
+        idle $reason
+    }
+    return $state
+}
+
 # Gather the transistor results and judge the working state
 proc read_transistors {folder} {
-    set taps [tap_names]
     set points {}
     foreach celsius [concat $::fit_temperatures $::check_temperatures] {
-        set path [file join $folder point_[point_name $celsius] point.txt]
-        set state [read_state $path [concat {temp vref va vb vq2 kick} $taps]]
-        if {abs([dict get $state temp] - $celsius) > 1e-9} {
-            fail "$path holds [dict get $state temp] C, expected $celsius C"
-        }
-        set reason [working_reason [expr {abs([dict get $state vb] - [dict get $state va])}] \
-            [dict get $state kick] "at $celsius C"]
-        if {$reason ne ""} {
-            idle $reason
-        }
-        dict set points $celsius $state
+        dict set points $celsius [read_point [file join $folder point_[point_name $celsius]] $celsius]
     }
 
     set supply_path [file join $folder point_[point_name [lindex $::fit_temperatures 1]] supply.txt]

@@ -374,6 +374,9 @@ expect_line "model settled, test mode off" typical {0.6 1e-9 0.0 0 1 0 0.57 1e-9
 expect_line "model at 105 C" hot [list [expr {0.6 + 2e-6 * 78 - 3e-7 * 78 ** 2}] 1e-9]
 expect_line "model at code 0" code0 {0.576 1e-9}
 expect_line "model at 1.32 V" high {0.600012 1e-9}
+# 1.26 V and the zero's share, 1e-4 * 1200 V/s / (2 pi 100 Hz)
+expect_line "model on a supply ramp" ramp \
+    [list [expr {0.6 + 1e-4 * 0.06 + 1e-4 * 1200 / (2 * acos(-1) * 100)}] 1e-7]
 expect_line "pad reads vref" sel0 {0.6 1e-9 0.6 1e-9 0 0}
 expect_line "pad reads VBE1" sel1 {0.6 1e-9 0.57 1e-9 0 0}
 expect_line "pad reads vb" sel2 {0.6 1e-9 0.571 1e-9 0 0}

@@ -48,6 +48,16 @@ module model_check;
         vdd = 1.2;
         #100000;
 
+        // Ramp the supply by 1200 V/s between the model's steps
+        #5;
+        for (int index = 1; index <= 5000; index++) begin
+            vdd = 1.2 + 0.12 * index / 10000.0;
+            #10;
+        end
+        show("ramp");
+        vdd = 1.2;
+        #100000;
+
         for (int input_index = 0; input_index < 4; input_index++) begin
             test_en = 1;
             sel = input_index;

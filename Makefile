@@ -61,7 +61,7 @@ unit: netlists
 	tclsh tests/test_layout_rules.tcl
 
 # Fit the model at each corner and keep its parameter files beside it
-# A missed row does not stop the copy; a bench that wrote no file does.
+# The copy goes ahead when a row is missed, and stops when the bench wrote no file.
 MODEL_CORNERS := tt slow fast
 
 model-params: netlists layout

@@ -251,7 +251,7 @@ proc box_drift {temperatures values} {
     expr {($high - $low) / (($high + $low) / 2.0) / $span * 1e6}
 }
 
-# Least-squares polynomial in (x - center), coefficients from the constant up
+# Fit a least-squares polynomial in (x - center), constant term first
 proc fit_polynomial {xs ys order center} {
     set size [expr {$order + 1}]
     if {[llength $xs] != [llength $ys] || [llength $xs] < $size} {
@@ -315,7 +315,7 @@ proc fit_polynomial {xs ys order center} {
     return $coefficients
 }
 
-# Fraction of VREF per trim step, from the tap voltages
+# Fit the share of VREF a trim step from the tap voltages
 # The taps carry no DC current, so each tap reads the code's VREF.
 proc fit_trim_step {taps center} {
     set count [llength $taps]
@@ -349,7 +349,7 @@ proc fit_trim_step {taps center} {
     return $step
 }
 
-# DC gain and zero frequency of the supply transfer
+# Fit the supply transfer's DC gain and zero
 proc fit_supply {frequencies real imaginary} {
     check_rising $frequencies frequency
     if {[lindex $frequencies 0] <= 0} {
@@ -385,7 +385,7 @@ proc fit_supply {frequencies real imaginary} {
     fail [format "the supply transfer stays within 3 dB up to %.6g Hz" [lindex $frequencies end]]
 }
 
-# Start-up: the level where timing starts, a delay and one time constant
+# Fit the start-up level, delay and time constant
 # The model's envelope 1 - exp(-(t - delay) / tau) is placed through the first
 # crossing of half the final value and the entry into the 1 % band.
 proc fit_startup {time vref vdd supply} {
@@ -535,8 +535,9 @@ Xtester pad 0 tester
 "
 }
 
-# Operating point at one temperature, from the circuit's own start-up as in
-# the drift bench; the ac run, where asked, follows at the same point
+# Write the deck of one temperature point
+# Each point is its own operating point from the circuit's start-up, as in the
+# drift bench. The ac run, where asked, follows at the same temperature.
 proc point_deck {celsius step stop with_ac} {
     set source [expr {$with_ac ? "Vsupply supply 0 dc {vdd} ac 1" : "Vsupply supply 0 {vdd}"}]
     set taps [tap_names]

@@ -786,6 +786,10 @@ proc model_figures {run points} {
     set error [worst_error $model $transistors]
 
     set drift [dict get $run drift]
+    set temperatures [lmap row $drift {lindex $row 0}]
+    if {[tcl::mathfunc::min {*}$temperatures] > $::cold || [tcl::mathfunc::max {*}$temperatures] < $::hot} {
+        fail "the model's drift sweep does not reach $::cold and $::hot C"
+    }
     set drift_ppm [box_drift [lmap row $drift {lindex $row 0}] [lmap row $drift {lindex $row 1}]]
 
     set startup [dict get $run startup]

@@ -324,6 +324,36 @@ expect_failure "garbled model line" {
     read_model_run {"startup 0 0 0" "startup 1e-7 x 0.012"}
 } "*is not a number"
 
+# Figures from a model run
+proc model_lines {{hot 105}} {
+    set lines {}
+    for {set k 0} {$k <= 800} {incr k} {
+        set t [expr {$k * 100e-9}]
+        set v [expr {$t > 20e-6 ? 0.6 : 0.6 * $t / 20e-6}]
+        lappend lines "startup $t $v 1.2"
+    }
+    for {set celsius -40} {$celsius <= $hot} {incr celsius} {
+        set v [expr {0.6 + 1e-5 * ($celsius - 27)}]
+        lappend lines "sweep $celsius $v"
+        lappend lines "drift $celsius $v"
+    }
+    return $lines
+}
+set transistor_points [dict create -4 {vref 0.59968} 68 {vref 0.60011}]
+expect_values "model 0.3 mV above at 68 C, 0.01 mV at -4 C" {
+    dict values [model_figures [read_model_run [model_lines]] $transistor_points]
+} [list 0.3 1e-9 [expr {1.45e-3 / 0.600055 / 145 * 1e6}] 1e-9 19.8 0.01]
+expect_values "model 0.2 mV below at -4 C, 0.1 mV at 68 C" {
+    dict values [model_figures [read_model_run [model_lines]] [dict create -4 {vref 0.59989} 68 {vref 0.60031}]]
+} {0.2 1e-9}
+expect_failure "model sweep without -4 C" {
+    model_figures [read_model_run [lsearch -all -inline -not -glob [model_lines] "sweep -4 *"]] \
+        $transistor_points
+} "*no point at -4 C"
+expect_failure "model drift sweep short of 105 C" {
+    model_figures [read_model_run [model_lines 100]] $transistor_points
+} "*does not reach*"
+
 # The model in Icarus
 puts "model in Icarus"
 set binary [file join $cases model_check.vvp]

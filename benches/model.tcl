@@ -251,7 +251,7 @@ proc box_drift {temperatures values} {
     expr {($high - $low) / (($high + $low) / 2.0) / $span * 1e6}
 }
 
-# Least-squares polynomial in (x - center), coefficients from the constant up
+# Fit a least-squares polynomial in (x - center), constant term first
 proc fit_polynomial {xs ys order center} {
     set size [expr {$order + 1}]
     if {[llength $xs] != [llength $ys] || [llength $xs] < $size} {
@@ -315,7 +315,7 @@ proc fit_polynomial {xs ys order center} {
     return $coefficients
 }
 
-# Fraction of VREF per trim step, from the tap voltages
+# Fit the share of VREF a trim step from the tap voltages
 # The taps carry no DC current, so each tap reads the code's VREF.
 proc fit_trim_step {taps center} {
     set count [llength $taps]
@@ -349,7 +349,7 @@ proc fit_trim_step {taps center} {
     return $step
 }
 
-# DC gain and zero frequency of the supply transfer
+# Fit the supply transfer's DC gain and zero
 proc fit_supply {frequencies real imaginary} {
     check_rising $frequencies frequency
     if {[lindex $frequencies 0] <= 0} {
@@ -385,7 +385,7 @@ proc fit_supply {frequencies real imaginary} {
     fail [format "the supply transfer stays within 3 dB up to %.6g Hz" [lindex $frequencies end]]
 }
 
-# Start-up: the level where timing starts, a delay and one time constant
+# Fit the start-up level, delay and time constant
 # The model's envelope 1 - exp(-(t - delay) / tau) is placed through the first
 # crossing of half the final value and the entry into the 1 % band.
 proc fit_startup {time vref vdd supply} {
@@ -535,9 +535,10 @@ Xtester pad 0 tester
 "
 }
 
-# Operating point at one temperature, from the circuit's own start-up as in
-# the drift bench; the ac run, where asked, follows at the same point
-proc point_deck {celsius step with_ac} {
+# Write the deck of one temperature point
+# Each point is its own operating point from the circuit's start-up, as in the
+# drift bench. The ac run, where asked, follows at the same temperature.
+proc point_deck {celsius step stop with_ac} {
     set source [expr {$with_ac ? "Vsupply supply 0 dc {vdd} ac 1" : "Vsupply supply 0 {vdd}"}]
     set taps [tap_names]
     set text [deck_head "operating point at $celsius C" $source]
@@ -547,7 +548,7 @@ proc point_deck {celsius step with_ac} {
 + v(xdut.ibias)=0.43 v(xdut.nbias)=0.43 v(xdut.muxout)=0 v(pad)=0
 
 .control
-optran 1 0 0 $step 100u 20u
+optran 1 0 0 $step $stop 20u
 save vref vdd xdut.va xdut.vb xdut.vq2 xdut.xstartup.kick [lmap tap $taps {string cat xdut. $tap}]
 option temp=$celsius
 op
@@ -607,16 +608,20 @@ proc simulate {folder} {
     return $status
 }
 
-# Run an operating point; a point whose transient op stops at 20 ns is run again at 10 ns
+# Run an operating point, its transient op in steps of 20 ns up to 100 us
+# Where the extracted HBTs' self-heating stops that transient (at once, at the fast
+# corner), the point is run again in steps of 10 ns, as in the drift bench, up to
+# 60 us. The circuit settles within about 15 us of the end of its supply ramp, so
+# 60 us leaves room after optran's 20 us ramp and saves a third of the time.
 proc run_point {folder celsius with_ac} {
     set outputs [expr {$with_ac ? {point.txt supply.txt} : {point.txt}}]
-    foreach step {20n 10n} {
+    foreach {step stop} {20n 100u 10n 60u} {
         file mkdir $folder
         foreach output $outputs {
             file delete [file join $folder $output]
         }
-        write_file [file join $folder run.sp] [point_deck $celsius $step $with_ac]
-        progress "operating point at $celsius C, optran step $step"
+        write_file [file join $folder run.sp] [point_deck $celsius $step $stop $with_ac]
+        progress "operating point at $celsius C, optran in steps of $step up to $stop"
         set failed [simulate $folder]
         foreach output $outputs {
             if {![file isfile [file join $folder $output]]} {
@@ -646,13 +651,15 @@ proc point_name {celsius} {
 
 # Transistor runs at the corner
 proc run_transistors {folder} {
-    set points {}
     set with_ac 1
     foreach celsius [concat [lindex $::fit_temperatures 1] [lreplace $::fit_temperatures 1 1] \
             $::check_temperatures] {
         set point_folder [file join $folder point_[point_name $celsius]]
         run_point $point_folder $celsius $with_ac
         set with_ac 0
+
+        # Stop at the first point that is not working, to save the remaining runs
+        read_point $point_folder $celsius
     }
 
     set startup_folder [file join $folder startup]
@@ -666,22 +673,26 @@ proc run_transistors {folder} {
     }
 }
 
+# Read one operating point and judge its working state
+proc read_point {folder celsius} {
+    set path [file join $folder point.txt]
+    set state [read_state $path [concat {temp vref va vb vq2 kick} [tap_names]]]
+    if {abs([dict get $state temp] - $celsius) > 1e-9} {
+        fail "$path holds [dict get $state temp] C, expected $celsius C"
+    }
+    set reason [working_reason [expr {abs([dict get $state vb] - [dict get $state va])}] \
+        [dict get $state kick] "at $celsius C"]
+    if {$reason ne ""} {
+        idle $reason
+    }
+    return $state
+}
+
 # Gather the transistor results and judge the working state
 proc read_transistors {folder} {
-    set taps [tap_names]
     set points {}
     foreach celsius [concat $::fit_temperatures $::check_temperatures] {
-        set path [file join $folder point_[point_name $celsius] point.txt]
-        set state [read_state $path [concat {temp vref va vb vq2 kick} $taps]]
-        if {abs([dict get $state temp] - $celsius) > 1e-9} {
-            fail "$path holds [dict get $state temp] C, expected $celsius C"
-        }
-        set reason [working_reason [expr {abs([dict get $state vb] - [dict get $state va])}] \
-            [dict get $state kick] "at $celsius C"]
-        if {$reason ne ""} {
-            idle $reason
-        }
-        dict set points $celsius $state
+        dict set points $celsius [read_point [file join $folder point_[point_name $celsius]] $celsius]
     }
 
     set supply_path [file join $folder point_[point_name [lindex $::fit_temperatures 1]] supply.txt]
@@ -775,6 +786,10 @@ proc model_figures {run points} {
     set error [worst_error $model $transistors]
 
     set drift [dict get $run drift]
+    set temperatures [lmap row $drift {lindex $row 0}]
+    if {[tcl::mathfunc::min {*}$temperatures] > $::cold || [tcl::mathfunc::max {*}$temperatures] < $::hot} {
+        fail "the model's drift sweep does not reach $::cold and $::hot C"
+    }
     set drift_ppm [box_drift [lmap row $drift {lindex $row 0}] [lmap row $drift {lindex $row 1}]]
 
     set startup [dict get $run startup]

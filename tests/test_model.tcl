@@ -324,6 +324,36 @@ expect_failure "garbled model line" {
     read_model_run {"startup 0 0 0" "startup 1e-7 x 0.012"}
 } "*is not a number"
 
+# Figures from a model run
+proc model_lines {{hot 105}} {
+    set lines {}
+    for {set k 0} {$k <= 800} {incr k} {
+        set t [expr {$k * 100e-9}]
+        set v [expr {$t > 20e-6 ? 0.6 : 0.6 * $t / 20e-6}]
+        lappend lines "startup $t $v 1.2"
+    }
+    for {set celsius -40} {$celsius <= $hot} {incr celsius} {
+        set v [expr {0.6 + 1e-5 * ($celsius - 27)}]
+        lappend lines "sweep $celsius $v"
+        lappend lines "drift $celsius $v"
+    }
+    return $lines
+}
+set transistor_points [dict create -4 {vref 0.59968} 68 {vref 0.60011}]
+expect_values "model 0.3 mV above at 68 C, 0.01 mV at -4 C" {
+    dict values [model_figures [read_model_run [model_lines]] $transistor_points]
+} [list 0.3 1e-9 [expr {1.45e-3 / 0.600055 / 145 * 1e6}] 1e-9 19.8 0.01]
+expect_values "model 0.2 mV below at -4 C, 0.1 mV at 68 C" {
+    dict values [model_figures [read_model_run [model_lines]] [dict create -4 {vref 0.59989} 68 {vref 0.60031}]]
+} {0.2 1e-9}
+expect_failure "model sweep without -4 C" {
+    model_figures [read_model_run [lsearch -all -inline -not -glob [model_lines] "sweep -4 *"]] \
+        $transistor_points
+} "*no point at -4 C"
+expect_failure "model drift sweep short of 105 C" {
+    model_figures [read_model_run [model_lines 100]] $transistor_points
+} "*does not reach*"
+
 # The model in Icarus
 puts "model in Icarus"
 set binary [file join $cases model_check.vvp]
@@ -374,6 +404,9 @@ expect_line "model settled, test mode off" typical {0.6 1e-9 0.0 0 1 0 0.57 1e-9
 expect_line "model at 105 C" hot [list [expr {0.6 + 2e-6 * 78 - 3e-7 * 78 ** 2}] 1e-9]
 expect_line "model at code 0" code0 {0.576 1e-9}
 expect_line "model at 1.32 V" high {0.600012 1e-9}
+# 1.26 V and the zero's share, 1e-4 * 1200 V/s / (2 pi 100 Hz)
+expect_line "model on a supply ramp" ramp \
+    [list [expr {0.6 + 1e-4 * 0.06 + 1e-4 * 1200 / (2 * acos(-1) * 100)}] 1e-7]
 expect_line "pad reads vref" sel0 {0.6 1e-9 0.6 1e-9 0 0}
 expect_line "pad reads VBE1" sel1 {0.6 1e-9 0.57 1e-9 0 0}
 expect_line "pad reads vb" sel2 {0.6 1e-9 0.571 1e-9 0 0}

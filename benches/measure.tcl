@@ -514,18 +514,15 @@ proc measure_loop {path} {
     loop_figures $frequencies [dict get $data tr] [dict get $data ti]
 }
 
-proc measure_testpath {path} {
-    set data [read_columns $path {time pad in0 in1 in2 in3 sel va vb kick}]
-    set time [dict get $data time]
-    check_rising $time time
-
-    # Collect the last run of each selection
-    # A ramp from 0 to 2 passes through 1, so runs of a single point are ignored.
+# Find the last run of each select value
+# A ramp from 0 to 2 passes through 1, so runs of a single point are ignored.
+proc select_runs {time sels} {
     set runs {}
+    set order {}
     set current ""
     set start ""
     set count 0
-    foreach t $time sel [dict get $data sel] {
+    foreach t $time sel $sels {
         set k [expr {round($sel)}]
         if {$k < 0 || $k > 3 || abs($sel - $k) >= 0.1} {
             set k ""
@@ -537,20 +534,34 @@ proc measure_testpath {path} {
         }
         incr count
         if {$k ne "" && $count >= 2} {
+            if {$count == 2} {
+                lappend order $k
+            }
             dict set runs $k [list $start $t]
         }
     }
     if {[dict size $runs] == 0} {
         fail "sel takes no value from 0 to 3"
     }
+    list $runs $order
+}
 
-    # Compare pad with the selected input
+# Compare the pad with the selected input over the last fifth of each run
+proc compare_inputs {time data runs {settle_limit ""}} {
     set figures {}
     set worst 0.0
     foreach k [lsort -integer [dict keys $runs]] {
         lassign [dict get $runs $k] first last
         set from [expr {$last - 0.2 * ($last - $first)}]
         require_working $time $data $from $last "while input $k is read"
+        if {$settle_limit ne ""} {
+            set pads [dict get $data pad]
+            set drift [expr {abs([value_at $time $pads $last] - [value_at $time $pads $from])}]
+            if {$drift > $settle_limit} {
+                idle [format "the pad moves %.3g mV while input %d is read (limit %.3g mV)" \
+                    [expr {$drift * 1e3}] $k [expr {$settle_limit * 1e3}]]
+            }
+        }
         set pad [window_mean $time [dict get $data pad] $from $last]
         set input [window_mean $time [dict get $data in$k] $from $last]
         set error [expr {abs($pad - $input) * 1e3}]
@@ -558,6 +569,66 @@ proc measure_testpath {path} {
         lappend figures error_in${k}_mv $error
     }
     lappend figures error_mv $worst
+}
+
+proc measure_testpath {path} {
+    set data [read_columns $path {time pad in0 in1 in2 in3 sel va vb kick}]
+    set time [dict get $data time]
+    check_rising $time time
+    lassign [select_runs $time [dict get $data sel]] runs
+    compare_inputs $time $data $runs
+}
+
+# Read a logic level against the supply
+proc logic_level {value supply} {
+    if {$value > 0.7 * $supply} {
+        return 1
+    }
+    if {$value < 0.3 * $supply} {
+        return 0
+    }
+    return ""
+}
+
+proc measure_tester {path} {
+    set data [read_columns $path {time pad in0 in1 in2 in3 en s0 s1 supply va vb kick}]
+    set time [dict get $data time]
+    check_rising $time time
+
+    # Find the entry into test mode, which must last to the end
+    set entry ""
+    set left 0
+    foreach t $time en [dict get $data en] supply [dict get $data supply] {
+        set level [logic_level $en $supply]
+        if {$level eq "1" && $entry eq ""} {
+            set entry $t
+        } elseif {$entry ne "" && $level ne "1"} {
+            set left 1
+        }
+    }
+    if {$entry eq "" || $left} {
+        return {entered 0}
+    }
+
+    # Decode the select lines in test mode; -1 marks a point outside it or between levels
+    set sels {}
+    foreach t $time s0 [dict get $data s0] s1 [dict get $data s1] \
+            supply [dict get $data supply] {
+        set bit0 [logic_level $s0 $supply]
+        set bit1 [logic_level $s1 $supply]
+        if {$t < $entry || $bit0 eq "" || $bit1 eq ""} {
+            lappend sels -1
+        } else {
+            lappend sels [expr {2 * $bit1 + $bit0}]
+        }
+    }
+    lassign [select_runs $time $sels] runs order
+    if {$order ne {0 1 2 3}} {
+        fail "the select lines step through [join $order {, }], not 0, 1, 2, 3"
+    }
+
+    # Compare the settled pad with each node
+    list entered 1 {*}[compare_inputs $time $data $runs 0.5e-3]
 }
 
 proc measure_testmode {path} {
@@ -835,6 +906,7 @@ proc main {arguments} {
         bufloop  {measure_loop $path}
         testpath   -
         testinputs {measure_testpath $path}
+        tester   {measure_tester $path}
         testmode {measure_testmode $path}
         testoffset {measure_testoffset $path}
         testload {measure_testload $path}

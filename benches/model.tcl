@@ -516,22 +516,15 @@ proc deck_head {title supply_source} {
 [macro_text]
 
 $supply_source
+.include [file join $::root benches macro.inc]
+
+* test mode off
 Vtest test_level 0 0
 Vsel0 sel0_level 0 0
 Vsel1 sel1_level 0 0
-Xload vref 0 vref_load
 
-* board and pins, untrimmed code 1000, test mode off
-Rsupply supply vdd 2
-Xtrim3 trim3 vdd vdd 0 pin
-Xtrim2 trim2 0 vdd 0 pin
-Xtrim1 trim1 0 vdd 0 pin
-Xtrim0 trim0 0 vdd 0 pin
-Xtest test_en test_level vdd 0 pin
-Xsel0 sel0 sel0_level vdd 0 pin
-Xsel1 sel1 sel1_level vdd 0 pin
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
-Xtester pad 0 tester
+Xload vref 0 vref_load
 "
 }
 

@@ -551,6 +551,56 @@ expect "testinputs reads like testpath" testinputs testinputs_pair {
 }
 expect_error "testinputs, no file" testinputs testpath_pair
 
+# Tester procedure
+proc write_tester {case offsets {sequence {0 1 2 3}} {leave ""} {slow_slot -1} {dead_slot -1}} {
+    set inputs {0.60 0.65 0.6512 0.52}
+    set rows {}
+    foreach t [uniform 0 100e-6 0.05e-6] {
+        set supply [expr {$t < 10e-6 ? 1.2 * $t / 10e-6 : 1.2}]
+        set entered [expr {$t >= 20e-6 && ($leave eq "" || $t < $leave)}]
+        set en [expr {$entered ? $supply : 0.0}]
+        set slot [expr {$t < 20e-6 ? -1 : min(int(($t - 20e-6) / 20e-6 + 1e-9), 3)}]
+        set k [expr {$slot < 0 ? 0 : [lindex $sequence $slot]}]
+        set s0 [expr {$k & 1 ? $supply : 0.0}]
+        set s1 [expr {$k & 2 ? $supply : 0.0}]
+        set pad 0.0
+        set kick 0.0
+        if {$slot >= 0} {
+            set start [expr {20e-6 * ($slot + 1)}]
+            set tau [expr {$slot == $slow_slot ? 20e-6 : 0.5e-6}]
+            set pad [expr {[lindex $inputs $k] + [lindex $offsets $k]
+                + 0.05 * exp(-($t - $start) / $tau)}]
+            set kick [expr {$slot == $dead_slot && $t - $start > 18e-6 ? 0.9 : 0.0}]
+        }
+        lappend rows [list $t $pad {*}$inputs $en $s0 $s1 $supply 0.65 0.6512 $kick]
+    }
+    write_table $case tester {time pad in0 in1 in2 in3 en s0 s1 supply va vb kick} $rows
+}
+write_tester tester_first {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3}
+write_tester tester_last {0.2e-3 0.1e-3 -0.3e-3 -2.5e-3}
+write_tester tester_never {0 0 0 0} {0 1 2 3} 0
+write_tester tester_leaves {0 0 0 0} {0 1 2 3} 70e-6
+write_tester tester_skip {0 0 0 0} {0 2 3 0}
+write_tester tester_slow {0 0 0 0} {0 1 2 3} "" 2
+write_tester tester_kick {0 0 0 0} {0 1 2 3} "" -1 1
+
+puts "bench tester"
+expect "tester worst second" tester tester_first {
+    entered 1 0 error_in0_mv 0.3 0.001 error_in1_mv 1.2 0.001 error_in2_mv 0.4 0.001
+    error_in3_mv 0.7 0.001 error_mv 1.2 0.001
+}
+expect "tester worst last" tester tester_last {
+    entered 1 0 error_in0_mv 0.2 0.001 error_in1_mv 0.1 0.001 error_in2_mv 0.3 0.001
+    error_in3_mv 2.5 0.001 error_mv 2.5 0.001
+}
+expect "tester never enters" tester tester_never {entered 0 0}
+expect "tester leaves test mode" tester tester_leaves {entered 0 0}
+expect_error "tester select lines skip input 1" tester tester_skip
+expect_idle "tester pad still settling on input 2" tester tester_slow
+expect_idle "tester kick while input 1 is read" tester tester_kick
+write_broken tester tester_first
+expect_broken tester
+
 # Test mode
 proc write_testmode {case {rise_step 3e-3} {rise_tau 2e-6} {fall_step -8e-3} \
         {fall_tau 1e-6} {falls 1} {split_from 1} {split_to 1} {held 0}} {

@@ -11,7 +11,7 @@ SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS := $(CELLS:%=build/%.spice)
 GDS := build/gds/trema_core.gds
 
-.PHONY: all schematics netlists layout rules plots run test unit signoff clean breakdown crossings
+.PHONY: all schematics netlists layout rules plots run test unit signoff clean breakdown crossings compare
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -19,9 +19,12 @@ all: netlists layout
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
 
-# Type out each device list as an xschem schematic
-cells/%.sch: cells/%.cir tools/spice2sch.tcl
-	tclsh tools/spice2sch.tcl $< $@
+# Type out the regular cells, trim and mux, from their scripts
+cells/trema_trim.sch: cells/trema_trim.tcl
+	tclsh $< $@
+
+cells/trema_mux.sch: cells/trema_mux.tcl
+	tclsh $< $@
 
 # Netlist each schematic with xschem, the top cell as a subcircuit
 build/%.spice: cells/%.sch
@@ -38,11 +41,17 @@ $(GDS): layout/trema_core.tcl tools/extblock.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trema_core.tcl > build/gds/trema_core_magic.log 2>&1 < /dev/null
 	tclsh tools/extblock.tcl build/gds/trema_core_magic.gds $@
 
-# Picture of the layout for the documents
-plots: doc/trema_core_layout.png
+# Pictures of the layout and the schematics for the documents
+plots: doc/trema_core_layout.png doc/trema_core_schematic.png doc/trema_amp_schematic.png
 
 doc/trema_core_layout.png: $(GDS) tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $(GDS) $@ 900
+
+doc/trema_core_schematic.png: cells/trema_core.sch tools/schematic_png.tcl
+	tclsh tools/schematic_png.tcl $< $@ 2600 2200
+
+doc/trema_amp_schematic.png: cells/trema_amp.sch tools/schematic_png.tcl
+	tclsh tools/schematic_png.tcl $< $@ 2800 1300
 
 # Run the whole circuit at typical: VREF after a supply ramp, drift and supply current
 run: netlists layout
@@ -51,7 +60,6 @@ run: netlists layout
 	signoff sim signoff/trema.toml current --corner tt
 
 unit: netlists
-	tclsh tests/test_spice2sch.tcl
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_breakdown.tcl
 	tclsh tests/test_sweep_table.tcl
@@ -98,6 +106,11 @@ breakdown: netlists
 crossings: netlists layout
 	-signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings/runs
 	tclsh tools/sweep_table.tcl crossings build/crossings/runs/spec build/crossings
+
+# Compare every netlist with the last revision before the drawn schematics (not run in CI)
+COMPARE_BASE ?= 93017bc
+compare: netlists
+	tclsh tools/compare_schematics.tcl $(COMPARE_BASE)
 
 clean:
 	rm -rf build

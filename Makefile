@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 GDS := build/gds/trema_core.gds
 
 .PHONY: all schematics netlists layout flow logic rules plots run test unit signoff clean breakdown crossings \
-	model-params
+	model-params compare
 .DELETE_ON_ERROR:
 
 all: netlists layout flow build/tmctl.spice
@@ -20,9 +20,12 @@ all: netlists layout flow build/tmctl.spice
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
 
-# Type out each device list as an xschem schematic
-cells/%.sch: cells/%.cir tools/spice2sch.tcl
-	tclsh tools/spice2sch.tcl $< $@
+# Type out the regular cells, trim and mux, from their scripts
+cells/trema_trim.sch: cells/trema_trim.tcl
+	tclsh $< $@
+
+cells/trema_mux.sch: cells/trema_mux.tcl
+	tclsh $< $@
 
 # Netlist each schematic with xschem, the top cell as a subcircuit
 build/%.spice: cells/%.sch
@@ -65,13 +68,20 @@ build/tmctl.spice: $(FLOW_RESULTS)/6_final.odb tools/tmctl_spice.tcl
 logic:
 	tclsh benches/logic.tcl
 
-# Pictures for the documents; the curves come from the last signoff run of signoff/trema.toml
+# Pictures for the documents; the curves come from the last signoff run of signoff/trema.toml,
+# and the schematics need xvfb
 SPEC_RUN ?= build/signoff/trema/spec
-plots: doc/trema_core_layout.png
+plots: doc/trema_core_layout.png doc/trema_core_schematic.png doc/trema_amp_schematic.png
 	tclsh tools/plots.tcl $(SPEC_RUN) build/plots doc
 
 doc/trema_core_layout.png: $(GDS) tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $(GDS) $@ 900
+
+doc/trema_core_schematic.png: cells/trema_core.sch tools/schematic_png.tcl
+	tclsh tools/schematic_png.tcl $< $@ 2600 2200
+
+doc/trema_amp_schematic.png: cells/trema_amp.sch tools/schematic_png.tcl
+	tclsh tools/schematic_png.tcl $< $@ 2800 1300
 
 # Run the whole circuit at typical: VREF after a supply ramp, drift and supply current
 run: netlists layout
@@ -80,7 +90,6 @@ run: netlists layout
 	signoff sim signoff/trema.toml current --corner tt
 
 unit: netlists
-	tclsh tests/test_spice2sch.tcl
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_breakdown.tcl
@@ -140,6 +149,11 @@ breakdown: netlists
 crossings: netlists layout
 	-signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings/runs
 	tclsh tools/sweep_table.tcl crossings build/crossings/runs/spec build/crossings
+
+# Compare every netlist with the last revision before the drawn schematics (not run in CI)
+COMPARE_BASE ?= 93017bc
+compare: netlists
+	tclsh tools/compare_schematics.tcl $(COMPARE_BASE)
 
 clean:
 	rm -rf build

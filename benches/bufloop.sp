@@ -29,14 +29,14 @@ xbuffer vdd 0 nbias test_en vin pad trema_buffer
 
 * start the operating point near the working state; where Newton iteration from there fails,
 * the operating point comes from a transient with the supplies ramped over 20 us and held to
-* 100 us (optran below), which is the circuit's own start-up. gmin and source stepping are left
+* 60 us (optran below), which is the circuit's own start-up. gmin and source stepping are left
 * out: they end in states that are not the working one. KLU solves faster than Sparse here.
 .option klu
 .nodeset v(vg)={vdd-0.64} v(nd1)={vdd-0.45} v(nd2)={vdd-0.45} v(va)=0.6 v(vb)=0.6 v(vref)=0.6
 + v(ibias)=0.43 v(nbias)=0.43 v(muxout)=0.6 v(vin)=0.6 v(pad)=0.6
 
 .control
-optran 1 0 0 10n 100u 20u
+optran 1 0 0 10n 60u 20u
 set wr_singlescale
 set wr_vecnames
 

@@ -15,7 +15,7 @@ GDS := build/gds/trema_core.gds
 	model-params compare
 .DELETE_ON_ERROR:
 
-all: netlists layout flow build/tmctl.spice
+all: netlists layout flow build/tmctl.spice build/tester_pattern.inc
 
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
@@ -63,6 +63,11 @@ $(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
 build/tmctl.spice: $(FLOW_RESULTS)/6_final.odb tools/tmctl_spice.tcl
 	TMCTL_NETLIST=$(FLOW_RESULTS)/1_2_yosys.v TMCTL_SPICE=$@ STDCELL_SPICE=$(STDCELL_SPICE) \
 		yosys -q -l build/tmctl_spice.log -c tools/tmctl_spice.tcl
+
+# Tester channels for the tester's procedure bench, with the key read from the RTL
+build/tester_pattern.inc: rtl/tmctl.sv tools/tester_pattern.tcl
+	@mkdir -p build
+	tclsh tools/tester_pattern.tcl rtl/tmctl.sv $@
 
 # Controller bench and reset test in Icarus
 logic:
@@ -114,8 +119,17 @@ model-params: netlists layout
 rules: $(GDS)
 	tclsh tools/layout_rules.tcl $(GDS) trema_core
 
-signoff: netlists layout flow
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -v || exit 1; done
+# The IP's configuration runs beside the others, because its runs are the longest
+IP_CONFIG := signoff/trema_ip.toml
+signoff: all
+	@echo "signoff run $(IP_CONFIG), in the background"
+	@signoff run $(IP_CONFIG) -v > build/signoff_ip.log 2>&1 & ip=$$!; status=0; \
+	for config in $(filter-out $(IP_CONFIG),$(CONFIGS)); do \
+		echo "signoff run $$config"; signoff run $$config -v || { status=1; break; }; \
+	done; \
+	wait $$ip || status=1; \
+	echo "signoff run $(IP_CONFIG)"; cat build/signoff_ip.log; \
+	[ $$status -eq 0 ] || exit 1
 	@echo "Open rows (signoff/pending):"; cat signoff/pending
 
 test: unit rules signoff

@@ -591,9 +591,14 @@ proc logic_level {value supply} {
 }
 
 proc measure_tester {path} {
-    set data [read_columns $path {time pad in0 in1 in2 in3 en s0 s1 supply va vb kick}]
+    set data [read_columns $path {time pad in0 in1 in2 in3 en s0 s1 supply done va vb kick}]
     set time [dict get $data time]
     check_rising $time time
+
+    # Require the whole procedure, which a run cut short does not reach
+    if {[lindex [dict get $data done] end] < 0.5} {
+        fail [format "the run ends at %.6g s, before the end of the procedure" [lindex $time end]]
+    }
 
     # Find the entry into test mode, which must last to the end
     set entry ""

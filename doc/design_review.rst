@@ -251,3 +251,93 @@ the extracted core.
      - The test and select inputs of testinputs have 10 ns edges, and its supply has 10 nF of
        board decoupling behind the 2 ohm feed (a second stop at ss, -40 C, 1.32 V)
      - ``test_path_inputs`` at -40 and 105 C at every corner, and at every crossing
+
+Review of tmctl and the model
+-----------------------------
+
+The controller and the model were reviewed by working their sequences and equations through by
+hand against the RTL, the model source and the benches. Each case names the check of
+``benches/tmctl_tb.sv`` (printed as ``check NAME`` by the logic bench) or the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The key 16'h35CB begins with 0 0. A matcher that counts matched bits and clears on a wrong
+       bit misses the key after an idle run of zeros of odd length, because the idle zeros leave
+       it one bit into the key when the real key starts
+     - high
+     - tmctl compares the whole window of the last 16 samples with the key, so any idle run of
+       either level may come before it
+     - check ``entry``: idle runs of 0 to 5, 16, 17, 30 and 33 clocks at both levels, entry
+       exactly one clock after the key's last bit and not before
+   * - T2
+     - After reset the window holds zeros, so a key that begins with zeros would be completed by
+       fewer than 16 samples
+     - high
+     - The window is compared only once a count of 16 clocks since reset has saturated; the first
+       entry is on the 17th rising edge. The planted fault ``holdoff_short`` counts to 15 and is
+       caught
+     - check ``holdoff``: the key's last 1 to 15 bits straight after reset never enter, the key
+       as samples 1 to 16 enters on the 17th edge; fault ``holdoff_short`` (8,904 failures)
+   * - T3
+     - Reset asserted in the middle of an entry must not leave a partial window that a shorter
+       key completes after release
+     - medium
+     - rst_n clears the window, the count, test_en and sel asynchronously
+     - check ``leave``: rst_n after 1, 4, 7, 10 and 13 key bits, outputs cleared 1 ns later, the
+       rest of the key then refused
+   * - T4
+     - step held high through reset would give a rising edge at release and move sel
+     - medium
+     - The step synchroniser and its edge register reset to 0, and sel moves only in test mode,
+       so a step held through release gives no edge until it falls and rises again
+     - check ``leave``: step toggled during reset, and held high through release and a new entry
+       with sel staying 0; the next step gives sel 1
+   * - T5
+     - A second key, or key traffic, in test mode must not change the mode or sel
+     - medium
+     - The window is neither shifted nor compared while test_en is high; only rst_n leaves
+     - checks ``ignore_key`` (a second key, the inverted key, 2,000 random clocks) and ``hold``
+       (10,000 clocks of random key traffic with steps)
+   * - T6
+     - Random tester traffic could enter test mode without the key
+     - low
+     - The bench's reference model decides, clock by clock, whether the last 16 samples held the
+       key after the hold-off
+     - check ``random``: 10,000 sequences from seed 1, of which 2,459 held the key
+   * - T7
+     - An unknown state at power-up could leave test_en or sel unknown after reset
+     - medium
+     - Every register of tmctl has the asynchronous reset
+     - reset test (``benches/tmctl_reset_tb.sv``): outputs known and 0 at once after reset from
+       X, forced test mode, X and toggling inputs, and a stopped clock, and for 40 clocks after
+       release; row ``logic_reset``
+   * - M1
+     - A model with typed-in coefficients would drift away from the transistors when the
+       circuit changes
+     - high
+     - The model source holds no fitted number. ``benches/model.tcl`` fits its parameters at
+       each corner from operating points at -40, 32.5 and 105 C, an .ac run and a start-up
+       transient of the transistors with the core extracted
+     - row ``model_agreement`` at -4 and 68 C, points the fit did not use; fault
+       ``startup_replica_copies`` moves the model's drift to 149.8 ppm/C at tt
+   * - M2
+     - A quadratic in temperature through three points could miss the bandgap's bow between
+       them
+     - medium
+     - The check points lie between the fit points, where the error of a quadratic peaks
+     - row ``model_agreement``: 0.21, 0.20 and 0.25 mV at tt, slow and fast (goal 0.5)
+   * - M3
+     - The model's supply term is fitted at 32.5 C and the corner's supply only, and its zero
+       acts on the change of vdd in each 10 ns step
+     - low
+     - Stated in doc/model.rst: drive vdd with edges of a microsecond or more. The model shows
+       no start-up overshoot, buffer offset or test-mode disturbance
+     - not covered by a row; the logic bench drives vdd as a constant

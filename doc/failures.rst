@@ -470,3 +470,38 @@ In the crossings run that followed, testinputs stopped again at ss MOS, -40 C, 1
 after the select edge at 110 us (timestep too small at vdd). 30 ns edges and maxord = 2 did not
 pass that point, while 10 nF of board decoupling at vdd, behind the 2 ohm feed, did. The deck
 now has that decoupling as well.
+
+The tester's procedure stopped at the first clock edges
+-------------------------------------------------------
+
+The first runs of the tester's procedure on trema (whole IP, tmctl as kit standard cells, tt)
+stopped within 2 to 4 ns of one of the first clock, key or reset edges, with timestep too small
+and "trouble with" an HBT of the core (x455, a unit of Q2, on the extraction; xq1[24] on the
+schematic), or with node va or vdd. The failure did not depend on the tester's source: XSPICE
+sources behind a digital-to-analog bridge and plain PWL sources both stopped. Runs of copies of
+the deck, each changed in one way, showed the following (`ngspice -b` on the deck that signoff
+wrote, tt):
+
+* tmctl and its pins alone, behind the 2 ohm board feed: stopped at 44 us with trouble at node
+  vdd, also with ngspice's default options; the same behind 10 mohm ran to the end.
+* the macro alone with the four pins switching into 1 Mohm loads: ran past the key.
+* tmctl on a supply of its own, joined to the macro by ground alone: still stopped at the first
+  edge, so the stop came from the shared time step and not from any coupling.
+* without cshunt, each of these stopped as well, some a few clocks later: trtol = 7,
+  reltol = 1e-3, abstol = 1e-11 or 1e-10, chgtol = 1e-12, itl4 = 100, a step limit of 2 ns or
+  10 ns, the trapezoidal rule, KLU, pivrel = 0.1, gmin = 1e-10, and selft = 0 on the extracted
+  HBTs (whose default self-heating gave a NaN in the temperature limiting function). Gear of
+  first order was too slow to reach the first clock.
+* cshunt = 1 fF: the schematic ran to the end; the extraction stopped at 43.8 us.
+* cshunt = 5 fF: the extraction ran to the end at tt and fast (also with trtol = 3, which took a
+  quarter fewer time points), and stopped at slow at 42.3 us, with and without self-heating, and
+  also with trtol = 3, abstol = 1e-10, KLU or cshunt = 10 or 20 fF.
+* cshunt = 50 fF ran to the end at slow, but the core never came up: the kick fired to the end
+  and va stayed at 0. A capacitance this large changes the circuit, so it was dropped. Whether
+  the start-up's nanoamp nodes alone cause this was not run.
+
+Fix: the tester's deck feeds the supply through 10 mohm and sets cshunt = 5 fF and trtol = 3. It
+changes no DC reading, and the readings of the procedure are DC. A run at tt or fast takes about
+10 CPU minutes, most of it in the 28 clocks of the procedure, so signoff/trema_ip.toml holds the
+bench and `make test` runs that configuration beside the others. At slow the run still stops at
+the first clock edges, and the two rows of the procedure stand in signoff/pending.

@@ -552,10 +552,12 @@ expect "testinputs reads like testpath" testinputs testinputs_pair {
 expect_error "testinputs, no file" testinputs testpath_pair
 
 # Tester procedure
-proc write_tester {case offsets {sequence {0 1 2 3}} {leave ""} {slow_slot -1} {dead_slot -1}} {
+proc write_tester {case offsets {sequence {0 1 2 3}} {leave ""} {slow_slot -1} {dead_slot -1} \
+        {stop 100e-6}} {
     set inputs {0.60 0.65 0.6512 0.52}
     set rows {}
-    foreach t [uniform 0 100e-6 0.05e-6] {
+    foreach t [uniform 0 $stop 0.05e-6] {
+        set done [expr {$t >= 99e-6 ? 1.0 : 0.0}]
         set supply [expr {$t < 10e-6 ? 1.2 * $t / 10e-6 : 1.2}]
         set entered [expr {$t >= 20e-6 && ($leave eq "" || $t < $leave)}]
         set en [expr {$entered ? $supply : 0.0}]
@@ -572,9 +574,9 @@ proc write_tester {case offsets {sequence {0 1 2 3}} {leave ""} {slow_slot -1} {
                 + 0.05 * exp(-($t - $start) / $tau)}]
             set kick [expr {$slot == $dead_slot && $t - $start > 18e-6 ? 0.9 : 0.0}]
         }
-        lappend rows [list $t $pad {*}$inputs $en $s0 $s1 $supply 0.65 0.6512 $kick]
+        lappend rows [list $t $pad {*}$inputs $en $s0 $s1 $supply $done 0.65 0.6512 $kick]
     }
-    write_table $case tester {time pad in0 in1 in2 in3 en s0 s1 supply va vb kick} $rows
+    write_table $case tester {time pad in0 in1 in2 in3 en s0 s1 supply done va vb kick} $rows
 }
 write_tester tester_first {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3}
 write_tester tester_last {0.2e-3 0.1e-3 -0.3e-3 -2.5e-3}
@@ -583,6 +585,7 @@ write_tester tester_leaves {0 0 0 0} {0 1 2 3} 70e-6
 write_tester tester_skip {0 0 0 0} {0 2 3 0}
 write_tester tester_slow {0 0 0 0} {0 1 2 3} "" 2
 write_tester tester_kick {0 0 0 0} {0 1 2 3} "" -1 1
+write_tester tester_cut {0 0 0 0} {0 1 2 3} "" -1 -1 95e-6
 
 puts "bench tester"
 expect "tester worst second" tester tester_first {
@@ -598,6 +601,7 @@ expect "tester leaves test mode" tester tester_leaves {entered 0 0}
 expect_error "tester select lines skip input 1" tester tester_skip
 expect_idle "tester pad still settling on input 2" tester tester_slow
 expect_idle "tester kick while input 1 is read" tester tester_kick
+expect_error "tester run cut short at 95 us" tester tester_cut
 write_broken tester tester_first
 expect_broken tester
 

@@ -58,31 +58,47 @@ proc run_gnuplot {script} {
     exec gnuplot $script
 }
 
+# Write one data file a corner from two columns of a bench's table
+# The command maps the two values of a row to the plotted pair.
+proc corner_series {bench file x_name y_name style command} {
+    global corners spec_dir work_dir
+    set series {}
+    foreach corner $corners {
+        set path [file join $spec_dir $bench ${corner}_vdd_1.08 $file]
+        lassign [read_table $path] header rows
+        set x_column [column $header $x_name $path]
+        set y_column [column $header $y_name $path]
+        set lines [lmap row $rows {
+            {*}$command [lindex $row $x_column] [lindex $row $y_column]
+        }]
+        set data [file join $work_dir ${bench}_$corner.dat]
+        write_data $data $lines
+        lappend series "'$data' using 1:2 with $style title '$corner'"
+    }
+    join $series {, }
+}
+
+proc in_milli {x y} {
+    format "%s %s" $x [expr {1e3 * $y}]
+}
+
+proc micro_milli {x y} {
+    format "%s %s" [expr {1e6 * $x}] [expr {1e3 * $y}]
+}
+
 file mkdir $work_dir $out_dir
 set style {set terminal pngcairo size 640,400 font "DejaVu Sans,10"
 set grid
 set key bottom right}
 
 # Gather VREF against temperature at 1.08 V
-set series {}
-foreach corner $corners {
-    set path [file join $spec_dir drift ${corner}_vdd_1.08 drift.txt]
-    lassign [read_table $path] header rows
-    set temp [column $header temp $path]
-    set vref [column $header vref $path]
-    set lines {}
-    foreach row $rows {
-        lappend lines "[lindex $row $temp] [expr {1e3 * [lindex $row $vref]}]"
-    }
-    write_data [file join $work_dir drift_$corner.dat] $lines
-    lappend series "'[file join $work_dir drift_$corner.dat]' using 1:2 with linespoints title '$corner'"
-}
+set series [corner_series drift drift.txt temp vref linespoints in_milli]
 puts "plots: VREF against temperature"
 write_data [file join $work_dir drift.gp] [list $style \
     "set output '[file join $out_dir vref_temperature.png]'" \
     "set xlabel 'Temperature (C)'" "set ylabel 'VREF (mV)'" \
     "set title 'VREF at 1.08 V, code 1000, extracted core'" "set key outside right" \
-    "plot [join $series {, }]"]
+    "plot $series"]
 run_gnuplot [file join $work_dir drift.gp]
 
 # Gather the mismatch samples at tt
@@ -154,25 +170,13 @@ write_data [file join $work_dir psrr.gp] [list $style \
 run_gnuplot [file join $work_dir psrr.gp]
 
 # Gather the start-up after a 10 us ramp to 1.08 V
-set series {}
-foreach corner $corners {
-    set path [file join $spec_dir startup ${corner}_vdd_1.08 startup.txt]
-    lassign [read_table $path] header rows
-    set time [column $header time $path]
-    set vref [column $header vref $path]
-    set lines {}
-    foreach row $rows {
-        lappend lines "[expr {1e6 * [lindex $row $time]}] [expr {1e3 * [lindex $row $vref]}]"
-    }
-    write_data [file join $work_dir startup_$corner.dat] $lines
-    lappend series "'[file join $work_dir startup_$corner.dat]' using 1:2 with lines title '$corner'"
-}
+set series [corner_series startup startup.txt time vref lines micro_milli]
 puts "plots: start-up"
 write_data [file join $work_dir startup.gp] [list $style \
     "set output '[file join $out_dir startup.png]'" \
     "set xlabel 'Time (us)'" "set ylabel 'VREF (mV)'" \
     "set title 'VREF after a 10 us supply ramp to 1.08 V from 0 s, extracted core'" \
-    "plot [join $series {, }]"]
+    "plot $series"]
 run_gnuplot [file join $work_dir startup.gp]
 
 puts "plots: written to $out_dir"

@@ -3,7 +3,8 @@
 TREMA is a 600 mV current-summing bandgap reference, built as an analog hard macro on IHP SG13G2
 for a microcontroller's ADC and brown-out comparator. It runs from a 1.08 to 1.32 V core supply over
 -40 to 105 C on the kit's 1.2 V MOS, with npn13G2 HBTs, rppd resistors and MIM capacitors. A
-production test mode routes VREF and three core nodes through a buffer to a pad.
+production test mode, locked behind a 16-bit key, routes VREF and three core nodes through a
+buffer to a pad, so that the tester can read them and choose the trim code.
 
 A PTAT current (VT ln 8 across R1, from a 1:8 npn13G2 pair of 25 and 200 unit devices) is summed
 with a CTAT current (VBE across R2). A PMOS mirror copies the sum into R4, so
@@ -15,54 +16,74 @@ area of every npn13G2 instance on its own, Q1 and Q2 are made of 225 separate un
 common-centroid array with a dummy ring of 64 more units, so that the HBT area spread averages out.
 
 ```
-              vdd
-               |
-      +--------+---------+-----------+----------+
-      |        |         |           |          |
-   [ trema_mirror: legs A, B, R4, bias on vg ]  [ trema_startup ]
-      |        |         |           |            replica HBT on va
-      va       vb      r4top       ibias          pulls vg down, holds nd2 up
-      |        |         |           |
-   [ trema_core: Q1 x25 || R2A, R1 + Q2 x200 || R2B, R4 taps 0..15, input pair ]
-      |        |         |                  nd1, nd2, ntail
-      +---> [ trema_amp: two stages, Miller ] ---> vg, nbias
-                         |
-                    [ trema_trim ] -- trim[3:0] --> vref
-   vref, va, vb, vq2 --> [ trema_mux ] --> [ trema_buffer ] --> pad
-                           sel[1:0], test_en        nbias
+                                  vdd
+      +-----------------+----------+-----------+-----------------+
+      |                 |                      |                 |
+   [ trema_mirror ]  [ trema_startup ]     [ trema_amp ]     [ tmctl ]  <-- clk, rst_n, key, step
+      | va vb r4top     replica HBT on va      vg, nbias        |
+   [ trema_core: Q1 x25, Q2 x200, R1, R2A, R2B, R4 taps, pair ] | test_en, sel[1:0]
+      |                                                         |
+   [ trema_trim ] <-- trim[3:0] --> vref                        |
+      vref, va, vb, vq2 --> [ trema_mux ] --> [ trema_buffer ] --> pad
 ```
 
-## Ports of trema_analog
+The macro trema_analog holds the reference and its test path. The IP trema adds tmctl, the
+test-mode controller, which enters test mode only after a 16-bit key and steps the mux
+(doc/tmctl.rst). doc/datasheet.rst is the user guide for the integrator and the test engineer,
+with the tester's procedure.
+
+## Ports of trema
 
 | Port | Direction | Function |
 |---|---|---|
-| vdd, vss | supply | 1.08 to 1.32 V core supply and ground |
+| vdd, vss | supply | 1.08 to 1.32 V core supply and ground, shared by the reference and tmctl |
 | vref | output | 600 mV reference. Load: MOS gates of 0.2 to 5 pF (the brown-out comparator's input at least), no DC current. The macro holds 2.5 pF on vref itself. A switched-capacitor ADC input needs its own buffer, because the node's source resistance is about 340 kohm |
-| trim3..trim0 | input | Static trim code, 1000 untrimmed, one code about 0.5 % of VREF |
-| test_en | input | Test mode: mux and buffer on |
-| sel1, sel0 | input | Mux input: 0 vref, 1 va (VBE1), 2 vb, 3 vq2 (VBE2). Set 0 before test_en falls |
-| pad | output | Buffered test node, high impedance when test_en is low |
+| trim3..trim0 | input | Static trim code, 1000 untrimmed, one code about 0.48 % of VREF |
+| clk | input | Test clock, sampled edges only in test entry and stepping |
+| rst_n | input | Asynchronous reset of tmctl, active low; the only way out of test mode |
+| key | input | Key bits, sampled on the rising edge of clk |
+| step | input | Advances the mux in test mode, sampled on the rising edge of clk |
+| pad | output | Buffered test node, high impedance outside test mode |
 
-The IP trema adds the test-mode controller tmctl, which is not built yet.
+trema_analog has vdd, vss, vref and trim3..trim0 as above, and takes test_en and sel1, sel0
+(0 vref, 1 va = VBE1, 2 vb, 3 vq2 = VBE2) in place of the four test pins. Set sel to 0 before
+test_en falls.
 
 ## Set-up
 
 You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KLayout, Tcl with tcllib,
-GNU make and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
-signed off.
+GNU make, Icarus Verilog, Yosys (with read_slang), the OpenROAD flow scripts under $FLOW_HOME,
+and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
+signed off. `make plots` also needs gnuplot and xvfb (Debian's packages).
 
 | Command | What it does |
 |---|---|
 | `make run` | Builds the netlists and the core's layout, then runs the whole circuit at typical: VREF after a supply ramp, the drift sweep and the supply current |
-| `make test` | Builds every schematic, netlist and the core's GDS, runs the unit tests and the core's own layout rule check, then `signoff run -v` (met items printed too) on every configuration in signoff/, and prints signoff/pending |
+| `make test` | Builds every schematic, netlist, the core's GDS, tmctl through the stock flow and its netlist of kit cells, runs the unit tests and the core's own layout rule check, then `signoff run -v` (met items printed too) on every configuration in signoff/, and prints signoff/pending |
+
+Other targets: `make flow` (tmctl through the stock OpenROAD flow into build/flow), `make logic`
+(the controller bench and the reset test in Icarus), `make model-params` (the model's parameter
+files at the three corners, about 13 CPU minutes), `make plots` (the pictures in doc/ from the
+last sign-off run), `make compare` (the drawn schematics against the device lists they
+replaced), `make breakdown` and `make crossings` (doc/mismatch.rst, doc/crossings.rst).
 
 ## Design
 
-Leaf cells are listed in cells/ as SPICE device lists (one block a file, with the reason for each
-size beside the device). `tools/spice2sch.tcl` types each list out as an xschem schematic
-(cells/*.sch, generated), and xschem netlists the schematics into build/. The two levels above
-them are hand-written SPICE in spice/. Benches are plain ngspice decks in benches/, and
+Leaf cells are xschem schematics in cells/ (doc/schematics.rst). trema_core, trema_mirror,
+trema_amp, trema_startup and trema_buffer are drawn by hand with the reason for each size beside
+the device. trema_trim and trema_mux are regular and are typed out by their own short scripts
+(cells/trema_trim.tcl, cells/trema_mux.tcl) beside their output. xschem netlists the schematics
+into build/. The two levels above them are hand-written SPICE in spice/: trema_analog.sp holds
+the macro, and trema.sp adds tmctl as the netlist of kit standard cells that Yosys writes from
+the flow's synthesis (build/tmctl.spice, `tools/tmctl_spice.tcl`). Benches are plain ngspice
+decks in benches/, with the board in board.inc and the macro's pins and loads in macro.inc, and
 `benches/measure.tcl` turns the waveforms that they write into figures.
+
+tmctl is synthesisable SystemVerilog (rtl/tmctl.sv, doc/tmctl.rst), taken through the kit's stock
+OpenROAD flow by flow/config.mk at the slow and fast corners with a 5 % derate. The real-number
+model model/trema_analog.sv (doc/model.rst) stands in for the macro in the SoC's verification.
+Its parameters are fitted from the transistors at each corner, and model/trema_tt.params,
+trema_slow.params and trema_fast.params are written by `make model-params`.
 
 trema_core, the matched core, is drawn by the Magic Tcl script layout/trema_core.tcl
 (doc/layout.rst): `make layout` writes build/gds/trema_core.gds, and `make rules` measures LU.b
@@ -71,12 +92,13 @@ and the wide-line spacing on it (doc/layout_rules.rst). Its area is 47,544 um2 (
 
 ![trema_core layout](doc/trema_core_layout.png)
 
-signoff/trema.toml holds every row of the macro on the transistors, with trema_core extracted
-from its layout and the other blocks as schematics, and signoff/trema_core.toml checks the core's
-DRC, LVS and extraction and its VREF row. Both include the locked limits files beside them. Rows that are not met
-yet, and parts that are not built yet, are listed with their reasons in signoff/pending, which
-`make test` prints after the sign-off. The configurations in sweeps/ serve `make breakdown` and
-`make crossings` and are never run by CI.
+signoff/trema.toml holds every row of the macro and the IP on the transistors, with trema_core
+extracted from its layout and the other blocks as schematics, the model's rows, and the
+controller's benches and flow, and signoff/trema_core.toml checks the core's DRC, LVS and
+extraction and its VREF row. Both include the locked limits files beside them. Rows that are not
+met yet, and parts that are not built yet, are listed with their reasons in signoff/pending,
+which `make test` prints after the sign-off. The configurations in sweeps/ serve
+`make breakdown` and `make crossings` and are never run by CI.
 
 ## Results
 

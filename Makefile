@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 GDS := build/gds/trema_core.gds
 
 .PHONY: all schematics netlists layout flow logic rules plots run test unit signoff clean breakdown crossings \
-	model-params compare
+	model-params compare standin
 .DELETE_ON_ERROR:
 
 all: netlists layout flow build/tmctl.spice build/tester_pattern.inc
@@ -104,6 +104,7 @@ unit: netlists
 	tclsh tests/test_layout_rules.tcl
 	tclsh tests/test_logic.tcl
 	tclsh tests/test_flow.tcl
+	tclsh tests/test_figure_limit.tcl
 
 # Fit the model at each corner and keep its parameter files beside it
 # The copy goes ahead when a row is missed, and stops when the bench wrote no file.
@@ -132,7 +133,13 @@ signoff: all
 	[ $$status -eq 0 ] || exit 1
 	@echo "Open rows (signoff/pending):"; cat signoff/pending
 
-test: unit rules signoff
+# Stand-in for test_path_inputs at slow, 105 C, where the run on the extracted core stalls
+# (signoff/pending): the same bench on the schematic, whose HBTs have self-heating off
+standin: netlists
+	signoff sim signoff/trema.toml testinputs --corner slow --at temp=105 --schematic -j 1 --out build/standin
+	tclsh tools/figure_limit.tcl build/standin/spec/testinputs/slow_temp_105.0/post.log error_mv 5
+
+test: unit rules standin signoff
 
 # Sweeps outside sign-off; JOBS=3 on a shared machine
 JOBS ?= 8

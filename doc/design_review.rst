@@ -255,8 +255,8 @@ the extracted core.
 Review of tmctl and the model
 -----------------------------
 
-The controller and the model were reviewed by working their sequences and equations through by
-hand against the RTL, the model source and the benches. Each case names the check of
+The controller and the model were reviewed by working their sequences and equations through
+against the RTL, the model source and the benches. Each case names the check of
 ``benches/tmctl_tb.sv`` (printed as ``check NAME`` by the logic bench) or the run that covers it.
 
 .. list-table::

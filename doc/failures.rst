@@ -503,5 +503,21 @@ wrote, tt):
 Fix: the tester's deck feeds the supply through 10 mohm and sets cshunt = 5 fF and trtol = 3. It
 changes no DC reading, and the readings of the procedure are DC. A run at tt or fast takes about
 10 CPU minutes, most of it in the 28 clocks of the procedure, so signoff/trema_ip.toml holds the
-bench and `make test` runs that configuration beside the others. At slow the run still stops at
-the first clock edges, and the two rows of the procedure stand in signoff/pending.
+bench and `make test` runs that configuration beside the others. In the sign-off run on a clean
+clone the procedure ran to the end at fast only: tt stopped at 42.4 us and slow at 42.3 us, so
+the outcome of a run with these settings is left to chance, and the two rows of the procedure
+stand in signoff/pending.
+
+testinputs stalled at slow, 105 C on the extraction
+---------------------------------------------------
+
+Once the cells were drawn, xschem wrote their devices in the order of the drawings, and the
+matrix of every run was ordered anew. In the next sign-off run, testinputs at slow, 105 C crawled
+from the start of the supply ramp (singular matrix at the base nodes of extracted HBT units, and
+"the temperature limiting function received NaN") and was stopped by signoff after 30 minutes.
+signoff writes each extracted npn13G2 without selft, so the kit's self-heating is on there. A copy
+of the deck with selft = 0 on the 290 extracted units ran to the end in under 90 s, and the same
+bench on the schematic met the row with 0.174 mV.
+
+The row stands in signoff/pending with a reason that starts with "tool:", `make standin` holds the
+schematic run to the row's 5 mV in CI, and the bench ends a stalled run after 10 minutes.

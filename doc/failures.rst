@@ -276,7 +276,7 @@ settled in 19 to 30 us. The replicas take about three times the base current fro
 moved VREF by -2 to -3 mV.
 
 Supply rejection at fast: the R4 leg's output conductance
---------------------------------------------------------
+---------------------------------------------------------
 
 The psrr row missed at slow (37.7 dB) and fast (35.3 dB) at 1.08 V. Probe runs (operating point
 from the circuit's own start-up, then the DC gain of each node to vdd) at ff, 105 C, 1.08 V:
@@ -358,7 +358,7 @@ The rejection at fast, 10 kHz
 With one replica the psrr bench at fast gives 41.68 dB from 1 Hz to 1 kHz, 41.48 dB at 3.2 kHz,
 41.08 dB at 5.6 kHz and 39.97 dB at 10 kHz, so the row is set at the top of its band, where the
 loop gain has fallen (unity gain about 88 to 100 kHz at fast in this round's loop runs). Cc at 2.0 pF in place of 2.4 pF gave 40.28 dB at fast (unity gain 114 kHz, phase margin
-54.2 deg), but the start-up then cycled at fast, 1.32 V, -40 C (|vb - va| up to 215 mV in the last
+54.2 deg), but the start-up then cycled at fast, 1.32 V, -40 C (vb - va up to 215 mV in magnitude in the last
 10 us), so Cc is back at 2.4 pF and the row stays open by 0.03 dB.
 
 Input pair at the edge of saturation at slow and cold

@@ -8,16 +8,16 @@ outputs come straight from registers, and every register is cleared by rst_n.
 Ports
 -----
 
-=======  =========  ============================================================
-Port     Direction  Function
-=======  =========  ============================================================
-clk      input      clock, 50 MHz in the flow's constraints
-rst_n    input      asynchronous reset, active low
-key      input      key bits, sampled on every rising clk edge
-step     input      mux step from the tester, asynchronous to clk
-test_en  output     test mode, drives the buffer and mux enable of trema_analog
-sel[1:0] output     mux input: 0 vref, 1 va (VBE1), 2 vb, 3 vq2 (VBE2)
-=======  =========  ============================================================
+========  =========  ============================================================
+Port      Direction  Function
+========  =========  ============================================================
+clk       input      clock, 50 MHz in the flow's constraints
+rst_n     input      asynchronous reset, active low
+key       input      key bits, sampled on every rising clk edge
+step      input      mux step from the tester, asynchronous to clk
+test_en   output     test mode, drives the buffer and mux enable of trema_analog
+sel[1:0]  output     mux input: 0 vref, 1 va (VBE1), 2 vb, 3 vq2 (VBE2)
+========  =========  ============================================================
 
 Entering test mode
 ------------------

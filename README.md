@@ -102,59 +102,81 @@ which `make test` prints after the sign-off. The configurations in sweeps/ serve
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "Board
-decoupling in testinputs; crossings on the extracted core recorded, the psrr miss at ss_hot_bcs
-listed". A second `.ci/run` at commit "Derive the resistor block's width and row splits from its
-row table, drop two unused settings; refresh the crossed_taps patch's line numbers", which left
-the drawn geometry as it was (checked shape by shape) and changed documents, gave the same
-figures, and so did a third at commit "Refuse a pair finger or HBT unit named twice in ngspice's
-show output", which tightened the reading of the lowv and units outputs. In `signoff run signoff/trema.toml`, trema_core is extracted from its layout
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "List
+test_path_inputs at slow, 105 C as a tool row (extracted HBTs with self-heating stall), with make
+standin holding the schematic run to 5 mV; bound a stalled testinputs run at 10 minutes; the
+tester rows at tt and slow stay listed". In `signoff run signoff/trema.toml` and
+`signoff run signoff/trema_ip.toml`, trema_core is extracted from its layout
 (build/gds/trema_core.gds, Magic, wiring capacitance included) and every other block is its
 schematic, so the figures are marked "extracted core". signoff's own table calls them "met on the
-schematic", because the configuration is of kind models; the netlist that it simulates for
+schematic", because the configurations are of kind models; the netlist that it simulates for
 trema_core is the extraction. Corners: tt is 27 C, 1.2 V; slow is ss MOS, worst-case passives and
 HBT, -40 C, 1.08 V; fast is ff MOS, best-case passives and HBT, 105 C, 1.32 V. Rows marked "at
 1.08 V" run at 1.08 V at every corner. The untrimmed code 1000 is used throughout.
+
+Since the previous release the cells are drawn schematics, whose netlists hold the same devices
+in another order (doc/schematics.rst). The order of the mismatch draws follows the order of the
+devices, so the 40-sample figures moved (VREF sigma from 4.34 to 4.07 mV); the corner figures did
+not.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | VREF, untrimmed | 594 to 606 mV at tt, 582 to 618 mV at every corner | 600.58 mV | 603.51 mV | 598.93 mV | met, extracted core |
 | VREF with trema_core drawn and extracted (signoff/trema_core.toml) | 582 to 618 mV | 600.58 mV | 603.51 mV | 598.93 mV | met, extracted core |
-| Drift, box method, -40 to 105 C at 1.08 V | at most 60 ppm/C (goal 25 at tt) | 4.83 | 16.97 | 11.09 | met, goal met, extracted core |
-| VREF sigma, 40 mismatch samples, tt | at most 6 mV (goal 4) | 4.34 mV | | | met, goal missed, extracted core |
+| Drift, box method, -40 to 105 C at 1.08 V | at most 60 ppm/C (goal 25 at tt) | 4.85 | 16.99 | 11.05 | met, goal met, extracted core |
+| VREF sigma, 40 mismatch samples, tt | at most 6 mV (goal 4) | 4.07 mV | | | met, goal missed, extracted core |
 | Start-up at 1.08 V, slow, 40 samples | every sample starts | | 40 of 40 | | met, extracted core |
-| Line, 1.08 V against 1.32 V, slow, 40 samples | at most 3 mV | | 0.95 to 1.03 mV | | met, extracted core |
+| Line, 1.08 V against 1.32 V, slow, 40 samples | at most 3 mV | | 0.94 to 1.04 mV | | met, extracted core |
 | Supply rejection at 1.08 V, DC to 10 kHz | at least 40 dB | 43.56 dB | 41.48 dB | 40.30 dB | met, extracted core |
 | Settling after a 10 us ramp to 1.08 V | at most 50 us | 25.3 us | 25.6 us | 25.3 us | met, extracted core |
 | Supply current, test mode off, tt | at most 30 uA | 8.05 uA | | | met, extracted core |
 | Pad against VREF into 1 Mohm and 20 pF | at most 5 mV | 0.058 mV | 0.190 mV | 0.023 mV | met, extracted core |
 | Core loop phase margin | at least 45 deg | 58.4 deg | 62.5 deg | 57.1 deg | met, extracted core |
 | Buffer phase margin into 1 Mohm and 20 pF | at least 45 deg | 71.0 deg | 76.0 deg | 66.3 deg | met, extracted core |
+| Model against transistors, VREF at -4 and 68 C | at most 1.5 mV (goal 0.5) | 0.212 mV | 0.199 mV | 0.253 mV | met, goal met, model against extracted core |
+| Failed checks of the controller bench around the model | 0 | 0 | | | met, RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | | | met, RTL in Icarus |
+| Worst setup slack at slow, 5 % derate | at least 0 ns | 14.89 ns | | | met, routed tmctl, stock flow |
+| Worst hold slack at fast, 5 % derate | at least 0 ns | 0.153 ns | | | met, routed tmctl, stock flow |
+| Violations after detailed routing | 0 | 0 | | | met, routed tmctl, stock flow |
 | Area of the drawn core | recorded | 47,544 um2 | | | extracted layout |
+| Model's own drift, box method (own row) | at most 60 ppm/C | 11.79 | 15.69 | 10.35 | met, model |
+| Tester's procedure on trema: test mode entered (own row, signoff/trema_ip.toml) | entered | stopped at 42.4 us | stopped at 42.3 us | entered | met at fast, listed in signoff/pending |
+| Tester's procedure: pad against each selected node (own row) | at most 5 mV | no reading | no reading | 0.088 mV | met at fast, listed in signoff/pending |
 | Settling after a 10 us ramp to 1.32 V, -40 and 105 C (own row) | at most 50 us | 20.3, 27.0 us | 21.4, 31.4 us | 20.5, 23.1 us | met, extracted core |
-| Mirror headroom, slow, 40 samples (own row) | at least 150 mV | | 161.5 to 166.8 mV | | met, extracted core |
-| Input pair headroom, slow, 40 samples (own row) | at least 80 mV | | 85.4 to 88.9 mV | | met, extracted core |
+| Mirror headroom, slow, 40 samples (own row) | at least 150 mV | | 161.5 to 166.5 mV | | met, extracted core |
+| Input pair headroom, slow, 40 samples (own row) | at least 80 mV | | 85.1 to 88.6 mV | | met, extracted core |
 | vg tracking at 1.08 V (own row) | at most 0.5 % | 0.19 % | 0.27 % | 0.16 % | met, extracted core |
-| Pad against each mux input, -40 and 105 C (own row) | at most 5 mV | 0.13, 0.08 mV | 0.24, 0.18 mV | 0.02, 0.09 mV | met, extracted core |
-| Pad against VREF, sigma of 40 samples, tt (own row) | at most 1 mV | 0.53 mV | | | met, extracted core |
+| Pad against each mux input, -40 and 105 C (own row) | at most 5 mV | 0.13, 0.08 mV | 0.24 mV, stalled | 0.02, 0.09 mV | met but at slow, 105 C, listed as a tool row; 0.174 mV there on the schematic (`make standin`) |
+| Pad against VREF, sigma of 40 samples, tt (own row) | at most 1 mV | 0.44 mV | | | met, extracted core |
 | VREF with against without the test path, test mode off, -40 and 105 C (own row) | at most 0.3 mV | 0.002, 0.017 mV | 0.003, 0.015 mV | 0.005, 0.026 mV | met, extracted core |
 | VREF step on entering or leaving test mode, gate load alone (own row) | at most 6 mV | 2.22 mV | 2.25 mV | 2.50 mV | met, extracted core |
 | VREF back within 0.5 mV after the step (own row) | at most 20 us | 1.9 us | 6.8 us | 7.8 us | met, extracted core |
 | VREF settled in test mode against before entry (own row) | at most 0.5 mV | 0.001 mV | 0.003 mV | 0.008 mV | met, extracted core |
 | Spread of collector current over the units of Q1 and Q2, 40 samples (own row) | at least 1 % | Q1 6.1 to 13.5 %, Q2 8.9 to 11.3 % | | | met, extracted core |
 
-The last row is the check that the kit draws the mismatch of each npn13G2 instance on its own:
+The spread row is the check that the kit draws the mismatch of each npn13G2 instance on its own:
 in each of the 40 samples the collector currents of the 25 extracted units of Q1 spread by 6.1 to
 13.5 %, and those of the 200 units of Q2 by 8.9 to 11.3 %, at one fixed bias. A draw shared by
 all units would give 0 %. The units are told apart by their VBE, because the extraction does not
 keep their names.
 
+The tester's procedure on the whole IP at transistor level (trema with tmctl as 70 kit standard
+cells) entered test mode and read all four nodes within 0.088 mV at fast. At tt and slow ngspice
+stopped at the first clock edges (timestep too small at an HBT of the core); a run at tt with the
+same settings outside CI ran to the end and read within 0.058 mV. doc/failures.rst records the
+attempts, and the two rows stand in signoff/pending. The same procedure in the logic bench, on the
+RTL and the model, passes every check.
+
 `signoff run signoff/trema_core.toml` ends in SIGNOFF PASS: the kit's DRC finds nothing, LVS
 matches the schematic, and VREF on the extracted core is met at every corner. The core's own
 layout rule check (`make rules`) finds no violation of LU.b or of the wide-line spacing.
 
-Two planted faults are caught. mirror_leg_width (tests/faults/mirror_leg_width.patch, the R4 leg
-of the mirror at half its W/L) is caught by vref_typical, which reads 308.8 mV. crossed_taps
+Four planted faults are caught. mirror_leg_width (tests/faults/mirror_leg_width.patch, the R4 leg
+of the mirror at half its W/L) is caught by vref_typical, which reads 308.8 mV.
+startup_replica_copies (the start-up replica entered as ten instances of Nx = 10) moves the
+fitted model's drift, and model_drift catches it (120.1 to 191.6 ppm/C against at most 60 at the three corners). holdoff_short (tmctl's 16-clock
+hold-off counted to 15) is caught by the logic bench with 8,904 failed checks. crossed_taps
 (tests/faults/crossed_taps.patch, the ga and gb taps dropped on each other's gate rails in the
 layout script) is caught by LVS.
 
@@ -162,11 +184,8 @@ layout script) is caught by LVS.
 specification's ranges on the extracted core. Every row is met there except supply rejection at
 ss MOS, 105 C, 1.08 V with best-case passives and HBT: 39.86 dB against 40 dB at 10 kHz (40.18 dB
 on the schematic), which stands in signoff/pending. `make breakdown` gives the share of VREF sigma
-of each device group on the schematic (doc/mismatch.rst). Neither is part of CI.
-
-Not built yet, and so not measured: the real-number model, the test-mode controller tmctl and its
-flow, the IP level trema, and the planted faults of the model and the logic (see
-signoff/pending).
+of each device group on the schematic (doc/mismatch.rst). Neither is part of CI, and neither was
+run again on the drawn cells.
 
 ## Test path
 
@@ -189,11 +208,11 @@ at slow, because the buffer slews at about 0.05 V/us into 20 pF.
 
 ## Run time
 
-`.ci/run` on a clean clone with an empty HOME took 20 min 36 s on 8 cores, 1,115 s of it in the
-spec group of `signoff run signoff/trema.toml`, 20 min 2 s in the second run and 17 min 47 s in the third. The longest single runs, with eight runs sharing
-the cores, were the three drift runs (about 14 min each), which take 11 operating points one
-after another, each from its own start-up on the extracted core. `make test` adds the build, the
-unit tests and the layout rule check, which take about 2 minutes, and
-`signoff run signoff/trema_core.toml`, which takes under a minute.
-`make run` took 12 min 20 s on a built clone, most of it in the drift sweep at tt, which runs on
-one core.
+`.ci/run` on a clean clone with an empty HOME took 38 min 50 s on 8 cores, over the 30 minutes that CI aims at. The spec group of `signoff run signoff/trema.toml` took 1,401 s, of which the stalled testinputs run at slow, 105 C held about 10 minutes at the end, and its fault group 528 s, of which the model fault reruns the model bench at every corner. The tester's procedure took 827 s beside them. `make test`
+runs `signoff run signoff/trema_ip.toml` (the tester's procedure, three runs) in the background
+beside `signoff run signoff/trema.toml`, because signoff starts runs in the order of the rows,
+and the procedure's runs, as long as the macro's whole spec group, would otherwise start last.
+The operating-point benches (drift, psrr, loop, bufloop) now end their start-up transient at
+60 us instead of 100 us, to shorten each point.
+`make run` took 12 min 20 s on a built clone in the previous release, most of it in the drift
+sweep at tt; it was not timed again after the change to 60 us.

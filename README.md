@@ -163,8 +163,9 @@ keep their names.
 
 The tester's procedure on the whole IP at transistor level (trema with tmctl as 70 kit standard
 cells) entered test mode and read all four nodes within 0.088 mV at fast. At tt and slow ngspice
-stopped at the first clock edges (timestep too small at an HBT of the core); a run at tt with the
-same settings outside CI ran to the end and read within 0.058 mV. doc/failures.rst records the
+stopped at the first clock edges (timestep too small at an HBT of the core); outside CI a copy of
+the deck with the same options, less its end-of-procedure marker, ran to the end at tt and read
+within 0.058 mV. doc/failures.rst records the
 attempts, and the two rows stand in signoff/pending. The same procedure in the logic bench, on the
 RTL and the model, passes every check.
 

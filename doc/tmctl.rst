@@ -89,5 +89,6 @@ SPEF, and the routing violations from the router's log and report.
 
 ``make build/tmctl.spice`` writes the synthesised netlist that the flow places as a subcircuit
 of kit cells for the IP level, with the ports vdd, vss, clk, rst_n, key, step, test_en, sel0
-and sel1 in that order. ngspice runs it with the kit's sg13g2_stdcell.spice at about 15 s of CPU
-time a clock.
+and sel1 in that order. In a short deck of its own outside CI (reset, the key, test_en rising,
+20 clocks), ngspice ran it with the kit's sg13g2_stdcell.spice at about 15 s of CPU time a clock.
+The tester's procedure (doc/datasheet.rst) runs it with the whole macro.

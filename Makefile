@@ -21,10 +21,10 @@ schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
 
 # Type out the regular cells, trim and mux, from their scripts
-cells/trema_trim.sch: cells/trema_trim.tcl
+cells/trema_trim.sch: cells/trema_trim.tcl cells/schematic_writer.tcl
 	tclsh $< $@
 
-cells/trema_mux.sch: cells/trema_mux.tcl
+cells/trema_mux.sch: cells/trema_mux.tcl cells/schematic_writer.tcl
 	tclsh $< $@
 
 # Netlist each schematic with xschem, the top cell as a subcircuit

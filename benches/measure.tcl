@@ -2,181 +2,7 @@
 
 package require Tcl 8.6
 
-set split_limit 5e-3
-set kick_limit 0.1
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-# Report outcomes
-proc fail {message} {
-    return -code error -errorcode {MEASURE FAIL} $message
-}
-
-proc idle {message} {
-    return -code error -errorcode {MEASURE IDLE} $message
-}
-
-proc parse_number {text where} {
-    if {![regexp $::number_pattern $text]} {
-        fail "$where: '$text' is not a number"
-    }
-    # Scan rather than expr, which would read 010 as octal
-    set value [scan $text %g]
-    if {abs($value) == Inf} {
-        fail "$where: '$text' is not a finite number"
-    }
-    return $value
-}
-
-# Read a file's lines, failing when it is missing
-proc read_lines {path kind} {
-    if {![file isfile $path]} {
-        fail "no $kind file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read -nonewline $channel] \n]
-    close $channel
-    return $lines
-}
-
-# Read a wrdata file
-proc read_columns {path names} {
-    set lines [read_lines $path data]
-
-    # Locate the named columns
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set width [llength $header]
-    set positions {}
-    foreach name $names {
-        set position [lsearch -exact $header $name]
-        if {$position < 0} {
-            fail "$path: no column $name (header: $header)"
-        }
-        lappend positions $position
-    }
-
-    # Parse every point
-    set columns [lrepeat $width {}]
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != $width} {
-            fail "$path line $line_number: [llength $fields] fields, header has $width"
-        }
-        for {set index 0} {$index < $width} {incr index} {
-            lset columns $index end+1 \
-                [parse_number [lindex $fields $index] "$path line $line_number"]
-        }
-    }
-    if {[llength [lindex $columns 0]] < 2} {
-        fail "$path: fewer than two points"
-    }
-
-    set result {}
-    foreach name $names position $positions {
-        dict set result $name [lindex $columns $position]
-    }
-    return $result
-}
-
-# Read an operating-point file
-proc read_state {path names} {
-    set lines [read_lines $path state]
-
-    set state {}
-    set line_number 0
-    foreach line $lines {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name text]} {
-            fail "$path line $line_number: expected 'name = value'"
-        }
-        dict set state $name [parse_number $text "$path line $line_number"]
-    }
-    foreach name $names {
-        if {![dict exists $state $name]} {
-            fail "$path: no value for $name"
-        }
-    }
-    return $state
-}
-
-proc check_rising {scale name} {
-    set previous [lindex $scale 0]
-    foreach value [lrange $scale 1 end] {
-        if {$value < $previous} {
-            fail "$name is not increasing at $value"
-        }
-        set previous $value
-    }
-}
-
-# Interpolate a column at x
-proc value_at {scale values x} {
-    set low 0
-    set high [expr {[llength $scale] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $scale $middle] <= $x} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set x0 [lindex $scale $low]
-    set x1 [lindex $scale $high]
-    set y0 [lindex $values $low]
-    set y1 [lindex $values $high]
-    if {$x1 == $x0} {
-        return $y1
-    }
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
-}
-
-# Check that the data covers a window
-proc cover {scale from to} {
-    set first [lindex $scale 0]
-    set last [lindex $scale end]
-    set slack [expr {1e-9 * abs($to - $from)}]
-    if {$from < $first - $slack || $to > $last + $slack} {
-        fail [format "window %.6g to %.6g s is outside the data (%.6g to %.6g s)" \
-            $from $to $first $last]
-    }
-    set count 0
-    foreach t $scale {
-        if {$t >= $from - $slack && $t <= $to + $slack} {
-            incr count
-        }
-    }
-    if {$count < 2 || $to <= $from} {
-        fail [format "window %.6g to %.6g s holds %d points, needs two" $from $to $count]
-    }
-    return [list [expr {max($from, $first)}] [expr {min($to, $last)}]]
-}
-
-# Average over a window with trapezoids
-proc window_mean {scale values from to} {
-    lassign [cover $scale $from $to] from to
-    set t_previous $from
-    set y_previous [value_at $scale $values $from]
-    set area 0.0
-    foreach t $scale y $values {
-        if {$t <= $from || $t >= $to} {
-            continue
-        }
-        set area [expr {$area + ($t - $t_previous) * ($y + $y_previous) / 2.0}]
-        set t_previous $t
-        set y_previous $y
-    }
-    set y_end [value_at $scale $values $to]
-    set area [expr {$area + ($to - $t_previous) * ($y_end + $y_previous) / 2.0}]
-    return [expr {$area / ($to - $from)}]
-}
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 proc difference {minuend subtrahend} {
     lmap a $minuend b $subtrahend {expr {$a - $b}}
@@ -194,11 +20,7 @@ proc working_reason {scale columns from to where} {
         set split [expr {max($split, abs($vb - $va))}]
         set kick [expr {max($kick, $k)}]
     }
-    if {$split < $::split_limit && $kick < $::kick_limit} {
-        return ""
-    }
-    format "|vb - va| up to %.3g mV and kick up to %.3g V %s (limits %.3g mV, %.3g V)" \
-        [expr {$split * 1e3}] $kick $where [expr {$::split_limit * 1e3}] $::kick_limit
+    working_judgement $split $kick $where
 }
 
 proc require_working {scale columns from to where} {
@@ -214,26 +36,6 @@ proc require_working_state {path} {
     set state [read_state $state_path {va vb kick}]
     set point [dict map {name value} $state {list $value}]
     require_working {0} $point 0 0 "at the operating point"
-}
-
-# Find the first crossing of a level
-# Only segments that begin after from are searched, so a repeated search moves on.
-proc crossing {scale values level direction {from -Inf}} {
-    set count [llength $scale]
-    for {set index 1} {$index < $count} {incr index} {
-        set t0 [lindex $scale [expr {$index - 1}]]
-        if {$t0 <= $from} {
-            continue
-        }
-        set y0 [lindex $values [expr {$index - 1}]]
-        set y1 [lindex $values $index]
-        if {($direction eq "up" && $y0 <= $level && $y1 > $level)
-                || ($direction eq "down" && $y0 >= $level && $y1 < $level)} {
-            set t1 [lindex $scale $index]
-            return [expr {$t0 + ($t1 - $t0) * ($level - $y0) / ($y1 - $y0)}]
-        }
-    }
-    return ""
 }
 
 # Find the last exit from a band
@@ -266,14 +68,6 @@ proc last_exit {scale values center half from to} {
     set edge [expr {$y0 > $center ? $center + $half : $center - $half}]
     set t [expr {$t0 + ($t1 - $t0) * ($y0 - $edge) / ($y0 - $y1)}]
     return [list [expr {min($t, $to)}] 1]
-}
-
-# Compute the box drift
-proc box_drift {temperatures values} {
-    set high [tcl::mathfunc::max {*}$values]
-    set low [tcl::mathfunc::min {*}$values]
-    set span [expr {abs([lindex $temperatures end] - [lindex $temperatures 0])}]
-    expr {($high - $low) / (($high + $low) / 2.0) / $span * 1e6}
 }
 
 # Peak magnitude up to a frequency
@@ -579,8 +373,13 @@ proc measure_testpath {path} {
     compare_inputs $time $data $runs
 }
 
-# Read a logic level against the supply
-proc logic_level {value supply} {
+# Read a logic level against the supply, only once the supply is up (at least 90 % of its
+# highest value in the run); before that a node holds no level, and the first rows of a run hold
+# values such as 1e-46 V against a supply of either sign
+proc logic_level {value supply top} {
+    if {$supply < 0.9 * $top} {
+        return ""
+    }
     if {$value > 0.7 * $supply} {
         return 1
     }
@@ -601,10 +400,14 @@ proc measure_tester {path} {
     }
 
     # Find the entry into test mode, which must last to the end
+    set top [tcl::mathfunc::max {*}[dict get $data supply]]
+    if {$top <= 0} {
+        fail "the supply never rises"
+    }
     set entry ""
     set left 0
     foreach t $time en [dict get $data en] supply [dict get $data supply] {
-        set level [logic_level $en $supply]
+        set level [logic_level $en $supply $top]
         if {$level eq "1" && $entry eq ""} {
             set entry $t
         } elseif {$entry ne "" && $level ne "1"} {
@@ -619,8 +422,8 @@ proc measure_tester {path} {
     set sels {}
     foreach t $time s0 [dict get $data s0] s1 [dict get $data s1] \
             supply [dict get $data supply] {
-        set bit0 [logic_level $s0 $supply]
-        set bit1 [logic_level $s1 $supply]
+        set bit0 [logic_level $s0 $supply $top]
+        set bit1 [logic_level $s1 $supply $top]
         if {$t < $entry || $bit0 eq "" || $bit1 eq ""} {
             lappend sels -1
         } else {
@@ -925,7 +728,7 @@ proc main {arguments} {
 
 try {
     set figures [main $argv]
-} trap {MEASURE IDLE} message {
+} trap {FIGURE IDLE} message {
     puts "not running: $message"
     exit 0
 } on error message {

@@ -3,6 +3,7 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches figures.tcl]
 
 set fit_temperatures {-40 32.5 105}
 set check_temperatures {-4 68}
@@ -12,9 +13,6 @@ set drift_supply 1.08
 set sweep_step 0.5
 set untrimmed_code 8
 set tap_count 16
-set split_limit 5e-3
-set kick_limit 0.1
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 set parameter_names {
     supply_v
     vref_v vref_tc1 vref_tc2
@@ -26,174 +24,8 @@ set parameter_names {
     startup_vdd_v startup_delay_s startup_tau_s
 }
 
-# Report outcomes
-proc fail {message} {
-    return -code error -errorcode {MODEL FAIL} $message
-}
-
-proc idle {message} {
-    return -code error -errorcode {MODEL IDLE} $message
-}
-
 proc progress {message} {
     puts stderr "model: $message"
-}
-
-proc parse_number {text where} {
-    if {![regexp $::number_pattern $text]} {
-        fail "$where: '$text' is not a number"
-    }
-    set value [scan $text %g]
-    if {abs($value) == Inf} {
-        fail "$where: '$text' is not a finite number"
-    }
-    return $value
-}
-
-proc read_lines {path kind} {
-    if {![file isfile $path]} {
-        fail "no $kind file $path"
-    }
-    set channel [open $path r]
-    set lines [split [read -nonewline $channel] \n]
-    close $channel
-    return $lines
-}
-
-# Read 'name = value' lines, as ngspice's print writes them
-proc read_state {path names} {
-    set state {}
-    set line_number 0
-    foreach line [read_lines $path state] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name text]} {
-            fail "$path line $line_number: expected 'name = value'"
-        }
-        dict set state $name [parse_number $text "$path line $line_number"]
-    }
-    foreach name $names {
-        if {![dict exists $state $name]} {
-            fail "$path: no value for $name"
-        }
-    }
-    return $state
-}
-
-# Read a wrdata table with a header of names
-proc read_columns {path names {least 2}} {
-    set lines [read_lines $path data]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set width [llength $header]
-    set positions {}
-    foreach name $names {
-        set position [lsearch -exact $header $name]
-        if {$position < 0} {
-            fail "$path: no column $name (header: $header)"
-        }
-        lappend positions $position
-    }
-
-    set columns [lrepeat $width {}]
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != $width} {
-            fail "$path line $line_number: [llength $fields] fields, header has $width"
-        }
-        for {set index 0} {$index < $width} {incr index} {
-            lset columns $index end+1 \
-                [parse_number [lindex $fields $index] "$path line $line_number"]
-        }
-    }
-    if {[llength [lindex $columns 0]] < $least} {
-        fail "$path: [llength [lindex $columns 0]] points, needs $least"
-    }
-
-    set result {}
-    foreach name $names position $positions {
-        dict set result $name [lindex $columns $position]
-    }
-    return $result
-}
-
-proc check_rising {scale name} {
-    set previous [lindex $scale 0]
-    foreach value [lrange $scale 1 end] {
-        if {$value <= $previous} {
-            fail "$name is not increasing at $value"
-        }
-        set previous $value
-    }
-}
-
-# Interpolate a column at x
-proc value_at {scale values x} {
-    set low 0
-    set high [expr {[llength $scale] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $scale $middle] <= $x} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set x0 [lindex $scale $low]
-    set x1 [lindex $scale $high]
-    set y0 [lindex $values $low]
-    set y1 [lindex $values $high]
-    if {$x1 == $x0} {
-        return $y1
-    }
-    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
-}
-
-# Average over a window with trapezoids
-proc window_mean {scale values from to} {
-    if {$from < [lindex $scale 0] || $to > [lindex $scale end] || $to <= $from} {
-        fail [format "window %.6g to %.6g is outside the data (%.6g to %.6g)" \
-            $from $to [lindex $scale 0] [lindex $scale end]]
-    }
-    set t_previous $from
-    set y_previous [value_at $scale $values $from]
-    set area 0.0
-    foreach t $scale y $values {
-        if {$t <= $from || $t >= $to} {
-            continue
-        }
-        set area [expr {$area + ($t - $t_previous) * ($y + $y_previous) / 2.0}]
-        set t_previous $t
-        set y_previous $y
-    }
-    set y_end [value_at $scale $values $to]
-    set area [expr {$area + ($to - $t_previous) * ($y_end + $y_previous) / 2.0}]
-    expr {$area / ($to - $from)}
-}
-
-# First crossing of a level after from
-proc crossing {scale values level direction {from -Inf}} {
-    set count [llength $scale]
-    for {set index 1} {$index < $count} {incr index} {
-        set t0 [lindex $scale [expr {$index - 1}]]
-        if {$t0 < $from} {
-            continue
-        }
-        set y0 [lindex $values [expr {$index - 1}]]
-        set y1 [lindex $values $index]
-        if {($direction eq "up" && $y0 <= $level && $y1 > $level)
-                || ($direction eq "down" && $y0 >= $level && $y1 < $level)} {
-            set t1 [lindex $scale $index]
-            return [expr {$t0 + ($t1 - $t0) * ($level - $y0) / ($y1 - $y0)}]
-        }
-    }
-    return ""
 }
 
 # Time at which a waveform enters a band around its final value for good
@@ -219,15 +51,6 @@ proc settle_time {scale values center half} {
     expr {$t0 + ($t1 - $t0) * ($y0 - $edge) / ($y0 - $y1)}
 }
 
-# Judge the working state of one point or a window
-proc working_reason {split kick where} {
-    if {$split < $::split_limit && $kick < $::kick_limit} {
-        return ""
-    }
-    format "|vb - va| up to %.3g mV and kick up to %.3g V %s (limits %.3g mV, %.3g V)" \
-        [expr {$split * 1e3}] $kick $where [expr {$::split_limit * 1e3}] $::kick_limit
-}
-
 # Worst magnitude of model minus transistors
 proc worst_error {model transistors} {
     if {[llength $model] != [llength $transistors] || [llength $model] == 0} {
@@ -238,17 +61,6 @@ proc worst_error {model transistors} {
         set worst [expr {max($worst, abs($a - $b))}]
     }
     return $worst
-}
-
-# Box drift in ppm/C
-proc box_drift {temperatures values} {
-    set high [tcl::mathfunc::max {*}$values]
-    set low [tcl::mathfunc::min {*}$values]
-    set span [expr {[tcl::mathfunc::max {*}$temperatures] - [tcl::mathfunc::min {*}$temperatures]}]
-    if {$span <= 0} {
-        fail "the temperatures span nothing"
-    }
-    expr {($high - $low) / (($high + $low) / 2.0) / $span * 1e6}
 }
 
 # Fit a least-squares polynomial in (x - center), constant term first
@@ -673,7 +485,7 @@ proc read_point {folder celsius} {
     if {abs([dict get $state temp] - $celsius) > 1e-9} {
         fail "$path holds [dict get $state temp] C, expected $celsius C"
     }
-    set reason [working_reason [expr {abs([dict get $state vb] - [dict get $state va])}] \
+    set reason [working_judgement [expr {abs([dict get $state vb] - [dict get $state va])}] \
         [dict get $state kick] "at $celsius C"]
     if {$reason ne ""} {
         idle $reason
@@ -704,7 +516,7 @@ proc read_transistors {folder} {
             set kick [expr {max($kick, $k)}]
         }
     }
-    set reason [working_reason $split $kick "in the last 10 us of the start-up"]
+    set reason [working_judgement $split $kick "in the last 10 us of the start-up"]
     if {$reason ne ""} {
         idle $reason
     }
@@ -823,7 +635,7 @@ proc main {} {
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
     try {
         set figures [main]
-    } trap {MODEL IDLE} message {
+    } trap {FIGURE IDLE} message {
         puts "not running: $message"
         exit 0
     } on error message {

@@ -280,10 +280,9 @@ reading. Load the pad with no more than 1 Mohm in parallel with 20 pF.
    selected makes the mux share the buffer input's charge with vref.
 
 The tester's procedure bench (``benches/tester.sp``, signoff/trema_ip.toml) runs this sequence
-on the whole IP at transistor level at each corner's supply, with a 5 MHz clock, reset released at
-40 us, steps at 75, 95 and 115 us, and readings over the last fifth of each selection. At the slow
-corner ngspice stops at the first clock edges, so that corner has no reading yet
-(signoff/pending, doc/failures.rst).
+on the whole IP at transistor level at each corner's supply, with a 5 MHz clock, 1 ns tester
+edges, reset released at 40 us, steps at 75, 95 and 115 us, and readings over the last fifth of
+each selection.
 
 =================  =====================================  =======================================
 Reading            Expected at 27 C, 1.2 V                Use

@@ -500,13 +500,28 @@ wrote, tt):
   and va stayed at 0. A capacitance this large changes the circuit, so it was dropped. Whether
   the start-up's nanoamp nodes alone cause this was not run.
 
-Fix: the tester's deck feeds the supply through 10 mohm and sets cshunt = 5 fF and trtol = 3. It
-changes no DC reading, and the readings of the procedure are DC. A run at tt or fast takes about
-10 CPU minutes, most of it in the 28 clocks of the procedure, so signoff/trema_ip.toml holds the
-bench and `make test` runs that configuration beside the others. In the sign-off run on a clean
-clone the procedure ran to the end at fast only: tt stopped at 42.4 us and slow at 42.3 us, so
-the outcome of a run with these settings is left to chance, and the two rows of the procedure
-stand in signoff/pending.
+First fix: the tester's deck feeds the supply through 10 mohm and sets cshunt = 5 fF and
+trtol = 3. It changes no DC reading, and the readings of the procedure are DC. In the sign-off run
+on a clean clone at d0d88fe the procedure still ran to the end at fast only: tt stopped at 42.4 us
+and slow at 42.3 us.
+
+Cause: a narrower look at the stops showed each one 3.4 to 4.2 ns into a 10 ns ramp of a tester
+input, just before the pin's kit buffer switches its fan-out (clk drives 27 flip-flops). ngspice
+had doubled its step after the ramp's breakpoint, Newton failed on the next step, and every retry
+failed down to the minimum step. The HBT that the log names is only the first device of its kind
+in the matrix; the analog side was at rest.
+
+Fix: the tester's edges are 1 ns (tools/tester_pattern.tcl), which a tester gives as well, so the
+buffer has switched before ngspice lengthens its step. With the 10 mohm feed, cshunt and trtol
+unchanged, `signoff sim signoff/trema_ip.toml tester --corner C -j 1` ran to the end at all three
+corners: entered 1, pad within 0.058 mV at tt, 0.240 mV at slow and 0.088 mV at fast, in 14, 15
+and 17 CPU minutes.
+
+In a probe copy that entered test mode at 44.3 us, the measurement read entered = 0: its first
+row held en = 2.5e-46 V against vdd = -6.7e-55 V, which a level taken as a fraction of the supply
+calls a 1, so entry was set at 0 s and the real entry counted as leaving. The measurement
+now reads a logic level only where the supply is within 90 % of its highest value in the run,
+with known-answer cases of tiny first-row values of either sign in tests/test_measure.tcl.
 
 testinputs stalled at slow, 105 C on the extraction
 ---------------------------------------------------
@@ -520,4 +535,6 @@ of the deck with selft = 0 on the 290 extracted units ran to the end in under 90
 bench on the schematic met the row with 0.174 mV.
 
 The row stands in signoff/pending with a reason that starts with "tool:", `make standin` holds the
-schematic run to the row's 5 mV in CI, and the bench ends a stalled run after 10 minutes.
+schematic run to the row's 5 mV in CI, and the bench ends a stalled run after 5 minutes. It was 10
+minutes until the clean CI run at d0d88fe showed that run holding a core to the end of the group;
+the other testinputs runs take under 2 minutes.

@@ -55,7 +55,8 @@ Generated cells
 
 trema_trim and trema_mux are regular, so each is typed out by a short script beside it:
 ``cells/trema_trim.tcl`` writes ``cells/trema_trim.sch`` and ``cells/trema_mux.tcl`` writes
-``cells/trema_mux.sch``. Each device stands alone with a label on every pin, in one column per
+``cells/trema_mux.sch``, both with the element writers of ``cells/schematic_writer.tcl``
+(a device with its pin labels and reason, the header, the file). Each device stands alone with a label on every pin, in one column per
 level of the trim tree and one row per channel of the mux. The first lines of each schematic
 say that it is generated and by which script. Edit the script and run ``make``, which rewrites
 the schematic before it netlists it, and commit both.

@@ -553,7 +553,7 @@ expect_error "testinputs, no file" testinputs testpath_pair
 
 # Tester procedure
 proc write_tester {case offsets {sequence {0 1 2 3}} {leave ""} {slow_slot -1} {dead_slot -1} \
-        {stop 100e-6}} {
+        {stop 100e-6} {first {}}} {
     set inputs {0.60 0.65 0.6512 0.52}
     set rows {}
     foreach t [uniform 0 $stop 0.05e-6] {
@@ -574,6 +574,10 @@ proc write_tester {case offsets {sequence {0 1 2 3}} {leave ""} {slow_slot -1} {
                 + 0.05 * exp(-($t - $start) / $tau)}]
             set kick [expr {$slot == $dead_slot && $t - $start > 18e-6 ? 0.9 : 0.0}]
         }
+        # The simulator's first row can hold tiny values of either sign for en and the supply
+        if {$t == 0 && $first ne ""} {
+            lassign $first en supply
+        }
         lappend rows [list $t $pad {*}$inputs $en $s0 $s1 $supply $done 0.65 0.6512 $kick]
     }
     write_table $case tester {time pad in0 in1 in2 in3 en s0 s1 supply done va vb kick} $rows
@@ -586,6 +590,12 @@ write_tester tester_skip {0 0 0 0} {0 2 3 0}
 write_tester tester_slow {0 0 0 0} {0 1 2 3} "" 2
 write_tester tester_kick {0 0 0 0} {0 1 2 3} "" -1 1
 write_tester tester_cut {0 0 0 0} {0 1 2 3} "" -1 -1 95e-6
+write_tester tester_tiny_low {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3} {0 1 2 3} "" -1 -1 100e-6 \
+    {2.5e-46 -6.7e-55}
+write_tester tester_tiny_high {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3} {0 1 2 3} "" -1 -1 100e-6 \
+    {-2.5e-46 6.7e-55}
+write_tester tester_tiny_above {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3} {0 1 2 3} "" -1 -1 100e-6 \
+    {2.5e-46 6.7e-55}
 
 puts "bench tester"
 expect "tester worst second" tester tester_first {
@@ -602,6 +612,12 @@ expect_error "tester select lines skip input 1" tester tester_skip
 expect_idle "tester pad still settling on input 2" tester tester_slow
 expect_idle "tester kick while input 1 is read" tester tester_kick
 expect_error "tester run cut short at 95 us" tester tester_cut
+foreach case {tester_tiny_low tester_tiny_high tester_tiny_above} {
+    expect "$case: first row before the supply" tester $case {
+        entered 1 0 error_in0_mv 0.3 0.001 error_in1_mv 1.2 0.001 error_in2_mv 0.4 0.001
+        error_in3_mv 0.7 0.001 error_mv 1.2 0.001
+    }
+}
 write_broken tester tester_first
 expect_broken tester
 

@@ -39,7 +39,7 @@ proc expect_failure {label body pattern} {
     set problems {}
     if {$code != 1} {
         lappend problems "no error, returned '$result'"
-    } elseif {[lindex [dict get $options -errorcode] 0] ne "MODEL"} {
+    } elseif {[lindex [dict get $options -errorcode] 0] ne "FIGURE"} {
         lappend problems "error outside the bench's own checks: $result"
     } elseif {![string match $pattern $result]} {
         lappend problems "error '$result' does not match '$pattern'"
@@ -258,7 +258,7 @@ expect_failure "va and vb 20 mV apart" {read_transistors $folder} "*|vb - va| up
 
 set folder [write_transistors short_supply]
 write_text [file join $folder point_32p5 supply.txt] [supply_text 4]
-expect_failure "ac run of four points" {read_transistors $folder} "*4 points, needs 10"
+expect_failure "ac run of four points" {read_transistors $folder} "*4 points, needs at least 10"
 
 set folder [write_transistors garbled_supply]
 write_text [file join $folder point_32p5 supply.txt] [string map {"e-05 " "e-05x "} [supply_text 51]]
@@ -266,7 +266,7 @@ expect_failure "garbled ac line" {read_transistors $folder} "*is not a number"
 
 set folder [write_transistors short_startup]
 write_text [file join $folder startup startup.txt] [startup_text 50]
-expect_failure "start-up of 50 points" {read_transistors $folder} "*51 points, needs 100"
+expect_failure "start-up of 50 points" {read_transistors $folder} "*51 points, needs at least 100"
 
 set folder [write_transistors startup_kick]
 write_text [file join $folder startup startup.txt] [startup_text 1600 0.4]

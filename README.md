@@ -72,12 +72,14 @@ replaced), `make breakdown` and `make crossings` (doc/mismatch.rst, doc/crossing
 Leaf cells are xschem schematics in cells/ (doc/schematics.rst). trema_core, trema_mirror,
 trema_amp, trema_startup and trema_buffer are drawn by hand with the reason for each size beside
 the device. trema_trim and trema_mux are regular and are typed out by their own short scripts
-(cells/trema_trim.tcl, cells/trema_mux.tcl) beside their output. xschem netlists the schematics
+(cells/trema_trim.tcl, cells/trema_mux.tcl, with the element writers of
+cells/schematic_writer.tcl) beside their output. xschem netlists the schematics
 into build/. The two levels above them are hand-written SPICE in spice/: trema_analog.sp holds
 the macro, and trema.sp adds tmctl as the netlist of kit standard cells that Yosys writes from
 the flow's synthesis (build/tmctl.spice, `tools/tmctl_spice.tcl`). Benches are plain ngspice
 decks in benches/, with the board in board.inc and the macro's pins and loads in macro.inc, and
-`benches/measure.tcl` turns the waveforms that they write into figures.
+`benches/measure.tcl` turns the waveforms that they write into figures, with the readers and
+window figures of `benches/figures.tcl`, which the model bench `benches/model.tcl` shares.
 
 tmctl is synthesisable SystemVerilog (rtl/tmctl.sv, doc/tmctl.rst), taken through the kit's stock
 OpenROAD flow by flow/config.mk at the slow and fast corners with a 5 % derate. The real-number

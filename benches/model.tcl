@@ -404,42 +404,30 @@ proc write_file {path text} {
     close $channel
 }
 
-# Run ngspice on a folder's deck
-proc simulate {folder} {
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp >& run.log} message]
-    cd $here
-    return $status
-}
-
-# Run an operating point, its transient op in steps of 20 ns up to 100 us
-# Where the extracted HBTs' self-heating stops that transient (at once, at the fast
-# corner), the point is run again in steps of 10 ns, as in the drift bench, up to
-# 60 us. The circuit settles within about 15 us of the end of its supply ramp, so
-# 60 us leaves room after optran's 20 us ramp and saves a third of the time.
-proc run_point {folder celsius with_ac} {
-    set outputs [expr {$with_ac ? {point.txt supply.txt} : {point.txt}}]
-    foreach {step stop} {20n 100u 10n 60u} {
-        file mkdir $folder
+# Run ngspice on the deck of each folder, all at once, one thread a run
+# Returns the folders whose run failed or did not write all of its outputs.
+proc simulate {runs} {
+    set channels {}
+    foreach {folder outputs} $runs {
         foreach output $outputs {
             file delete [file join $folder $output]
         }
-        write_file [file join $folder run.sp] [point_deck $celsius $step $stop $with_ac]
-        progress "operating point at $celsius C, optran in steps of $step up to $stop"
-        set failed [simulate $folder]
+        lappend channels [open |[list sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} \
+            sh $folder] r]
+    }
+    set failed {}
+    foreach channel $channels {folder outputs} $runs {
+        set status [catch {read $channel; close $channel}]
         foreach output $outputs {
             if {![file isfile [file join $folder $output]]} {
-                set failed 1
+                set status 1
             }
         }
-        if {!$failed} {
-            return
+        if {$status} {
+            lappend failed $folder
         }
-        file rename -force [file join $folder run.log] [file join $folder run_$step.log]
-        progress "operating point at $celsius C failed at step $step (see [file join $folder run_$step.log])"
     }
-    fail "ngspice found no operating point at $celsius C (see [file join $folder run.log])"
+    return $failed
 }
 
 proc tap_names {} {
@@ -454,27 +442,53 @@ proc point_name {celsius} {
     string map {- m . p} $celsius
 }
 
-# Transistor runs at the corner
+# Transistor runs at the corner: every operating point and the start-up at once
+# Each point's transient op goes in steps of 20 ns up to 100 us. Where the extracted HBTs'
+# self-heating stops that transient (at once, at the fast corner), the point is run again in
+# steps of 10 ns, as in the drift bench, up to 60 us. The circuit settles within about 15 us of
+# the end of its supply ramp, so 60 us leaves room after optran's 20 us ramp.
 proc run_transistors {folder} {
+    set runs {}
+    set temperatures [dict create]
     set with_ac 1
     foreach celsius [concat [lindex $::fit_temperatures 1] [lreplace $::fit_temperatures 1 1] \
             $::check_temperatures] {
         set point_folder [file join $folder point_[point_name $celsius]]
-        run_point $point_folder $celsius $with_ac
+        file mkdir $point_folder
+        dict set temperatures $point_folder [list $celsius $with_ac]
+        write_file [file join $point_folder run.sp] [point_deck $celsius 20n 100u $with_ac]
+        lappend runs $point_folder [expr {$with_ac ? {point.txt supply.txt} : {point.txt}}]
         set with_ac 0
-
-        # Stop at the first point that is not working, to save the remaining runs
-        read_point $point_folder $celsius
     }
-
     set startup_folder [file join $folder startup]
     file mkdir $startup_folder
-    file delete [file join $startup_folder startup.txt]
     write_file [file join $startup_folder run.sp] [startup_deck]
-    progress "start-up transient"
-    if {[simulate $startup_folder]
-            || ![file isfile [file join $startup_folder startup.txt]]} {
+    lappend runs $startup_folder startup.txt
+
+    progress "[dict size $temperatures] operating points (optran in steps of 20 ns up to 100 us)\
+        and the start-up transient, each in its own ngspice run"
+    set failed [simulate $runs]
+    if {[lsearch -exact $failed $startup_folder] >= 0} {
         fail "the start-up transient failed (see [file join $startup_folder run.log])"
+    }
+    if {[llength $failed] == 0} {
+        return
+    }
+
+    # Run the failed points again in finer steps
+    set retries {}
+    foreach point_folder $failed {
+        lassign [dict get $temperatures $point_folder] celsius with_ac
+        file rename -force [file join $point_folder run.log] [file join $point_folder run_20n.log]
+        progress "operating point at $celsius C failed at 20 ns steps\
+            (see [file join $point_folder run_20n.log]), again in steps of 10 ns up to 60 us"
+        write_file [file join $point_folder run.sp] [point_deck $celsius 10n 60u $with_ac]
+        lappend retries $point_folder [expr {$with_ac ? {point.txt supply.txt} : {point.txt}}]
+    }
+    foreach point_folder [simulate $retries] {
+        lassign [dict get $temperatures $point_folder] celsius
+        fail "ngspice found no operating point at $celsius C\
+            (see [file join $point_folder run.log])"
     }
 }
 

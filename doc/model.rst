@@ -131,9 +131,13 @@ Model              Icarus, the same ramp, then -40 to 105 C in steps of 0.5 C at
 Each operating point first runs its start-up transient in steps of 20 ns up to 100 us. Where the
 self-heating of the extracted HBTs stops that transient, which happens at once at the fast corner,
 the point is run again in steps of 10 ns, those of the drift bench, up to 60 us. The two settings
-agree within 2 uV on VREF at -40 C at the slow and fast corners. The bench checks the working
-state at every operating point (kick below 0.1 V, va and vb within 5 mV) and over the last 10 us
-of the start-up. It stops at the first failure and prints no figure. It prints these figures.
+agree within 2 uV on VREF at -40 C at the slow and fast corners. The operating points and the
+start-up are separate ngspice runs of one thread each, started together, and the retries run
+together after them; at fast the bench took 3 min 30 s of wall time and 10 min 25 s of CPU
+(`signoff sim signoff/trema.toml model --corner fast -j 1`, alone on the machine). The bench
+checks the working state at every operating point (kick below 0.1 V, va and vb within 5 mV) and
+over the last 10 us of the start-up. It stops at the first failure and prints no figure. It
+prints these figures.
 
 ======================  ======  ==================================================================
 Figure                  Unit    Meaning

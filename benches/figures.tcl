@@ -221,3 +221,25 @@ proc box_drift {temperatures values} {
     }
     expr {($high - $low) / (($high + $low) / 2.0) / $span * 1e6}
 }
+
+# Run a bench's main command and print its figures as 'name = value', then exit: 0 with figures or
+# with a 'not running' line for a circuit out of its working state, 1 with an error
+proc print_figures {command} {
+    try {
+        set figures [uplevel #0 $command]
+    } trap {FIGURE IDLE} message {
+        puts "not running: $message"
+        exit 0
+    } on error message {
+        puts "Error: [lindex [split $message \n] 0]"
+        exit 1
+    }
+    foreach {name value} $figures {
+        if {$name eq "not running"} {
+            puts "not running: $value"
+        } else {
+            puts [format "%s = %.6g" $name $value]
+        }
+    }
+    exit 0
+}

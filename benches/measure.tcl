@@ -726,20 +726,4 @@ proc main {arguments} {
     }
 }
 
-try {
-    set figures [main $argv]
-} trap {FIGURE IDLE} message {
-    puts "not running: $message"
-    exit 0
-} on error message {
-    puts "Error: [lindex [split $message \n] 0]"
-    exit 1
-}
-foreach {name value} $figures {
-    if {$name eq "not running"} {
-        puts "not running: $value"
-    } else {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
-exit 0
+print_figures [list main $argv]

@@ -647,16 +647,5 @@ proc main {} {
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    try {
-        set figures [main]
-    } trap {FIGURE IDLE} message {
-        puts "not running: $message"
-        exit 0
-    } on error message {
-        puts "Error: [lindex [split $message \n] 0]"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    print_figures main
 }

@@ -197,10 +197,10 @@ least and greatest value over those corners or samples, not production limits.
      - deg
      - run S, extracted core
    * - Tester's procedure, pad against each node
-     - whole IP, fast corner (tt and slow not run to the end)
+     - whole IP, tmctl as kit cells, three corners
+     - 0.058
      -
-     -
-     - 0.088
+     - 0.240
      - mV
      - run S, extracted core
    * - tmctl setup slack
@@ -342,8 +342,8 @@ Model
 Sources
 -------
 
-Run S is ``.ci/run`` on a clean clone on 2026-12-26 at the commit "List test_path_inputs at
-slow, 105 C as a tool row ..." (``signoff run signoff/trema.toml`` and
+Run S is ``.ci/run`` on a clean clone on 2026-12-26 at the commit "Give the tester's runs 45
+minutes beside the macro's configuration ..." (``signoff run signoff/trema.toml`` and
 ``signoff run signoff/trema_ip.toml``). In it trema_core is extracted from its drawn layout and
 every other block is simulated from its schematic, so its figures are marked "extracted core".
 "model" marks a figure of the real-number model, whose parameters the same run fitted from the

@@ -515,7 +515,10 @@ Fix: the tester's edges are 1 ns (tools/tester_pattern.tcl), which a tester give
 buffer has switched before ngspice lengthens its step. With the 10 mohm feed, cshunt and trtol
 unchanged, `signoff sim signoff/trema_ip.toml tester --corner C -j 1` ran to the end at all three
 corners: entered 1, pad within 0.058 mV at tt, 0.240 mV at slow and 0.088 mV at fast, in 14, 15
-and 17 CPU minutes.
+and 17 CPU minutes. In the next clean CI run (0a4f22e), beside the macro's configuration, the run
+at fast had not finished after signoff's default 30 minutes and was stopped; the bench now has
+45 minutes, and in the clean CI run at 0bbb3b2 the three runs took 25, 26 and 32 minutes and gave
+the same figures.
 
 In a probe copy that entered test mode at 44.3 us, the measurement read entered = 0: its first
 row held en = 2.5e-46 V against vdd = -6.7e-55 V, which a level taken as a fraction of the supply
@@ -541,4 +544,4 @@ to the end of the group; in the next clean CI run (at 0a4f22e, with the tester's
 the macro's) it also cut off the run at tt, 105 C, whose row the pending key then hid. That run
 alone (`signoff sim signoff/trema.toml testinputs --corner tt --at temp=105 -j 1`) met the row
 with 0.081 mV in 4 min 38 s, and the other healthy runs took 145 to 181 s in the CI run, so the
-limit is now 15 minutes.
+limit is now 15 minutes. In the clean CI run at 0bbb3b2 the run at tt, 105 C took 465 s.

@@ -104,10 +104,9 @@ which `make test` prints after the sign-off. The configurations in sweeps/ serve
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "List
-test_path_inputs at slow, 105 C as a tool row (extracted HBTs with self-heating stall), with make
-standin holding the schematic run to 5 mV; bound a stalled testinputs run at 10 minutes; the
-tester rows at tt and slow stay listed". In `signoff run signoff/trema.toml` and
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "Give the
+tester's runs 45 minutes beside the macro's configuration and stalled testinputs runs 15; one
+printer of figures for both bench scripts". In `signoff run signoff/trema.toml` and
 `signoff run signoff/trema_ip.toml`, trema_core is extracted from its layout
 (build/gds/trema_core.gds, Magic, wiring capacitance included) and every other block is its
 schematic, so the figures are marked "extracted core". signoff's own table calls them "met on the
@@ -143,8 +142,8 @@ not.
 | Violations after detailed routing | 0 | 0 | | | met, routed tmctl, stock flow |
 | Area of the drawn core | recorded | 47,544 um2 | | | extracted layout |
 | Model's own drift, box method (own row) | at most 60 ppm/C | 11.79 | 15.69 | 10.35 | met, model |
-| Tester's procedure on trema: test mode entered (own row, signoff/trema_ip.toml) | entered | stopped at 42.4 us | stopped at 42.3 us | entered | met at fast, listed in signoff/pending |
-| Tester's procedure: pad against each selected node (own row) | at most 5 mV | no reading | no reading | 0.088 mV | met at fast, listed in signoff/pending |
+| Tester's procedure on trema: test mode entered (own row, signoff/trema_ip.toml) | entered | entered | entered | entered | met, extracted core, tmctl as kit cells |
+| Tester's procedure: pad against each selected node (own row) | at most 5 mV | 0.058 mV | 0.240 mV | 0.088 mV | met, extracted core, tmctl as kit cells |
 | Settling after a 10 us ramp to 1.32 V, -40 and 105 C (own row) | at most 50 us | 20.3, 27.0 us | 21.4, 31.4 us | 20.5, 23.1 us | met, extracted core |
 | Mirror headroom, slow, 40 samples (own row) | at least 150 mV | | 161.5 to 166.5 mV | | met, extracted core |
 | Input pair headroom, slow, 40 samples (own row) | at least 80 mV | | 85.1 to 88.6 mV | | met, extracted core |
@@ -164,12 +163,10 @@ all units would give 0 %. The units are told apart by their VBE, because the ext
 keep their names.
 
 The tester's procedure on the whole IP at transistor level (trema with tmctl as 70 kit standard
-cells) entered test mode and read all four nodes within 0.088 mV at fast. At tt and slow ngspice
-stopped at the first clock edges (timestep too small at an HBT of the core); outside CI a copy of
-the deck with the same options, less its end-of-procedure marker, ran to the end at tt and read
-within 0.058 mV. doc/failures.rst records the
-attempts, and the two rows stand in signoff/pending. The same procedure in the logic bench, on the
-RTL and the model, passes every check.
+cells) entered test mode and read all four nodes within 0.058 mV at tt, 0.240 mV at slow and
+0.088 mV at fast. The tester's edges are 1 ns: with 10 ns edges ngspice stopped at tt and slow
+a few ns into a ramp, as a pin's kit buffer switched its fan-out (doc/failures.rst). The same
+procedure in the logic bench, on the RTL and the model, passes every check.
 
 `signoff run signoff/trema_core.toml` ends in SIGNOFF PASS: the kit's DRC finds nothing, LVS
 matches the schematic, and VREF on the extracted core is met at every corner. The core's own
@@ -211,11 +208,18 @@ at slow, because the buffer slews at about 0.05 V/us into 20 pF.
 
 ## Run time
 
-`.ci/run` on a clean clone with an empty HOME took 38 min 50 s on 8 cores, over the 30 minutes that CI aims at. The spec group of `signoff run signoff/trema.toml` took 1,401 s, of which the stalled testinputs run at slow, 105 C held about 10 minutes at the end, and its fault group 528 s, of which the model fault reruns the model bench at every corner. The tester's procedure took 827 s beside them. `make test`
-runs `signoff run signoff/trema_ip.toml` (the tester's procedure, three runs) in the background
-beside `signoff run signoff/trema.toml`, because signoff starts runs in the order of the rows,
-and the procedure's runs, as long as the macro's whole spec group, would otherwise start last.
-The operating-point benches (drift, psrr, loop, bufloop) now end their start-up transient at
-60 us instead of 100 us, to shorten each point.
+`.ci/run` on a clean clone with an empty HOME took 71 min 55 s on 8 cores (432 CPU minutes),
+far over the 30 minutes that CI aims at. `make test` runs `signoff run signoff/trema_ip.toml` (the
+tester's procedure, three runs) in the background beside `signoff run signoff/trema.toml`,
+because signoff starts runs in the order of the rows, and the procedure's runs would otherwise
+start last. In that run the tester's three runs took 25, 26 and 32 minutes beside the macro's
+configuration (14 to 17 minutes each alone), the spec group of `signoff run signoff/trema.toml`
+took 3,075 s, its fault group 601 s (most of it the model fault, which reruns the model bench at
+every corner), and `signoff run signoff/trema_core.toml` about 8 minutes. In the spec group the
+three drift runs took 23 to 24 minutes each (11 temperatures, each its own operating point from
+a 60 us start-up), testload at fast, -40 C 14 minutes, testinputs at tt, 105 C 8 minutes, and
+the stalled testinputs run at slow, 105 C its 15 minute limit. The clean run at d0d88fe took
+38 min 50 s, when the tester's runs at tt and slow stopped within the first clock edges and only
+the one at fast ran to the end beside the macro's runs.
 `make run` took 12 min 20 s on a built clone in the previous release, most of it in the drift
 sweep at tt; it was not timed again after the change to 60 us.

@@ -38,38 +38,6 @@ proc require_working_state {path} {
     require_working {0} $point 0 0 "at the operating point"
 }
 
-# Find the last exit from a band
-proc last_exit {scale values center half from to} {
-    set last ""
-    set count [llength $scale]
-    set open_end [expr {$to >= [lindex $scale end]}]
-    for {set index 0} {$index < $count} {incr index} {
-        set t [lindex $scale $index]
-        if {$t < $from || ($t >= $to && !$open_end)} {
-            continue
-        }
-        if {abs([lindex $values $index] - $center) > $half} {
-            set last $index
-        }
-    }
-    if {$last eq ""} {
-        return [list "" 1]
-    }
-
-    # Interpolate toward the band edge on the side of the last outside point
-    set t0 [lindex $scale $last]
-    set y0 [lindex $values $last]
-    set next [expr {$last + 1}]
-    if {$next >= $count || abs([lindex $values $next] - $center) > $half} {
-        return [list $t0 0]
-    }
-    set t1 [lindex $scale $next]
-    set y1 [lindex $values $next]
-    set edge [expr {$y0 > $center ? $center + $half : $center - $half}]
-    set t [expr {$t0 + ($t1 - $t0) * ($y0 - $edge) / ($y0 - $y1)}]
-    return [list [expr {min($t, $to)}] 1]
-}
-
 # Peak magnitude up to a frequency
 proc complex_peak {frequencies real imaginary limit} {
     set peak 0.0

@@ -30,25 +30,14 @@ proc progress {message} {
 
 # Time at which a waveform enters a band around its final value for good
 proc settle_time {scale values center half} {
-    set last ""
-    set count [llength $scale]
-    for {set index 0} {$index < $count} {incr index} {
-        if {abs([lindex $values $index] - $center) > $half} {
-            set last $index
-        }
-    }
-    if {$last eq ""} {
-        return [lindex $scale 0]
-    }
-    if {$last == $count - 1} {
+    lassign [last_exit $scale $values $center $half -Inf [lindex $scale end]] settle settled
+    if {!$settled} {
         idle [format "the waveform ends outside %.3g of its final %.6g" $half $center]
     }
-    set t0 [lindex $scale $last]
-    set t1 [lindex $scale [expr {$last + 1}]]
-    set y0 [lindex $values $last]
-    set y1 [lindex $values [expr {$last + 1}]]
-    set edge [expr {$y0 > $center ? $center + $half : $center - $half}]
-    expr {$t0 + ($t1 - $t0) * ($y0 - $edge) / ($y0 - $y1)}
+    if {$settle eq ""} {
+        return [lindex $scale 0]
+    }
+    return $settle
 }
 
 # Worst magnitude of model minus transistors
@@ -455,9 +444,10 @@ proc run_transistors {folder} {
             $::check_temperatures] {
         set point_folder [file join $folder point_[point_name $celsius]]
         file mkdir $point_folder
-        dict set temperatures $point_folder [list $celsius $with_ac]
+        set outputs [expr {$with_ac ? {point.txt supply.txt} : {point.txt}}]
+        dict set temperatures $point_folder [list $celsius $with_ac $outputs]
         write_file [file join $point_folder run.sp] [point_deck $celsius 20n 100u $with_ac]
-        lappend runs $point_folder [expr {$with_ac ? {point.txt supply.txt} : {point.txt}}]
+        lappend runs $point_folder $outputs
         set with_ac 0
     }
     set startup_folder [file join $folder startup]
@@ -478,12 +468,12 @@ proc run_transistors {folder} {
     # Run the failed points again in finer steps
     set retries {}
     foreach point_folder $failed {
-        lassign [dict get $temperatures $point_folder] celsius with_ac
+        lassign [dict get $temperatures $point_folder] celsius with_ac outputs
         file rename -force [file join $point_folder run.log] [file join $point_folder run_20n.log]
         progress "operating point at $celsius C failed at 20 ns steps\
             (see [file join $point_folder run_20n.log]), again in steps of 10 ns up to 60 us"
         write_file [file join $point_folder run.sp] [point_deck $celsius 10n 60u $with_ac]
-        lappend retries $point_folder [expr {$with_ac ? {point.txt supply.txt} : {point.txt}}]
+        lappend retries $point_folder $outputs
     }
     foreach point_folder [simulate $retries] {
         lassign [dict get $temperatures $point_folder] celsius

@@ -220,6 +220,8 @@ three drift runs took 23 to 24 minutes each (11 temperatures, each its own opera
 a 60 us start-up), testload at fast, -40 C 14 minutes, testinputs at tt, 105 C 8 minutes, and
 the stalled testinputs run at slow, 105 C its 15 minute limit. The clean run at d0d88fe took
 38 min 50 s, when the tester's runs at tt and slow stopped within the first clock edges and only
-the one at fast ran to the end beside the macro's runs.
+the one at fast ran to the end beside the macro's runs. A second clean run, at the commit "Find
+the model bench's settling with the shared last_exit, and keep each point's outputs in one
+place", gave the same figures in 79 min 10 s (492 CPU minutes; spec group 3,453 s).
 `make run` took 12 min 20 s on a built clone in the previous release, most of it in the drift
 sweep at tt; it was not timed again after the change to 60 us.

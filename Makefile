@@ -113,7 +113,7 @@ MODEL_CORNERS := tt slow fast
 model-params: netlists layout
 	for corner in $(MODEL_CORNERS); do \
 		signoff sim signoff/trema.toml model --corner $$corner -j 1 --out build/model/$$corner; \
-		cp build/model/$$corner/spec/model/$$corner/trema_$$corner.params model/trema_$$corner.params || exit 1; \
+		cp build/model/$$corner/spec/model/$$corner/trema_$$corner.svh model/trema_$$corner.svh || exit 1; \
 	done
 
 # Measure LU.b and the wide-line spacing on the drawn core

@@ -191,7 +191,7 @@ proc logic::measure {folder} {
     file mkdir $folder
     set rtl [file join $root rtl tmctl.sv]
     set model [file join $root model trema_analog.sv]
-    set params [file join $root model trema_tt.params]
+    set params [file join $root model trema_tt.svh]
     foreach path [list $rtl $model $params] {
         if {![file isfile $path]} {
             fail "no $path"
@@ -203,10 +203,10 @@ proc logic::measure {folder} {
     set bench [file join $folder tmctl_tb.vvp]
     set bench_log [file join $folder tmctl_tb.log]
     file delete -force $bench $bench_log
-    run [file join $folder tmctl_tb.compile.log] iverilog -g2012 -o $bench $rtl $model \
-        [file join $root benches tmctl_tb.sv]
+    run [file join $folder tmctl_tb.compile.log] iverilog -g2012 -o $bench -I [file join $root model] \
+        $rtl $model [file join $root benches tmctl_tb.sv]
     puts "running the controller bench"
-    run $bench_log vvp -n $bench +trema_params=$params
+    run $bench_log vvp -n $bench
     set failures [parse_bench $bench_log]
     puts "controller bench read, log $bench_log"
 

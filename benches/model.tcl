@@ -5,24 +5,49 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches figures.tcl]
 
+# Temperatures and supplies of the transistor runs
 set fit_temperatures {-40 32.5 105}
-set check_temperatures {-4 68}
+set check_temperatures {-30 -15 -4 10 25 45 68 85 100}
+set agreement_temperatures {-4 68}
+set supply_low 1.08
+set supply_high 1.32
+set drift_supply 1.08
 set cold -40
 set hot 105
-set drift_supply 1.08
 set sweep_step 0.5
 set untrimmed_code 8
 set tap_count 16
-set parameter_names {
-    supply_v
-    vref_v vref_tc1 vref_tc2
-    vbe1_v vbe1_tc1 vbe1_tc2
-    vb_v vb_tc1 vb_tc2
-    vbe2_v vbe2_tc1 vbe2_tc2
-    trim_step
-    supply_gain supply_zero_hz
-    startup_vdd_v startup_delay_s startup_tau_s
-}
+
+# Supply levels of a temperature run: the first after a 10 us ramp, the others after 5 us ramps
+set first_level_end 60e-6
+set level_length 40e-6
+set level_window 10e-6
+set settle_limit 50e-6
+
+# Supply step and slow falls
+set step_size 0.12
+set step_times {60e-6 100e-6 140e-6}
+set step_edge 1e-6
+set fall_start 60e-6
+set fall_floor 0.6
+set fall_fit_rate 1e3
+set fall_check_rate 2e3
+set fall_grid 0.01
+set valid_band 0.01
+set working_band 0.05
+set compare_from 50e-6
+
+# Highest frequency of the supply fit; the transfer falls again above it, where a 1 us edge has little
+set supply_fit_top 10e6
+
+# Test mode at the pad
+set pad_on 60e-6
+set pad_select_va 100e-6
+set pad_select_vq2 130e-6
+set pad_end 160e-6
+
+# ngspice runs at once; one thread each
+set jobs [expr {[info exists ::env(MODEL_JOBS)] ? $::env(MODEL_JOBS) : 6}]
 
 proc progress {message} {
     puts stderr "model: $message"
@@ -150,53 +175,115 @@ proc fit_trim_step {taps center} {
     return $step
 }
 
-# Fit the supply transfer's DC gain and zero
+# Fit the supply transfer: the static gain reached through a resonant pair, a high-frequency gain, and a peak
+#   H = g0 L + g_hf (1 - L) + m B,  L = 1 / (s^2 / w0^2 + s / (Q w0) + 1),  B = (s / w0) L
+# For each w0 and Q on a logarithmic grid, coarse then fine, g_hf and m follow by least squares
+# on the relative error, so that every frequency counts alike.
+proc supply_terms {frequencies real imaginary gain resonance quality} {
+    set aa 0.0
+    set ab 0.0
+    set bb 0.0
+    set ay 0.0
+    set by 0.0
+    set yy 0.0
+    foreach f $frequencies hr $real hi $imaginary {
+        # s / w0 = j u
+        set u [expr {$f / $resonance}]
+        set dr [expr {1.0 - $u * $u}]
+        set di [expr {$u / $quality}]
+        set dd [expr {$dr * $dr + $di * $di}]
+        set lr [expr {$dr / $dd}]
+        set li [expr {-$di / $dd}]
+        set br [expr {-$u * $li}]
+        set bi [expr {$u * $lr}]
+        set hh [expr {$hr * $hr + $hi * $hi}]
+        # Divide by H: (x + j y) / H = (x + j y)(hr - j hi) / |H|^2
+        set ar [expr {((1.0 - $lr) * $hr + (-$li) * $hi) / $hh}]
+        set ai [expr {((-$li) * $hr - (1.0 - $lr) * $hi) / $hh}]
+        set cr [expr {($br * $hr + $bi * $hi) / $hh}]
+        set ci [expr {($bi * $hr - $br * $hi) / $hh}]
+        set er [expr {$hr - $gain * $lr}]
+        set ei [expr {$hi - $gain * $li}]
+        set yr [expr {($er * $hr + $ei * $hi) / $hh}]
+        set yi [expr {($ei * $hr - $er * $hi) / $hh}]
+        set aa [expr {$aa + $ar * $ar + $ai * $ai}]
+        set ab [expr {$ab + $ar * $cr + $ai * $ci}]
+        set bb [expr {$bb + $cr * $cr + $ci * $ci}]
+        set ay [expr {$ay + $ar * $yr + $ai * $yi}]
+        set by [expr {$by + $cr * $yr + $ci * $yi}]
+        set yy [expr {$yy + $yr * $yr + $yi * $yi}]
+    }
+    set determinant [expr {$aa * $bb - $ab * $ab}]
+    if {$determinant <= 0} {
+        return [list Inf 0 0]
+    }
+    set high [expr {($ay * $bb - $by * $ab) / $determinant}]
+    set peak [expr {($by * $aa - $ay * $ab) / $determinant}]
+    set residual [expr {$yy - 2.0 * ($high * $ay + $peak * $by) + $high * $high * $aa
+        + 2.0 * $high * $peak * $ab + $peak * $peak * $bb}]
+    list [expr {sqrt(max(0.0, $residual) / [llength $frequencies])}] $high $peak
+}
+
 proc fit_supply {frequencies real imaginary} {
     check_rising $frequencies frequency
+    if {[llength $frequencies] < 10} {
+        fail "[llength $frequencies] frequencies for the supply fit"
+    }
     if {[lindex $frequencies 0] <= 0} {
         fail "frequency [lindex $frequencies 0] is not positive"
     }
-    set gain [lindex $real 0]
-    set magnitude [expr {hypot($gain, [lindex $imaginary 0])}]
-    if {$magnitude == 0} {
-        fail "the supply transfer is zero at [lindex $frequencies 0] Hz"
+    foreach re $real im $imaginary f $frequencies {
+        if {$re == 0 && $im == 0} {
+            fail [format "the supply transfer is zero at %.6g Hz" $f]
+        }
     }
+    set gain [lindex $real 0]
     if {abs([lindex $imaginary 0]) > 0.1 * abs($gain)} {
         fail [format "the supply transfer at %.6g Hz is not yet flat" [lindex $frequencies 0]]
     }
 
-    # Find where the magnitude leaves 3 dB from its low-frequency value
-    set previous_log ""
-    foreach f $frequencies re $real im $imaginary {
-        set ratio [expr {hypot($re, $im) / $magnitude}]
-        set log_ratio [expr {log($ratio)}]
-        if {$ratio < sqrt(0.5)} {
-            fail [format "the supply transfer falls by 3 dB at %.6g Hz, a pole, where the model has a zero" $f]
+    # Search the resonance inside the sweep, and Q from 0.1 to 10
+    set low [expr {log10([lindex $frequencies 0])}]
+    set high [expr {log10([lindex $frequencies end])}]
+    set best [list Inf]
+    foreach spacing {0.1 0.01 0.002} {
+        if {[llength $best] == 1} {
+            set resonances [list $low $high]
+            set qualities {-1 1}
+        } else {
+            lassign $best -> -> -> r q
+            set resonances [list [expr {$r - 10 * $spacing}] [expr {$r + 10 * $spacing}]]
+            set qualities [list [expr {$q - 10 * $spacing}] [expr {$q + 10 * $spacing}]]
         }
-        if {$ratio >= sqrt(2.0)} {
-            set target [expr {log(sqrt(2.0))}]
-            set x1 [expr {log($f)}]
-            set zero [expr {exp($previous_x + ($x1 - $previous_x) * ($target - $previous_log)
-                / ($log_ratio - $previous_log))}]
-            return [list $gain $zero]
+        for {set r [lindex $resonances 0]} {$r <= [lindex $resonances 1] + 1e-9} {set r [expr {$r + $spacing}]} {
+            for {set q [lindex $qualities 0]} {$q <= [lindex $qualities 1] + 1e-9} {set q [expr {$q + $spacing}]} {
+                lassign [supply_terms $frequencies $real $imaginary $gain [expr {10.0 ** $r}] [expr {10.0 ** $q}]] \
+                    error high_gain peak
+                if {$error < [lindex $best 0]} {
+                    set best [list $error $high_gain $peak $r $q]
+                }
+            }
         }
-        set previous_log $log_ratio
-        set previous_x [expr {log($f)}]
     }
-    fail [format "the supply transfer stays within 3 dB up to %.6g Hz" [lindex $frequencies end]]
+    lassign $best error high_gain peak r q
+    if {$r <= $low + 1e-9 || $r >= $high - 1e-9 || $q <= -1 + 1e-9 || $q >= 1 - 1e-9} {
+        fail [format "the supply fit ends at the edge of its search (resonance %.3g Hz, Q %.3g)" \
+            [expr {10.0 ** $r}] [expr {10.0 ** $q}]]
+    }
+    list $gain $high_gain [expr {10.0 ** $r}] [expr {10.0 ** $q}] $peak $error
 }
 
-# Fit the start-up level, delay and time constant
-# The model's envelope 1 - exp(-(t - delay) / tau) is placed through the first
-# crossing of half the final value and the entry into the 1 % band.
-proc fit_startup {time vref vdd supply} {
+# Fit the start-up delay and time constant
+# The model's envelope 1 - exp(-(t - delay) / tau) starts when vdd passes the lowest working
+# supply, and is placed through the first crossing of half the final value and the entry into
+# the 1 % band.
+proc fit_startup {time vref vdd level} {
     check_rising $time time
     set end [lindex $time end]
     set final [window_mean $time $vref [expr {$end - 10e-6}] $end]
     if {$final <= 0} {
         idle [format "vref ends at %.6g V" $final]
     }
-    set level [expr {$supply / 2.0}]
     set on [crossing $time $vdd $level up]
     if {$on eq ""} {
         fail [format "vdd never rises through %.6g V" $level]
@@ -212,80 +299,115 @@ proc fit_startup {time vref vdd supply} {
         fail [format "start-up gives delay %.3g us and time constant %.3g us" \
             [expr {$delay * 1e6}] [expr {$tau * 1e6}]]
     }
-    list $level $delay $tau $settle
+    list $delay $tau $settle
 }
 
-# Write and read parameter files
-proc write_parameters {path values comments} {
-    set channel [open $path w]
-    foreach line $comments {
-        puts $channel "# $line"
+# Fit the fall below the range: the lowest working supply and VREF's change on a grid
+# VREF is taken against its value where vdd passes the low end of the range; the lowest working
+# supply is where it first leaves the valid band on the way down.
+proc fit_fall {time vdd vref start} {
+    check_rising $time time
+    # Start where vdd passes the low end of the range, or at the start of the fall at a corner there
+    set top [crossing $time $vdd $::supply_low down $start]
+    if {$top eq "" && abs([value_at $time $vdd $start] - $::supply_low) < 1e-3} {
+        set top $start
     }
-    foreach name $::parameter_names {
+    if {$top eq ""} {
+        fail [format "vdd never falls through %.6g V" $::supply_low]
+    }
+    set top_vdd [value_at $time $vdd $top]
+    set reference [value_at $time $vref $top]
+    set lowest ""
+    foreach t $time v $vdd r $vref {
+        if {$t > $top && abs($r - $reference) > $::valid_band * $reference} {
+            set lowest $v
+            break
+        }
+    }
+    if {$lowest eq ""} {
+        set lowest [tcl::mathfunc::min {*}$vdd]
+        if {$lowest > $::fall_floor + 1e-3} {
+            fail [format "the fall ends at %.4g V, above %.4g V" $lowest $::fall_floor]
+        }
+    }
+    set table {}
+    for {set k 0} {1} {incr k} {
+        set level [expr {$::supply_low - $k * $::fall_grid}]
+        set at [expr {$level >= $top_vdd ? $top : [crossing $time $vdd $level down $top]}]
+        if {$at eq ""} {
+            fail [format "vdd never falls through %.4g V" $level]
+        }
+        lappend table [expr {[value_at $time $vref $at] - $reference}]
+        if {$level <= $lowest + 1e-9} {
+            break
+        }
+    }
+    list $lowest $table $reference
+}
+
+# Fit the buffer's slew from the pad's rise on entry, and its settling from the step from VBE1 to VBE2
+proc fit_buffer {time pad} {
+    check_rising $time time
+    set final [window_mean $time $pad [expr {$::pad_select_va - 10e-6}] $::pad_select_va]
+    set low [crossing $time $pad [expr {0.2 * $final}] up [expr {$::pad_on - 1e-6}]]
+    set high [crossing $time $pad [expr {0.8 * $final}] up [expr {$::pad_on - 1e-6}]]
+    if {$final <= 0.3 || $low eq "" || $high eq "" || $high <= $low} {
+        idle [format "the pad reaches %.4g V after test mode is entered" $final]
+    }
+    set slew [expr {0.6 * $final / ($high - $low)}]
+
+    set before [window_mean $time $pad [expr {$::pad_select_vq2 - 10e-6}] $::pad_select_vq2]
+    set after [window_mean $time $pad [expr {$::pad_end - 10e-6}] $::pad_end]
+    set span [expr {$before - $after}]
+    if {$span <= 0.01} {
+        idle [format "the pad moves by %.4g V from VBE1 to VBE2" $span]
+    }
+    set first [crossing $time $pad [expr {$before - 0.1 * $span}] down [expr {$::pad_select_vq2 - 1e-6}]]
+    set last [crossing $time $pad [expr {$before - 0.9 * $span}] down [expr {$::pad_select_vq2 - 1e-6}]]
+    if {$first eq "" || $last eq "" || $last <= $first} {
+        idle "the pad does not settle from VBE1 to VBE2"
+    }
+    list $slew [expr {($last - $first) / log(9.0)}]
+}
+
+# Write the parameter include of one corner
+proc write_parameters {path values comments} {
+    set scalars {
+        supply_low_v supply_high_v
+        vref_low_v vref_low_tc1 vref_low_tc2 vref_high_v vref_high_tc1 vref_high_tc2
+        vbe1_low_v vbe1_low_tc1 vbe1_low_tc2 vbe1_high_v vbe1_high_tc1 vbe1_high_tc2
+        vb_low_v vb_low_tc1 vb_low_tc2 vb_high_v vb_high_tc1 vb_high_tc2
+        vbe2_low_v vbe2_low_tc1 vbe2_low_tc2 vbe2_high_v vbe2_high_tc1 vbe2_high_tc2
+        trim_step supply_hf_gain supply_resonance_hz supply_q supply_peak_gain valid_vdd_v fall_step_v
+        startup_delay_s startup_tau_s buffer_slew_v_per_s buffer_tau_s
+    }
+    foreach name [concat corner_name $scalars fall_table] {
         if {![dict exists $values $name]} {
-            close $channel
             fail "no value for parameter $name"
         }
-        puts $channel [format "%-16s %.9g" $name [dict get $values $name]]
     }
-    close $channel
-}
-
-proc read_parameters {path} {
-    set values {}
-    set line_number 0
-    foreach line [read_lines $path parameter] {
-        incr line_number
-        set line [regsub {#.*} $line ""]
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[llength $words] != 2} {
-            fail "$path line $line_number: expected 'name value'"
-        }
-        lassign $words name text
-        if {$name ni $::parameter_names} {
-            fail "$path line $line_number: unknown parameter $name"
-        }
-        dict set values $name [parse_number $text "$path line $line_number"]
+    set text ""
+    foreach line $comments {
+        append text "// $line\n"
     }
-    foreach name $::parameter_names {
-        if {![dict exists $values $name]} {
-            fail "$path: no value for $name"
+    append text "localparam string corner_name = \"[dict get $values corner_name]\";\n"
+    foreach name $scalars {
+        set value [dict get $values $name]
+        if {![string is double -strict $value] || $value != $value} {
+            fail "parameter $name is '$value', not a number"
         }
+        append text [format "localparam real %-20s = %.9g;\n" $name $value]
     }
-    return $values
-}
-
-# Read the model bench's lines from Icarus
-proc read_model_run {lines} {
-    set run [dict create startup {} sweep {} drift {}]
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
-        set kind [lindex $fields 0]
-        switch -- $kind {
-            startup {
-                if {[llength $fields] != 4} {
-                    fail "model run: '$line' is not 'startup t vref vdd'"
-                }
-                dict lappend run startup [lmap text [lrange $fields 1 end] {parse_number $text "model run"}]
-            }
-            sweep -
-            drift {
-                if {[llength $fields] != 3} {
-                    fail "model run: '$line' is not '$kind temp vref'"
-                }
-                dict lappend run $kind [lmap text [lrange $fields 1 end] {parse_number $text "model run"}]
-            }
-        }
+    set table [dict get $values fall_table]
+    append text "localparam int fall_points = [llength $table];\n"
+    append text "\nfunction automatic real fall_table(input int index);\n    case (index)\n"
+    set index 0
+    foreach value $table {
+        append text [format "        %d: return %.6e;\n" $index $value]
+        incr index
     }
-    foreach kind {startup sweep drift} {
-        if {[llength [dict get $run $kind]] < 2} {
-            fail "model run: [llength [dict get $run $kind]] $kind lines"
-        }
-    }
-    return $run
+    append text "        default: return 0.0;\n    endcase\nendfunction\n"
+    write_file $path $text
 }
 
 # Decks
@@ -307,8 +429,11 @@ proc macro_text {} {
     join $lines \n
 }
 
-proc deck_head {title supply_source} {
+proc deck_head {title supply_source {test_sources ""}} {
     set pdk [environment PDK_ROOT]
+    if {$test_sources eq ""} {
+        set test_sources "* test mode off\nVtest test_level 0 0\nVsel0 sel0_level 0 0\nVsel1 sel1_level 0 0"
+    }
     return "* model: $title
 .include [environment SIGNOFF_HEADER]
 .include [environment SIGNOFF_NETLIST]
@@ -319,104 +444,137 @@ proc deck_head {title supply_source} {
 $supply_source
 .include [file join $::root benches macro.inc]
 
-* test mode off
-Vtest test_level 0 0
-Vsel0 sel0_level 0 0
-Vsel1 sel1_level 0 0
+$test_sources
 
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 test_en sel0 sel1 pad trema_analog
 Xload vref 0 vref_load
 "
 }
 
-# Write the deck of one temperature point
-# Each point is its own operating point from the circuit's start-up, as in the
-# drift bench. The ac run, where asked, follows at the same temperature.
-proc point_deck {celsius step stop with_ac} {
-    set source [expr {$with_ac ? "Vsupply supply 0 dc {vdd} ac 1" : "Vsupply supply 0 {vdd}"}]
-    set taps [tap_names]
-    set text [deck_head "operating point at $celsius C" $source]
+proc pwl {points} {
+    set text "PWL("
+    foreach {t v} $points {
+        append text [format " %.6gu %.6g" [expr {$t * 1e6}] $v]
+    }
+    append text " )"
+}
+
+proc write_data {file names} {
+    set lets ""
+    set vectors {}
+    foreach {name node} $names {
+        append lets "let $name = v($node)\n"
+        lappend vectors $name
+    }
+    return "${lets}set wr_singlescale\nset wr_vecnames\nwrdata $file $vectors\n"
+}
+
+# Supply levels of a temperature run
+proc level_ends {levels} {
+    set ends {}
+    set end $::first_level_end
+    foreach level $levels {
+        lappend ends $end
+        set end [expr {$end + $::level_length}]
+    }
+    return $ends
+}
+
+proc levels_deck {celsius levels with_taps} {
+    set points [list 0 0 10e-6 [lindex $levels 0]]
+    set previous [lindex $levels 0]
+    foreach level [lrange $levels 1 end] end [lrange [level_ends $levels] 0 end-1] {
+        lappend points $end $previous [expr {$end + 5e-6}] $level
+        set previous $level
+    }
+    set stop [lindex [level_ends $levels] end]
+    lappend points $stop $previous
+    set names {vdd vdd vref vref va xdut.va vb xdut.vb vq2 xdut.vq2 kick xdut.xstartup.kick}
+    if {$with_taps} {
+        foreach tap [tap_names] {
+            lappend names $tap xdut.$tap
+        }
+    }
+    set text [deck_head "supply levels at $celsius C" "Vsupply supply 0 [pwl $points]"]
+    append text "
+.control
+option temp=$celsius
+save [lmap {name node} $names {set node}]
+tran 0.1u [format %.6gu [expr {$stop * 1e6}]]
+[write_data levels.txt $names].endc
+.end
+"
+}
+
+# Operating point and ac run from vdd to vref at the corner
+proc supply_deck {celsius} {
+    set text [deck_head "supply transfer at $celsius C" "Vsupply supply 0 dc {vdd} ac 1"]
     append text "
 .option klu
 .nodeset v(xdut.vg)={vdd-0.64} v(xdut.nd1)={vdd-0.45} v(xdut.nd2)={vdd-0.45} v(xdut.va)=0.6 v(xdut.vb)=0.6 v(vref)=0.6
-+ v(xdut.ibias)=0.43 v(xdut.nbias)=0.43 v(xdut.muxout)=0 v(pad)=0
 
 .control
-optran 1 0 0 $step $stop 20u
-save vref vdd xdut.va xdut.vb xdut.vq2 xdut.xstartup.kick [lmap tap $taps {string cat xdut. $tap}]
+optran 1 0 0 20n 100u 20u
+save vref vdd xdut.va xdut.vb xdut.xstartup.kick
 option temp=$celsius
 op
-let temp = $celsius
 let va = v(xdut.va)
 let vb = v(xdut.vb)
-let vq2 = v(xdut.vq2)
 let kick = v(xdut.xstartup.kick)
-"
-    foreach tap $taps {
-        append text "let $tap = v(xdut.$tap)\n"
-    }
-    append text "print temp vref va vb vq2 kick $taps > point.txt\n"
-    if {$with_ac} {
-        append text "
-ac dec 10 1 100k
+print vref va vb kick > point.txt
+ac dec 10 1 100Meg
 let transfer = v(vref) / v(vdd)
 let hr = real(transfer)
 let hi = imag(transfer)
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt hr hi
-"
-    }
-    append text ".endc\n.end\n"
-}
-
-proc startup_deck {} {
-    set text [deck_head "start-up after a 10 us supply ramp" "Vsupply supply 0 PWL(0 0 10u {vdd})"]
-    append text "
-.control
-save vref vdd xdut.va xdut.vb xdut.xstartup.kick
-tran 0.05u 80u
-let va = v(xdut.va)
-let vb = v(xdut.vb)
-let kick = v(xdut.xstartup.kick)
-set wr_singlescale
-set wr_vecnames
-wrdata startup.txt vref vdd va vb kick
 .endc
 .end
 "
+}
+
+proc transient_deck {title celsius points tstep stop names file {test_sources ""}} {
+    set text [deck_head $title "Vsupply supply 0 [pwl $points]" $test_sources]
+    append text "
+.control
+option temp=$celsius
+save [lmap {name node} $names {set node}]
+tran $tstep [format %.6gu [expr {$stop * 1e6}]]
+[write_data $file $names].endc
+.end
+"
+}
+
+proc step_points {supply} {
+    set other [expr {$supply - $::step_size}]
+    if {$other < $::supply_low - 1e-9} {
+        set other [expr {$supply + $::step_size}]
+    }
+    lassign $::step_times up down end
+    list 0 0 10e-6 $supply $up $supply [expr {$up + $::step_edge}] $other \
+        $down $other [expr {$down + $::step_edge}] $supply $end $supply
+}
+
+proc fall_points {supply rate} {
+    set end [expr {$::fall_start + ($supply - $::fall_floor) / $rate}]
+    list 0 0 10e-6 $supply $::fall_start $supply $end $::fall_floor [expr {$end + 10e-6}] $::fall_floor
+}
+
+proc pad_sources {} {
+    set on [expr {$::pad_on + 1e-9}]
+    set va [expr {$::pad_select_va + 1e-9}]
+    set vq2 [expr {$::pad_select_vq2 + 1e-9}]
+    return "* test mode from $::pad_on s, VBE1 from $::pad_select_va s, VBE2 from $::pad_select_vq2 s
+Vtest test_level 0 PWL(0 0 [format %.9g $::pad_on] 0 [format %.9g $on] {vdd})
+Vsel0 sel0_level 0 PWL(0 0 [format %.9g $::pad_select_va] 0 [format %.9g $va] {vdd})
+Vsel1 sel1_level 0 PWL(0 0 [format %.9g $::pad_select_vq2] 0 [format %.9g $vq2] {vdd})"
 }
 
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-# Run ngspice on the deck of each folder, all at once, one thread a run
-# Returns the folders whose run failed or did not write all of its outputs.
-proc simulate {runs} {
-    set channels {}
-    foreach {folder outputs} $runs {
-        foreach output $outputs {
-            file delete [file join $folder $output]
-        }
-        lappend channels [open |[list sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} \
-            sh $folder] r]
-    }
-    set failed {}
-    foreach channel $channels {folder outputs} $runs {
-        set status [catch {read $channel; close $channel}]
-        foreach output $outputs {
-            if {![file isfile [file join $folder $output]]} {
-                set status 1
-            }
-        }
-        if {$status} {
-            lappend failed $folder
-        }
-    }
-    return $failed
 }
 
 proc tap_names {} {
@@ -431,209 +589,481 @@ proc point_name {celsius} {
     string map {- m . p} $celsius
 }
 
-# Transistor runs at the corner: every operating point and the start-up at once
-# Each point's transient op goes in steps of 20 ns up to 100 us. Where the extracted HBTs'
-# self-heating stops that transient (at once, at the fast corner), the point is run again in
-# steps of 10 ns, as in the drift bench, up to 60 us. The circuit settles within about 15 us of
-# the end of its supply ramp, so 60 us leaves room after optran's 20 us ramp.
-proc run_transistors {folder} {
+# Run ngspice on the deck of each folder, a few at a time, one thread a run
+# Returns the folders whose run failed or did not write all of its outputs.
+proc simulate {runs} {
+    set waiting $runs
+    set running {}
+    set failed {}
+    while {[llength $waiting] > 0 || [dict size $running] > 0} {
+        while {[llength $waiting] > 0 && [dict size $running] < $::jobs} {
+            set waiting [lassign $waiting folder outputs]
+            foreach output $outputs {
+                file delete [file join $folder $output]
+            }
+            set channel [open |[list sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $folder] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list set ::simulation_done $channel]
+            dict set running $channel [list $folder $outputs]
+        }
+        vwait ::simulation_done
+        set channel $::simulation_done
+        read $channel
+        if {![eof $channel]} {
+            continue
+        }
+        fconfigure $channel -blocking 1
+        lassign [dict get $running $channel] folder outputs
+        dict unset running $channel
+        set status [catch {close $channel}]
+        foreach output $outputs {
+            if {![file isfile [file join $folder $output]]} {
+                set status 1
+            }
+        }
+        if {$status} {
+            lappend failed $folder
+        }
+        progress "[file tail $folder] [expr {$status ? {failed} : {done}}]"
+    }
+    return $failed
+}
+
+# Supply levels of each temperature run: 1.32 V, the corner's supply where it lies between, 1.08 V
+proc supply_levels {supply} {
+    set levels [list $::supply_high]
+    if {$supply > $::supply_low + 1e-9 && $supply < $::supply_high - 1e-9} {
+        lappend levels $supply
+    }
+    lappend levels $::supply_low
+}
+
+# Every transistor run of the corner
+proc transistor_runs {supply celsius} {
     set runs {}
-    set temperatures [dict create]
-    set with_ac 1
-    foreach celsius [concat [lindex $::fit_temperatures 1] [lreplace $::fit_temperatures 1 1] \
-            $::check_temperatures] {
-        set point_folder [file join $folder point_[point_name $celsius]]
-        file mkdir $point_folder
-        set outputs [expr {$with_ac ? {point.txt supply.txt} : {point.txt}}]
-        dict set temperatures $point_folder [list $celsius $with_ac $outputs]
-        write_file [file join $point_folder run.sp] [point_deck $celsius 20n 100u $with_ac]
-        lappend runs $point_folder $outputs
-        set with_ac 0
+    set levels [supply_levels $supply]
+    foreach temperature [concat $::fit_temperatures $::check_temperatures] {
+        set with_taps [expr {$temperature == [lindex $::fit_temperatures 1]}]
+        dict set runs levels_[point_name $temperature] [list levels.txt \
+            [levels_deck $temperature $levels $with_taps]]
     }
-    set startup_folder [file join $folder startup]
-    file mkdir $startup_folder
-    write_file [file join $startup_folder run.sp] [startup_deck]
-    lappend runs $startup_folder startup.txt
+    dict set runs supply [list {point.txt supply.txt} [supply_deck $celsius]]
+    set names {vdd vdd vref vref va xdut.va vb xdut.vb kick xdut.xstartup.kick}
+    dict set runs startup [list startup.txt [transient_deck "start-up after a 10 us supply ramp" \
+        $celsius [list 0 0 10e-6 $supply] 0.05u 80e-6 $names startup.txt]]
+    dict set runs step [list step.txt [transient_deck "1 us supply steps" $celsius \
+        [step_points $supply] 0.05u [lindex $::step_times end] $names step.txt]]
+    foreach {name rate} [list fall_fit $::fall_fit_rate fall_check $::fall_check_rate] {
+        set points [fall_points $supply $rate]
+        dict set runs $name [list fall.txt [transient_deck "supply fall at [expr {$rate * 1e-3}] mV/us" \
+            $celsius $points 0.2u [lindex $points end-1] $names fall.txt]]
+    }
+    dict set runs pad [list pad.txt [transient_deck "test mode at the pad" $celsius [list 0 0 10e-6 $supply] 0.05u \
+        $::pad_end [concat $names pad pad] pad.txt [pad_sources]]]
+    return $runs
+}
 
-    progress "[dict size $temperatures] operating points (optran in steps of 20 ns up to 100 us)\
-        and the start-up transient, each in its own ngspice run"
-    set failed [simulate $runs]
-    if {[lsearch -exact $failed $startup_folder] >= 0} {
-        fail "the start-up transient failed (see [file join $startup_folder run.log])"
-    }
-    if {[llength $failed] == 0} {
-        return
-    }
+# Halve the time steps of a deck
+# Where the extracted HBTs' self-heating stops a run (seen at the fast corner), finer steps get through.
+proc finer {text} {
+    string map {"optran 1 0 0 20n 100u 20u" "optran 1 0 0 10n 60u 20u" "tran 0.2u " "tran 0.1u "
+        "tran 0.1u " "tran 0.05u " "tran 0.05u " "tran 0.025u "} $text
+}
 
-    # Run the failed points again in finer steps
-    set retries {}
-    foreach point_folder $failed {
-        lassign [dict get $temperatures $point_folder] celsius with_ac outputs
-        file rename -force [file join $point_folder run.log] [file join $point_folder run_20n.log]
-        progress "operating point at $celsius C failed at 20 ns steps\
-            (see [file join $point_folder run_20n.log]), again in steps of 10 ns up to 60 us"
-        write_file [file join $point_folder run.sp] [point_deck $celsius 10n 60u $with_ac]
-        lappend retries $point_folder $outputs
+# Run them all, and the failed ones once more
+proc run_transistors {folder supply celsius} {
+    set runs [transistor_runs $supply $celsius]
+    set list {}
+    dict for {name run} $runs {
+        lassign $run outputs text
+        set run_folder [file join $folder $name]
+        file mkdir $run_folder
+        write_file [file join $run_folder run.sp] $text
+        lappend list $run_folder $outputs
     }
-    foreach point_folder [simulate $retries] {
-        lassign [dict get $temperatures $point_folder] celsius
-        fail "ngspice found no operating point at $celsius C\
-            (see [file join $point_folder run.log])"
+    progress "[dict size $runs] transistor runs, $::jobs at a time"
+    set failed [simulate $list]
+
+    # Run failed decks again in finer steps
+    if {[llength $failed] > 0} {
+        set retries {}
+        foreach run_folder $failed {
+            file rename -force [file join $run_folder run.log] [file join $run_folder run_first.log]
+            lassign [dict get $runs [file tail $run_folder]] outputs text
+            write_file [file join $run_folder run.sp] [finer $text]
+            lappend retries $run_folder $outputs
+        }
+        progress "again: [lmap run_folder $failed {file tail $run_folder}]"
+        foreach run_folder [simulate $retries] {
+            fail "ngspice failed twice in [file tail $run_folder] (see [file join $run_folder run.log])"
+        }
     }
 }
 
-# Read one operating point and judge its working state
-proc read_point {folder celsius} {
-    set path [file join $folder point.txt]
-    set state [read_state $path [concat {temp vref va vb vq2 kick} [tap_names]]]
-    if {abs([dict get $state temp] - $celsius) > 1e-9} {
-        fail "$path holds [dict get $state temp] C, expected $celsius C"
+# Read a temperature run: each level's window means, settled and in the working state
+proc read_levels {folder celsius levels with_taps} {
+    set path [file join $folder levels.txt]
+    set names {time vdd vref va vb vq2 kick}
+    if {$with_taps} {
+        set names [concat $names [tap_names]]
     }
-    set reason [working_judgement [expr {abs([dict get $state vb] - [dict get $state va])}] \
-        [dict get $state kick] "at $celsius C"]
-    if {$reason ne ""} {
-        idle $reason
-    }
-    return $state
-}
-
-# Gather the transistor results and judge the working state
-proc read_transistors {folder} {
-    set points {}
-    foreach celsius [concat $::fit_temperatures $::check_temperatures] {
-        dict set points $celsius [read_point [file join $folder point_[point_name $celsius]] $celsius]
-    }
-
-    set supply_path [file join $folder point_[point_name [lindex $::fit_temperatures 1]] supply.txt]
-    set supply [read_columns $supply_path {frequency hr hi} 10]
-
-    set startup_path [file join $folder startup startup.txt]
-    set startup [read_columns $startup_path {time vref vdd va vb kick} 100]
-    set time [dict get $startup time]
+    set data [read_columns $path $names 100]
+    set time [dict get $data time]
     check_rising $time time
-    set end [lindex $time end]
+    set result {}
+    foreach level $levels end [level_ends $levels] {
+        set from [expr {$end - $::level_window}]
+        set where [format "at %s C, %.3g V" $celsius $level]
+        set split 0.0
+        set kick -Inf
+        set high -Inf
+        set low Inf
+        foreach t $time va [dict get $data va] vb [dict get $data vb] k [dict get $data kick] \
+                v [dict get $data vref] {
+            if {$t >= $from && $t <= $end} {
+                set split [expr {max($split, abs($vb - $va))}]
+                set kick [expr {max($kick, $k)}]
+                set high [expr {max($high, $v)}]
+                set low [expr {min($low, $v)}]
+            }
+        }
+        set reason [working_judgement $split $kick $where]
+        if {$reason ne ""} {
+            idle $reason
+        }
+        if {$high - $low > $::settle_limit} {
+            fail [format "vref moves by %.3g mV in the last %.3g us %s" [expr {($high - $low) * 1e3}] \
+                [expr {$::level_window * 1e6}] $where]
+        }
+        set state {}
+        foreach name [lrange $names 1 end] {
+            dict set state $name [window_mean $time [dict get $data $name] $from $end]
+        }
+        if {abs([dict get $state vdd] - $level) > 1e-3} {
+            fail [format "vdd is %.4g V %s" [dict get $state vdd] $where]
+        }
+        dict set result $level $state
+    }
+    return $result
+}
+
+# Read a transient with the working state judged before its first supply change
+proc read_wave {path names before} {
+    set data [read_columns $path [concat time $names] 100]
+    set time [dict get $data time]
+    check_rising $time time
+    cover $time [expr {$before - 10e-6}] $before
     set split 0.0
     set kick -Inf
-    foreach t $time va [dict get $startup va] vb [dict get $startup vb] k [dict get $startup kick] {
-        if {$t >= $end - 10e-6} {
+    foreach t $time va [dict get $data va] vb [dict get $data vb] k [dict get $data kick] {
+        if {$t >= $before - 10e-6 && $t <= $before} {
             set split [expr {max($split, abs($vb - $va))}]
             set kick [expr {max($kick, $k)}]
         }
     }
-    set reason [working_judgement $split $kick "in the last 10 us of the start-up"]
+    set reason [working_judgement $split $kick "in [file tail [file dirname $path]] before [expr {$before * 1e6}] us"]
     if {$reason ne ""} {
         idle $reason
     }
-    list $points $supply $startup
+    return $data
+}
+
+# Gather every transistor run
+proc read_transistors {folder supply} {
+    set levels [supply_levels $supply]
+    set temperatures {}
+    foreach celsius [concat $::fit_temperatures $::check_temperatures] {
+        set with_taps [expr {$celsius == [lindex $::fit_temperatures 1]}]
+        dict set temperatures $celsius [read_levels [file join $folder levels_[point_name $celsius]] \
+            $celsius $levels $with_taps]
+    }
+
+    set state [read_state [file join $folder supply point.txt] {vref va vb kick}]
+    set reason [working_judgement [expr {abs([dict get $state vb] - [dict get $state va])}] \
+        [dict get $state kick] "at the ac run's operating point"]
+    if {$reason ne ""} {
+        idle $reason
+    }
+    set transfer [read_columns [file join $folder supply supply.txt] {frequency hr hi} 10]
+
+    set names {vdd vref va vb kick}
+    set startup [read_wave [file join $folder startup startup.txt] $names 80e-6]
+    set step [read_wave [file join $folder step step.txt] $names [lindex $::step_times 0]]
+    set fall_fit [read_wave [file join $folder fall_fit fall.txt] $names $::fall_start]
+    set fall_check [read_wave [file join $folder fall_check fall.txt] $names $::fall_start]
+    set pad [read_wave [file join $folder pad pad.txt] [concat $names pad] $::pad_on]
+    dict create temperatures $temperatures transfer $transfer startup $startup step $step \
+        fall_fit $fall_fit fall_check $fall_check pad $pad
 }
 
 # Fit every parameter of the model
-proc fit_model {points supply startup supply_v} {
-    set values [dict create supply_v $supply_v]
+proc fit_model {runs corner} {
+    set values [dict create corner_name $corner supply_low_v $::supply_low supply_high_v $::supply_high]
     set temperatures $::fit_temperatures
     foreach {prefix node} {vref vref vbe1 va vb vb vbe2 vq2} {
-        set ys [lmap celsius $temperatures {dict get $points $celsius $node}]
-        lassign [fit_polynomial $temperatures $ys 2 27.0] c0 c1 c2
-        dict set values ${prefix}_v $c0
-        dict set values ${prefix}_tc1 $c1
-        dict set values ${prefix}_tc2 $c2
+        foreach {end level} [list low $::supply_low high $::supply_high] {
+            set ys [lmap celsius $temperatures {
+                dict get $runs temperatures $celsius $level $node
+            }]
+            lassign [fit_polynomial $temperatures $ys 2 27.0] c0 c1 c2
+            dict set values ${prefix}_${end}_v $c0
+            dict set values ${prefix}_${end}_tc1 $c1
+            dict set values ${prefix}_${end}_tc2 $c2
+        }
     }
 
-    set middle [dict get $points [lindex $::fit_temperatures 1]]
-    set taps [lmap tap [tap_names] {dict get $middle $tap}]
-    dict set values trim_step [fit_trim_step $taps $::untrimmed_code]
+    set middle [dict get $runs temperatures [lindex $temperatures 1] $::supply_high]
+    dict set values trim_step [fit_trim_step [lmap tap [tap_names] {dict get $middle $tap}] $::untrimmed_code]
 
-    lassign [fit_supply [dict get $supply frequency] [dict get $supply hr] [dict get $supply hi]] \
-        gain zero
-    dict set values supply_gain $gain
-    dict set values supply_zero_hz $zero
+    set transfer [dict get $runs transfer]
+    set frequencies {}
+    set real {}
+    set imaginary {}
+    foreach f [dict get $transfer frequency] re [dict get $transfer hr] im [dict get $transfer hi] {
+        if {$f <= $::supply_fit_top} {
+            lappend frequencies $f
+            lappend real $re
+            lappend imaginary $im
+        }
+    }
+    lassign [fit_supply $frequencies $real $imaginary] gain high_gain resonance quality peak error
+    dict set values supply_hf_gain $high_gain
+    dict set values supply_resonance_hz $resonance
+    dict set values supply_q $quality
+    dict set values supply_peak_gain $peak
 
-    lassign [fit_startup [dict get $startup time] [dict get $startup vref] \
-        [dict get $startup vdd] $supply_v] level delay tau settle
-    dict set values startup_vdd_v $level
+    set fall [dict get $runs fall_fit]
+    lassign [fit_fall [dict get $fall time] [dict get $fall vdd] [dict get $fall vref] $::fall_start] \
+        lowest table
+    dict set values valid_vdd_v $lowest
+    dict set values fall_step_v $::fall_grid
+    dict set values fall_table $table
+
+    set startup [dict get $runs startup]
+    lassign [fit_startup [dict get $startup time] [dict get $startup vref] [dict get $startup vdd] $lowest] \
+        delay tau settle
     dict set values startup_delay_s $delay
     dict set values startup_tau_s $tau
-    list $values $settle
+
+    set pad [dict get $runs pad]
+    lassign [fit_buffer [dict get $pad time] [dict get $pad pad]] slew settling
+    dict set values buffer_slew_v_per_s $slew
+    dict set values buffer_tau_s $settling
+    list $values [dict create settle $settle supply_gain $gain supply_fit_error $error]
+}
+
+# Stimulus for the model bench in Icarus: the transistor runs' supplies and temperatures
+proc stimulus_text {supply celsius} {
+    set text ""
+    foreach temperature [concat $::fit_temperatures $::check_temperatures] {
+        foreach level [supply_levels $supply] {
+            append text "point $temperature $level\n"
+        }
+    }
+    append text "drift $::cold $::hot $::sweep_step $::drift_supply\n"
+    foreach {name points interval} [list \
+            startup [list 0 0 10e-6 $supply 80e-6 $supply] 100 \
+            step [step_points $supply] 20 \
+            fall [fall_points $supply $::fall_check_rate] 100] {
+        append text "wave $name $celsius $interval\n"
+        foreach {t v} $points {
+            append text "at $name $t $v\n"
+        }
+    }
+    return $text
+}
+
+# Read the model bench's lines from Icarus; an invalid vref (nan) reads as an empty value
+proc read_model_run {lines} {
+    set run [dict create point {} drift {} startup {} step {} fall {}]
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set kind [lindex $fields 0]
+        switch -- $kind {
+            point {
+                if {[llength $fields] != 4} {
+                    fail "model run: '$line' is not 'point temp vdd vref'"
+                }
+                dict lappend run point [lmap text [lrange $fields 1 end] {parse_number $text "model run"}]
+            }
+            drift {
+                if {[llength $fields] != 3} {
+                    fail "model run: '$line' is not 'drift temp vref'"
+                }
+                dict lappend run drift [lmap text [lrange $fields 1 end] {parse_number $text "model run"}]
+            }
+            wave {
+                lassign $fields -> name t v vref
+                if {[llength $fields] != 5 || $name ni {startup step fall}} {
+                    fail "model run: '$line' is not 'wave startup|step|fall t vdd vref'"
+                }
+                set row [list [parse_number $t "model run"] [parse_number $v "model run"]]
+                lappend row [expr {[string match -nocase *nan $vref] ? "" : [parse_number $vref "model run"]}]
+                dict lappend run $name $row
+            }
+        }
+    }
+    foreach kind {point drift startup step fall} {
+        if {[llength [dict get $run $kind]] < 2} {
+            fail "model run: [llength [dict get $run $kind]] $kind lines"
+        }
+    }
+    return $run
 }
 
 # Run the model in Icarus
-proc run_model {folder parameter_path supply start_temp} {
+proc run_model {folder parameter_path supply celsius} {
     set binary [file join $folder model_tb.vvp]
+    set stimulus [file join $folder model_stimulus.txt]
     file delete $binary
+    write_file $stimulus [stimulus_text $supply $celsius]
     progress "model in Icarus"
-    if {[catch {exec iverilog -g2012 -o $binary \
+    if {[catch {exec iverilog -g2012 -o $binary -I [file join $::root model] \
+            -DTREMA_PARAMETERS="$parameter_path" \
             [file join $::root model trema_analog.sv] [file join $::root benches model_tb.sv]} message]} {
         fail "iverilog: [lindex [split $message \n] 0]"
     }
-    if {[catch {exec vvp -n $binary +trema_params=$parameter_path +supply=$supply \
-            +drift_supply=$::drift_supply +start_temp=$start_temp +cold=$::cold +hot=$::hot \
-            +temp_step=$::sweep_step} output]} {
+    if {[catch {exec vvp -n $binary +stimulus=$stimulus} output]} {
         fail "vvp: [lindex [split $output \n] 0]"
     }
     write_file [file join $folder model_run.txt] $output
     read_model_run [split $output \n]
 }
 
+# Model value at a temperature and supply
+proc model_point {run celsius level} {
+    foreach row [dict get $run point] {
+        lassign $row t v vref
+        if {abs($t - $celsius) < 1e-6 && abs($v - $level) < 1e-6} {
+            return $vref
+        }
+    }
+    fail "the model run has no point at $celsius C, $level V"
+}
+
+# Worst difference of a model waveform from the transistors' from a time on
+# Where the transistors leave the working band around their value at that time, the model must
+# be invalid; those points are counted, and the rest compared.
+proc wave_error {run name transistors from band} {
+    set rows [dict get $run $name]
+    set model_time [lmap row $rows {lindex $row 0}]
+    check_rising $model_time "model time"
+    set time [dict get $transistors time]
+    set vref [dict get $transistors vref]
+    cover $time $from [lindex $time end]
+    cover $model_time $from [lindex $time end]
+    set reference [value_at $time $vref $from]
+    set worst 0.0
+    set compared 0
+    set false_valid 0
+    set index 0
+    foreach t $time v $vref {
+        if {$t < $from} {
+            continue
+        }
+        # Take the nearest model row at or before t, and the next, for interpolation
+        while {$index < [llength $rows] - 2 && [lindex $rows [expr {$index + 1}] 0] <= $t} {
+            incr index
+        }
+        set first [lindex $rows $index 2]
+        set second [lindex $rows [expr {$index + 1}] 2]
+        set working [expr {abs($v - $reference) <= $band * $reference}]
+        if {$first eq "" || $second eq ""} {
+            continue
+        }
+        if {!$working} {
+            incr false_valid
+            continue
+        }
+        set t0 [lindex $rows $index 0]
+        set t1 [lindex $rows [expr {$index + 1}] 0]
+        set model [expr {$first + ($second - $first) * ($t - $t0) / ($t1 - $t0)}]
+        set worst [expr {max($worst, abs($model - $v))}]
+        incr compared
+    }
+    if {$compared < 10} {
+        fail "$name: $compared points compared"
+    }
+    list $worst $false_valid
+}
+
 # Compare the model with the transistors
-proc model_figures {run points} {
-    set sweep [dict get $run sweep]
+proc model_figures {run runs supply} {
+    set model {}
+    set transistors {}
+    foreach celsius $::agreement_temperatures {
+        lappend model [model_point $run $celsius $supply]
+        lappend transistors [dict get $runs temperatures $celsius $supply vref]
+    }
+    set agreement [worst_error $model $transistors]
+
     set model {}
     set transistors {}
     foreach celsius $::check_temperatures {
-        set found ""
-        foreach row $sweep {
-            if {abs([lindex $row 0] - $celsius) < 1e-6} {
-                set found [lindex $row 1]
-            }
+        foreach level [list $::supply_low $::supply_high] {
+            lappend model [model_point $run $celsius $level]
+            lappend transistors [dict get $runs temperatures $celsius $level vref]
         }
-        if {$found eq ""} {
-            fail "the model sweep has no point at $celsius C"
-        }
-        lappend model $found
-        lappend transistors [dict get $points $celsius vref]
     }
-    set error [worst_error $model $transistors]
+    set ends [worst_error $model $transistors]
 
     set drift [dict get $run drift]
     set temperatures [lmap row $drift {lindex $row 0}]
     if {[tcl::mathfunc::min {*}$temperatures] > $::cold || [tcl::mathfunc::max {*}$temperatures] < $::hot} {
         fail "the model's drift sweep does not reach $::cold and $::hot C"
     }
-    set drift_ppm [box_drift [lmap row $drift {lindex $row 0}] [lmap row $drift {lindex $row 1}]]
+    set drift_ppm [box_drift $temperatures [lmap row $drift {lindex $row 1}]]
 
     set startup [dict get $run startup]
     set time [lmap row $startup {lindex $row 0}]
-    set vref [lmap row $startup {lindex $row 1}]
+    set vref [lmap row $startup {lindex $row 2}]
+    if {"" in $vref} {
+        set vref [lmap value $vref {expr {$value eq "" ? 0.0 : $value}}]
+    }
     set end [lindex $time end]
     set final [window_mean $time $vref [expr {$end - 10e-6}] $end]
     set settle [settle_time $time $vref $final [expr {0.01 * $final}]]
 
-    list error_mv [expr {$error * 1e3}] drift_ppm $drift_ppm startup_us [expr {$settle * 1e6}]
+    lassign [wave_error $run step [dict get $runs step] $::compare_from 1.0] step_error
+    lassign [wave_error $run fall [dict get $runs fall_check] $::compare_from $::working_band] \
+        fall_error false_valid
+
+    list error_mv [expr {$agreement * 1e3}] ends_error_mv [expr {$ends * 1e3}] drift_ppm $drift_ppm \
+        startup_us [expr {$settle * 1e6}] step_error_mv [expr {$step_error * 1e3}] \
+        fall_error_mv [expr {$fall_error * 1e3}] fall_false_valid $false_valid
+}
+
+# Fit the model from the transistor runs in folder, and compare it with them
+proc fit_and_compare {folder corner process supply celsius} {
+    set runs [read_transistors $folder $supply]
+    lassign [fit_model $runs $corner] values fit
+
+    set parameter_path [file join $folder trema_$corner.svh]
+    write_parameters $parameter_path $values [list \
+        "trema_analog parameters, corner $corner ($process, $supply V, $celsius C)" \
+        "Written by benches/model.tcl (make model-params) from ngspice runs of the transistors with" \
+        "trema_core extracted from its layout: supply levels of 1.08 and 1.32 V at -40, 32.5 and 105 C," \
+        "an ac run from vdd to vref, a start-up, a supply fall at 1 mV/us and test mode at the pad," \
+        "at the corner's supply and temperature. Do not edit."]
+    progress "parameters written to $parameter_path"
+
+    set run [run_model $folder $parameter_path $supply $celsius]
+    set figures [model_figures $run $runs $supply]
+    lappend figures startup_transistors_us [expr {[dict get $fit settle] * 1e6}] \
+        lowest_vdd_v [dict get $values valid_vdd_v] \
+        supply_fit_error [dict get $fit supply_fit_error]
+    return $figures
 }
 
 proc main {} {
     set folder [environment SIGNOFF_DIR]
     set corner [environment SIGNOFF_CORNER]
     set supply [parse_number [environment SIGNOFF_VDD] SIGNOFF_VDD]
-    set start_temp [parse_number [environment SIGNOFF_TEMP] SIGNOFF_TEMP]
+    set celsius [parse_number [environment SIGNOFF_TEMP] SIGNOFF_TEMP]
     set process [environment SIGNOFF_PROCESS]
 
-    run_transistors $folder
-    lassign [read_transistors $folder] points supply_data startup
-    lassign [fit_model $points $supply_data $startup $supply] values settle
-
-    set parameter_path [file join $folder trema_$corner.params]
-    write_parameters $parameter_path $values [list \
-        "trema_analog model parameters, corner $corner ($process, $supply V)" \
-        "Written by benches/model.tcl (make model-params) from ngspice runs of the" \
-        "transistors with trema_core extracted from its layout, at -40, 32.5 and 105 C," \
-        "one .ac run of vdd to vref at 32.5 C and one start-up after a 10 us ramp at $start_temp C."]
-    progress "parameters written to $parameter_path"
-
-    set run [run_model $folder $parameter_path $supply $start_temp]
-    set figures [model_figures $run $points]
-    lappend figures startup_transistors_us [expr {$settle * 1e6}]
-    return $figures
+    run_transistors $folder $supply $celsius
+    fit_and_compare $folder $corner $process $supply $celsius
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

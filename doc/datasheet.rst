@@ -57,6 +57,26 @@ clk                         up to 50 MHz (the flow times tmctl at 20 ns)
 trim3..0, key, step, rst_n  CMOS levels of vdd
 ==========================  =================================================================
 
+Below the supply range
+~~~~~~~~~~~~~~~~~~~~~~
+
+VREF holds within 1 % of its value at 1.08 V down to the lowest working supply below, and then
+leaves it, at slow first upward. Use a brown-out threshold above that supply, and do not trust
+VREF below it.
+
+======  ==========================  ============================================
+Corner  Lowest working supply (V)   Source
+======  ==========================  ============================================
+tt      0.884                       model bench, supply fall at 1 mV/us
+slow    0.945                       model bench, supply fall at 1 mV/us
+fast    0.932                       model bench, supply fall at 1 mV/us
+======  ==========================  ============================================
+
+.. image:: vref_supply.png
+
+VREF while the supply falls at 2 mV/us from the corner's supply to 0.6 V (run S, model bench,
+extracted core).
+
 Electrical characteristics
 --------------------------
 
@@ -335,9 +355,14 @@ Test pins
 
 Model
     model/trema_analog.sv is a real-number SystemVerilog model for the SoC's verification, with
-    the same pins as trema_analog plus real inputs for vdd and temperature. Its parameters are
-    fitted from the transistors at each corner and read from model/trema_tt.params,
-    model/trema_slow.params or model/trema_fast.params through +trema_params=FILE.
+    the same pins as trema_analog plus real inputs for vdd and temperature (doc/model.rst). Its
+    parameters are fitted from the transistors at each corner and compiled in from
+    model/trema_tt.svh, model/trema_slow.svh or model/trema_fast.svh. It follows VREF over
+    temperature at both ends of the supply range within 0.4 mV, a 1 us supply step of 0.12 V
+    within 1.3 mV and a slow supply fall within 0.6 mV, and its VREF is NaN below the lowest
+    working supply above, with one warning (model bench, every corner). It leaves out the
+    start-up overshoot, the buffer's offset and the disturbance when test mode is entered or left.
+    X or Z on trim, test_en or sel makes vref or pad NaN with a warning.
 
 Sources
 -------

@@ -545,3 +545,20 @@ the macro's) it also cut off the run at tt, 105 C, whose row the pending key the
 alone (`signoff sim signoff/trema.toml testinputs --corner tt --at temp=105 -j 1`) met the row
 with 0.081 mV in 4 min 38 s, and the other healthy runs took 145 to 181 s in the CI run, so the
 limit is now 15 minutes. In the clean CI run at 0bbb3b2 the run at tt, 105 C took 465 s.
+
+The model's supply term as one zero and one pole
+------------------------------------------------
+
+The model used to pass supply changes through a gain and a zero, whose derivative term grows
+without bound as an edge gets faster. A 1 us step of 0.12 V moved VREF by about 13.6 mV in the
+model against 4.1 mV on the transistors at tt. The first replacement was a bounded first-order
+transfer, a zero and a pole fitted to the magnitude and phase of the ac run from vdd to vref
+(1 Hz to 10 MHz). On the transistors' step run at tt (model bench, 1.20 to 1.08 V in 1 us and
+back) it gave a largest difference of 2.49 mV against the 1.5 mV of the row model_step. A probe
+outside the project then searched the first-order response's two values directly in time against
+the same step run: the best pair (a high-frequency gain of 0.036 and a pole at 33 kHz) still
+left 1.50 mV, because VREF on the transistors dips for 1.7 us after the edge and then rings
+through the loop's resonance near 70 kHz, which a single pole cannot follow.
+
+The model now reaches the static value through a resonant pair, with a high-frequency gain and a
+peak term, fitted to the same ac run (doc/model.rst). On the same step run at tt it gives 0.91 mV.

@@ -3,10 +3,13 @@ Real-number model
 
 The model in `model/trema_analog.sv` stands in for the macro trema_analog in benches of the logic
 around it. It computes VREF and the three test nodes from the temperature, the supply and the trim
-code, follows the supply through a first-order transfer, and comes up with a delay after the supply
-rises. Its parameters are fitted at each corner from ngspice runs of the transistors, with
-trema_core extracted from its layout, and it reads them at time 0 from a plain text file. The
-source holds no fitted number.
+code, passes supply changes to VREF through a bounded resonant response, comes up with a delay
+after the supply rises, follows VREF down when the supply falls below the range, and marks VREF
+invalid where the transistors no longer hold it. In test mode the pad follows the selected node at
+the buffer's slew and settling. Its parameters are fitted at each corner from ngspice runs of the
+transistors, with trema_core extracted from its layout, and are written as a SystemVerilog include
+that the model compiles in. The model file holds the equations and the checks, and no fitted
+number.
 
 Ports
 -----
@@ -19,7 +22,7 @@ temp       input real         Junction temperature (C)
 trim       input logic [3:0]  Static trim code, 4'b1000 untrimmed
 test_en    input logic        Test mode: mux and buffer on
 sel        input logic [1:0]  Mux input: 0 vref, 1 va (VBE1), 2 vb, 3 vq2 (VBE2)
-vref       output real        Reference (V)
+vref       output real        Reference (V), NaN where it is invalid
 pad        output real        Selected node in test mode (V), 0.0 while pad_z is 1
 pad_z      output logic       1 while the pad is high impedance (test_en low)
 =========  =================  ===========================================================
@@ -30,142 +33,170 @@ compare the pad with the selected node (for example `dut.vbe1`).
 Equations
 ---------
 
-With dT = temp - 27 C and the trim code read as a number from 0 to 15, the model computes::
+With dT = temp - 27 C, each node has one quadratic in dT at each end of the supply range,
+V_low(dT) at 1.08 V and V_high(dT) at 1.32 V. Within the range the static value is the straight
+line between them::
 
-    VREF = e * (1 + trim_step * (code - 8)) * (vref_v + vref_tc1 dT + vref_tc2 dT^2 + s)
-    VBE1 = e * (vbe1_v + vbe1_tc1 dT + vbe1_tc2 dT^2)
-    vb   = e * (vb_v + vb_tc1 dT + vb_tc2 dT^2)
-    VBE2 = e * (vbe2_v + vbe2_tc1 dT + vbe2_tc2 dT^2)
-    s    = supply_gain * ((vdd - supply_v) + (dvdd/dt) / (2 pi supply_zero_hz))
+    V(dT, x) = V_low(dT) + (V_high(dT) - V_low(dT)) (x - 1.08) / (1.32 - 1.08)
 
-The start-up envelope e is 0 while vdd is below startup_vdd_v. Once vdd has risen through that
-level, e stays 0 for startup_delay_s and then rises as 1 - exp(-t / startup_tau_s). A supply that
-falls below startup_vdd_v resets it. The pad carries the node that sel selects while test_en is
-high. While test_en is low, pad_z is 1 and pad is 0.0.
+Below 1.08 V, VREF is V_low(dT) plus the change that the corner's slow supply fall gives at that
+supply (`fall_table`, one value every `fall_step_v`, interpolated), and the test nodes keep their
+values at 1.08 V. Above 1.32 V the line is extended.
 
-The envelope and the supply term s advance in fixed steps of 10 ns (`timescale 1ns`), and every
-other change of an input shows at the outputs at once.
+The supply reaches the static value through a resonant pair. With w0 = 2 pi supply_resonance_hz
+and Q = supply_q, the state x follows vdd as::
+
+    x'' = w0^2 (vdd - x) - (w0 / Q) x'
+
+and::
+
+    VREF = e (1 + trim_step (code - 8)) (V(dT, x) + supply_hf_gain (vdd - x) + supply_peak_gain x' / w0)
+
+For small signals this is the transfer g0 L + supply_hf_gain (1 - L) + supply_peak_gain B, with
+L = 1 / (s^2 / w0^2 + s / (Q w0) + 1), B = (s / w0) L and g0 the static slope. It is bounded at
+every frequency, so a supply edge of any speed moves VREF by at most supply_hf_gain times the edge
+plus the ringing of the pair.
+
+The start-up envelope e is 0 while vdd is below `valid_vdd_v`, the lowest supply at which the
+transistors hold VREF within 1 % at the corner. Once vdd has risen through that level, e stays 0
+for `startup_delay_s` and then rises as 1 - exp(-t / startup_tau_s). Below `valid_vdd_v`, VREF
+and the three nodes are NaN. The model then prints one warning, and the envelope starts again when
+the supply returns.
+
+In test mode the pad moves toward the selected node by (node - pad)(1 - exp(-10 ns /
+buffer_tau_s)) each step, limited to `buffer_slew_v_per_s` times 10 ns. While test_en is low,
+pad_z is 1 and pad is 0.0.
+
+The model advances in fixed steps of 10 ns (`timescale 1ns`), and its outputs change on those
+steps only.
+
+Unknown inputs
+--------------
+
+The model is written for a four-state simulator. X or Z on any bit of trim makes VREF NaN. X or Z
+on test_en makes pad NaN and pad_z X, and X or Z on sel in test mode makes pad NaN. Each case
+prints one warning until the input is known again. A NaN on vdd makes every output NaN.
+
+Reset of tmctl in a zero-delay simulation
+-----------------------------------------
+
+tmctl's registers reset on a falling edge of rst_n, or on a rising edge of clk while rst_n is low.
+A bench that holds rst_n low from time 0 with clk low gives neither, and the controller stays
+unknown. Start rst_n at 1 (or X) and pull it low after time 0, or give one clk edge during reset.
 
 Parameters
 ----------
 
-The file holds one `name value` pair a line, and `#` starts a comment. The model stops with
-$fatal when the plusarg +trema_params=FILE is missing, the file cannot be opened, a line is not a
-name and a plain decimal number, a name is unknown or given twice, or a parameter is missing.
+`model/trema_tt.svh`, `model/trema_slow.svh` and `model/trema_fast.svh` hold `localparam`
+declarations and the function `fall_table`. The model checks every parameter at time 0 against a
+plausible range and stops with $fatal naming the parameter, its value and the range, so that a file
+in the wrong units (vref in mV, for example) cannot pass. A missing parameter stops the compile.
 
-==================  ======  ==============================================================
-Parameter           Unit    Fitted from
-==================  ======  ==============================================================
-supply_v            V       The corner's supply, at which every run is made
-vref_v              V       VREF at 27 C, from the operating points at -40, 32.5 and 105 C
-vref_tc1            V/C     First-order coefficient, same points
-vref_tc2            V/C2    Second-order coefficient, same points
-vbe1_v ... _tc2     V       va, same points
-vb_v ... _tc2       V       vb, same points
-vbe2_v ... _tc2     V       vq2, same points
-trim_step                   Share of VREF a code step, a straight line through the 16 tap
-                            voltages at 32.5 C over the code, relative to tap 8
-supply_gain         V/V     Real part of vref/vdd at 1 Hz, .ac run at 32.5 C
-supply_zero_hz      Hz      Frequency at which that transfer has risen by 3 dB
-startup_vdd_v       V       Half the corner's supply, where the timing of the ramp starts
-startup_delay_s     s       Start-up transient, see below
-startup_tau_s       s       Start-up transient, see below
-==================  ======  ==============================================================
+=======================  ======  ===================================================================
+Parameter                Unit    Fitted from
+=======================  ======  ===================================================================
+supply_low_v, _high_v    V       The ends of the supply range, 1.08 and 1.32 V
+vref_low_v ... _tc2      V       VREF at 1.08 V: quadratic through -40, 32.5 and 105 C
+vref_high_v ... _tc2     V       VREF at 1.32 V, the same temperatures
+vbe1, vb, vbe2 (same)    V       va, vb and vq2 at both ends, the same temperatures
+trim_step                        Share of VREF a code step, a straight line through the 16 tap
+                                 voltages at 32.5 C and 1.32 V, relative to tap 8
+supply_hf_gain           V/V     ac run from vdd to vref, 1 Hz to 10 MHz, at the corner
+supply_resonance_hz      Hz      Same run
+supply_q                         Same run
+supply_peak_gain         V/V     Same run
+valid_vdd_v              V       Supply fall at 1 mV/us from the corner's supply: where VREF first
+                                 leaves 1 % of its value at 1.08 V
+fall_step_v, fall_table  V       Same run: VREF's change from 1.08 V down to valid_vdd_v, every 10 mV
+startup_delay_s, _tau_s  s       Start-up after a 10 us ramp, timed from vdd passing valid_vdd_v
+buffer_slew_v_per_s      V/s     Test mode at the pad: 20 % to 80 % of the rise on entry
+buffer_tau_s             s       Same run: 10 % to 90 % of the step from VBE1 to VBE2, over ln 9
+=======================  ======  ===================================================================
 
-The polynomials pass exactly through the three points. The taps of R4 carry no DC current, so each
-tap reads the VREF of its code and one operating point gives the step of every code. The start-up
-transient ramps the supply over 10 us at the corner's temperature. The envelope is placed through
-the first time that VREF crosses half its final value and the time at which it enters 1 % of that
-value for good, the final value being the mean of the last 10 us.
-
-Committed parameter files
--------------------------
-
-`model/trema_tt.params`, `model/trema_slow.params` and `model/trema_fast.params` are written by
-the model bench. Regenerate all three with::
-
-    make model-params
-
-which runs the bench at each corner in turn on one core and copies the files beside the model. A
-corner takes about 4 to 5 minutes of one core on a loaded machine.
+The static values come from transient runs that hold each supply level for 40 us (50 us for the
+first) and average the last 10 us, after checking that VREF moves by less than 50 uV there and
+that the circuit is in its working state. The supply fit takes g0 from the real part at 1 Hz, and
+for each w0 and Q on a logarithmic grid solves supply_hf_gain and supply_peak_gain by least squares
+on the relative error, so that every frequency counts alike. A first-order transfer (one zero and
+one pole) was tried first; no choice of its two values brings the 1 us step within 1.5 mV at tt
+(1.50 mV at best, found by a direct search in time), because the loop rings near 70 kHz.
 
 Using the model
 ---------------
 
-Compile it with your bench in Icarus 13 and give the corner's file::
+Compile it in Icarus 13 with the model folder on the include path, and name the corner's include
+for any corner but tt::
 
-    iverilog -g2012 -o build/bench.vvp model/trema_analog.sv your_bench.sv
-    vvp build/bench.vvp +trema_params=model/trema_tt.params
+    iverilog -g2012 -I model -DTREMA_PARAMETERS=\"trema_slow.svh\" -o build/bench.vvp \
+        model/trema_analog.sv your_bench.sv
 
-Verilator 5.046 builds the model with `--binary --timing` and gives the same values on a small
-bench. That was checked by hand and is not part of the tests.
+Icarus is the simulator that the project runs. Verilator is two-state, so it cannot show the
+unknown-input checks, and the project does not run it.
 
 The model reaches its VREF about 25 us after a 10 us ramp of the supply, so wait for it before you
-read the pad. Drive the supply with edges of microseconds. The supply zero acts on the change of
-vdd over one 10 ns step, so a supply step gives a spike on VREF that the transistors do not show.
-
-Note that the model leaves out the following, which other rows of the specification cover: the
-overshoot of the start-up (VREF rises to about 1 V at tt before it settles), the buffer's offset
-and settling at the pad, the VREF disturbance when test mode is entered or left, and any change of
-the supply rejection with temperature and supply, which is taken at 32.5 C and the corner's supply.
+read the pad. Note that the model leaves out the overshoot of the start-up (VREF rises to about
+1 V at tt before it settles), the buffer's offset, the VREF disturbance when test mode is entered
+or left, and any change of the supply response with temperature, which is taken at the corner.
 
 The model bench
 ---------------
 
 The command bench `model` in `signoff/trema.toml` (`benches/model.tcl`) runs once for each
-corner, on the macro with every block, trema_core extracted, code 1000, test mode off, VREF loaded
-by `vref_load` and the pad by the tester. It makes the following runs.
+corner, on the macro with every block, trema_core extracted, code 1000, VREF loaded by `vref_load`
+and the pad by the tester. Its ngspice runs are started six at a time (MODEL_JOBS), one thread
+each, and a failed run is repeated once with half the time step.
 
 =================  ==========================================================================
 Run                Conditions
 =================  ==========================================================================
-Operating points   -40, 32.5 and 105 C (fit), -4 and 68 C (check), each its own operating
-                   point from the circuit's start-up (optran, nodesets, KLU) as in the drift
-                   bench
-.ac                vdd to vref, 1 Hz to 100 kHz, at 32.5 C
-Start-up           10 us ramp to the corner's supply at the corner's temperature, 80 us
-Model              Icarus, the same ramp, then -40 to 105 C in steps of 0.5 C at the corner's
-                   supply and, in a second copy, at 1.08 V
+Supply levels      1.32 V, the corner's supply where it lies inside, and 1.08 V, at -40, 32.5
+                   and 105 C (fit) and at -30, -15, -4, 10, 25, 45, 68, 85 and 100 C (check)
+.ac                vdd to vref, 1 Hz to 100 MHz, at the corner, after an operating point from
+                   the circuit's start-up (optran)
+Start-up           10 us ramp to the corner's supply, 80 us
+Supply step        From the corner's supply to 0.12 V inside the range in 1 us at 60 us, and
+                   back at 100 us
+Supply falls       From the corner's supply at 60 us down to 0.6 V, at 1 mV/us (fit) and at
+                   2 mV/us (check)
+Test mode          test_en at 60 us, sel 1 at 100 us, sel 3 at 130 us
+Model              Icarus: the same points, the start-up, step and 2 mV/us fall, and -40 to
+                   105 C in steps of 0.5 C at 1.08 V
 =================  ==========================================================================
 
-Each operating point first runs its start-up transient in steps of 20 ns up to 100 us. Where the
-self-heating of the extracted HBTs stops that transient, which happens at once at the fast corner,
-the point is run again in steps of 10 ns, those of the drift bench, up to 60 us. The two settings
-agree within 2 uV on VREF at -40 C at the slow and fast corners. The operating points and the
-start-up are separate ngspice runs of one thread each, started together, and the retries run
-together after them; at fast the bench took 3 min 30 s of wall time and 10 min 25 s of CPU
-(`signoff sim signoff/trema.toml model --corner fast -j 1`, alone on the machine). The bench
-checks the working state at every operating point (kick below 0.1 V, va and vb within 5 mV) and
-over the last 10 us of the start-up. It stops at the first failure and prints no figure. It
-prints these figures.
+Every run judges the working state (kick below 0.1 V, va and vb within 5 mV) before its first
+supply change or over each level's window. The bench stops at the first failure and prints no
+figure. It prints these figures.
 
 ======================  ======  ==================================================================
 Figure                  Unit    Meaning
 ======================  ======  ==================================================================
 error_mv                mV      Largest magnitude of model minus transistors, VREF at -4 and 68 C
+                                at the corner's supply
+ends_error_mv           mV      The same at the nine check temperatures, at 1.08 and 1.32 V
 drift_ppm               ppm/C   The model's box drift, -40 to 105 C at 1.08 V
 startup_us              us      The model's time to settle within 1 %, from the start of the ramp
-startup_transistors_us  us      The same time on the transistors
+step_error_mv           mV      Largest difference over the supply step run, from 50 us on
+fall_error_mv           mV      Largest difference over the 2 mV/us fall, from 50 us on, where the
+                                transistors' VREF lies within 5 % of its value at 50 us and the
+                                model is valid
+fall_false_valid                Points of that fall where the transistors lie outside 5 % and the
+                                model still gives a value
+startup_transistors_us  us      The transistors' time to settle within 1 %
+lowest_vdd_v            V       valid_vdd_v of the fit
+supply_fit_error                Root mean square of the supply fit's relative error
 ======================  ======  ==================================================================
 
-The rows model_agreement (error_mv at most 1.5 mV, with 0.5 mV as the design goal) and
-model_drift (drift_ppm at most 60 ppm/C, the specification's drift limit) hold at every corner.
-The fault startup_replica_copies enters the start-up replica ten times over, whose base current
-then tilts VREF, and must fail model_drift.
+The rows model_agreement (error_mv, at most 1.5 mV), model_levels (ends_error_mv, at most 1.5 mV,
+with the stretch row model_levels_goal at 0.5 mV), model_step (at most 1.5 mV), model_fall (at
+most 3 mV), model_fall_invalid (at most 0 points) and model_drift (at most 60 ppm/C) hold at every
+corner. No check point is a point of the fit. The fault startup_replica_copies enters the start-up
+replica ten times over, whose base current then tilts VREF, and must fail model_drift.
 
-Results
--------
+Committed include files
+-----------------------
 
-`make model-params` gave the following, with trema_core extracted. The CPU time is that of
-`signoff sim` for one corner on a loaded machine.
+Regenerate the three include files with::
 
-======  ========  =========  ==========  ======================  ========
-Corner  error_mv  drift_ppm  startup_us  startup_transistors_us  CPU
-======  ========  =========  ==========  ======================  ========
-tt      0.212     11.8       24.0        24.0                    3.9 min
-slow    0.199     15.7       25.6        25.6                    3.9 min
-fast    0.253     10.4       23.2        23.1                    4.5 min
-======  ========  =========  ==========  ======================  ========
+    make model-params
 
-With the fault startup_replica_copies applied, the bench at tt gave drift_ppm = 149.8 and
-error_mv = 0.296, so model_drift fails there while the model still follows the faulty circuit.
+which runs the bench at each corner in turn and copies the files beside the model.

@@ -93,82 +93,146 @@ expect_failure "tap 3 half a step off" {fit_trim_step [lreplace $taps 3 3 [expr 
     "tap 3 is*"
 expect_failure "untrimmed tap at 0 V" {fit_trim_step [lreplace $taps 8 8 0.0] 8} "*untrimmed tap*"
 
-# Supply transfer with a known zero
+# Supply transfer through a resonant pair
 puts "supply fit"
-proc transfer {gain zero {pole ""}} {
+proc transfer {gain high resonance quality peak {count 71}} {
     set frequencies {}
     set real {}
     set imaginary {}
-    for {set k 0} {$k <= 50} {incr k} {
+    for {set k 0} {$k < $count} {incr k} {
         set f [expr {10 ** ($k / 10.0)}]
-        set re $gain
-        set im [expr {$gain * $f / $zero}]
-        if {$pole ne ""} {
-            # Multiply by 1 / (1 + j f / pole)
-            set d [expr {1 + ($f / $pole) ** 2}]
-            set x [expr {($re + $im * $f / $pole) / $d}]
-            set im [expr {($im - $re * $f / $pole) / $d}]
-            set re $x
-        }
+        set u [expr {$f / $resonance}]
+        # L = 1 / (1 - u^2 + j u / Q), B = j u L
+        set dr [expr {1.0 - $u * $u}]
+        set di [expr {$u / $quality}]
+        set dd [expr {$dr * $dr + $di * $di}]
+        set lr [expr {$dr / $dd}]
+        set li [expr {-$di / $dd}]
         lappend frequencies $f
-        lappend real $re
-        lappend imaginary $im
+        lappend real [expr {$gain * $lr + $high * (1.0 - $lr) - $peak * $u * $li}]
+        lappend imaginary [expr {$gain * $li - $high * $li + $peak * $u * $lr}]
     }
     list $frequencies $real $imaginary
 }
-expect_values "gain 7.4e-5, zero at 114 Hz" {
-    fit_supply {*}[transfer 7.4e-5 114]
-} {7.4e-5 1e-9 114 2.0}
-expect_values "negative gain, zero at 2 kHz" {
-    fit_supply {*}[transfer -3e-4 2000]
-} {-3e-4 1e-8 2000 30}
-expect_failure "a pole at 50 Hz before the zero" {
-    fit_supply {*}[transfer 1e-4 1e6 50]
-} "*pole*"
-expect_failure "zero above the sweep" {
-    fit_supply {*}[transfer 1e-4 1e6]
-} "*within 3 dB*"
-lassign [transfer 1e-4 100] frequencies real imaginary
+expect_values "gain 1e-4, resonance 70 kHz, Q 1.1, high 0.016, peak 0.031" {
+    lrange [fit_supply {*}[transfer 1e-4 0.016 70e3 1.1 0.031]] 0 4
+} {1e-4 1e-7 0.016 1.6e-4 70e3 700 1.1 0.011 0.031 3e-4}
+expect_values "negative gain, resonance 1 MHz, Q 0.5, high -0.01, peak 0.005" {
+    lrange [fit_supply {*}[transfer -3e-4 -0.01 1e6 0.5 0.005]] 0 4
+} {-3e-4 1e-7 -0.01 1e-4 1e6 1e4 0.5 0.005 0.005 5e-5}
+lassign [transfer 1e-4 0.01 1e4 1 0.01] frequencies real imaginary
 expect_failure "frequencies out of order" {
     fit_supply [lreverse $frequencies] $real $imaginary
 } "*not increasing*"
+expect_failure "a transfer of zero" {
+    fit_supply $frequencies [lreplace $real 5 5 0.0] [lreplace $imaginary 5 5 0.0]
+} "*is zero at*"
+expect_failure "not flat at the first frequency" {
+    fit_supply {*}[transfer 1e-4 0.01 1.0 1 0.01]
+} "*not yet flat*"
+expect_failure "nine frequencies" {
+    fit_supply {*}[transfer 1e-4 0.01 1e4 1 0.01 9]
+} "9 frequencies*"
 
-# Start-up of the model's own shape after a 10 us ramp to 1.2 V
+# Start-up of the model's own shape after a 10 us ramp
 puts "start-up fit"
-proc startup_waveform {supply delay tau {overshoot 0}} {
+proc startup_waveform {supply delay tau level} {
     set time {}
     set vref {}
     set vdd {}
-    set on [expr {10e-6 * 0.5}]
+    set on [expr {10e-6 * $level / $supply}]
     for {set k 0} {$k <= 1600} {incr k} {
         set t [expr {$k * 0.05e-6}]
         set v [expr {min($supply, $supply * $t / 10e-6)}]
         set x [expr {$t - $on - $delay}]
-        set y [expr {$x > 0 ? 0.6 * (1 - exp(-$x / $tau)) : 0.0}]
-        if {$overshoot && $x > 0} {
-            set y [expr {$y + 0.6 * $overshoot * sin($x / $tau) * exp(-$x / $tau)}]
-        }
         lappend time $t
         lappend vdd $v
-        lappend vref $y
+        lappend vref [expr {$x > 0 ? 0.6 * (1 - exp(-$x / $tau)) : 0.0}]
     }
     list $time $vref $vdd
 }
-lassign [startup_waveform 1.2 4e-6 3e-6] time vref vdd
-expect_values "delay 4 us, time constant 3 us" {
-    lrange [fit_startup $time $vref $vdd 1.2] 0 2
-} {0.6 1e-9 4e-6 0.05e-6 3e-6 0.03e-6}
-lassign [startup_waveform 1.08 8e-6 1.5e-6] time vref vdd
-expect_values "delay 8 us, time constant 1.5 us, 1.08 V" {
-    fit_startup $time $vref $vdd 1.08
-} [list 0.54 1e-9 8e-6 0.05e-6 1.5e-6 0.03e-6 [expr {5e-6 + 8e-6 + 1.5e-6 * log(100)}] 0.05e-6]
-lassign [startup_waveform 1.2 1e-6 3e-6] time vref vdd
+lassign [startup_waveform 1.2 4e-6 3e-6 0.9] time vref vdd
+expect_values "delay 4 us, time constant 3 us from 0.9 V" {
+    fit_startup $time $vref $vdd 0.9
+} [list 4e-6 0.05e-6 3e-6 0.03e-6 [expr {7.5e-6 + 4e-6 + 3e-6 * log(100)}] 0.05e-6]
+lassign [startup_waveform 1.08 8e-6 1.5e-6 0.8] time vref vdd
+expect_values "delay 8 us, time constant 1.5 us from 0.8 V" {
+    lrange [fit_startup $time $vref $vdd 0.8] 0 1
+} {8e-6 0.05e-6 1.5e-6 0.03e-6}
+lassign [startup_waveform 1.2 1e-6 3e-6 0.9] time vref vdd
 expect_failure "settling still open at the end" {
-    fit_startup [lrange $time 0 400] [lrange $vref 0 400] [lrange $vdd 0 400] 1.2
+    fit_startup [lrange $time 0 400] [lrange $vref 0 400] [lrange $vdd 0 400] 0.9
 } "*ends outside*"
-expect_failure "supply never reaches half" {
-    fit_startup $time $vref [lmap v $vdd {expr {$v * 0.4}}] 1.2
+expect_failure "supply never reaches the working level" {
+    fit_startup $time $vref [lmap v $vdd {expr {$v * 0.7}}] 0.9
 } "*never rises*"
+
+# Fall below the range at 1 mV/us from 1.2 V
+puts "fall fit"
+proc fall_waveform {shape} {
+    set time {}
+    set vdd {}
+    set vref {}
+    for {set k 0} {$k <= 7000} {incr k} {
+        set t [expr {$k * 0.1e-6}]
+        set v [expr {$t < 60e-6 ? 1.2 : max(0.6, 1.2 - 1e3 * ($t - 60e-6))}]
+        # falling: flat to 0.9 V, then down 1 mV a mV; rising: up 0.5 mV a mV below 1.0 V
+        if {$shape eq "falling"} {
+            set r [expr {$v > 0.9 ? 0.6 : 0.6 - ($v - 0.9) * -1.0}]
+        } else {
+            set r [expr {$v > 1.0 ? 0.6 : 0.6 + 0.5 * (1.0 - $v)}]
+        }
+        lappend time $t
+        lappend vdd $v
+        lappend vref $r
+    }
+    list $time $vdd $vref
+}
+lassign [fall_waveform falling] time vdd vref
+expect_values "VREF falls below 0.9 V, band left at 0.894 V" {
+    lassign [fit_fall $time $vdd $vref 60e-6] lowest table reference
+    list $lowest [llength $table] [lindex $table 18] [lindex $table 19] $reference
+} {0.894 2e-4 20 0 0 1e-9 -0.01 1e-5 0.6 1e-9}
+lassign [fall_waveform rising] time vdd vref
+expect_values "VREF rises below 1.0 V, band left at 0.988 V" {
+    lassign [fit_fall $time $vdd $vref 60e-6] lowest table
+    list $lowest [llength $table] [lindex $table end]
+} {0.988 2e-4 11 0 0.01 1e-5}
+expect_values "fall from 1.08 V, a corner at the low end" {
+    set from_low [lmap v $vdd {expr {min($v, 1.08 - 2e-5)}}]
+    lassign [fit_fall $time $from_low $vref 60e-6] lowest table reference
+    list $lowest [lindex $table 0] $reference
+} {0.988 2e-4 0 0 0.6 1e-9}
+expect_failure "supply never falls" {
+    fit_fall $time [lmap v $vdd {expr {1.2}}] $vref 60e-6
+} "*never falls through 1.08*"
+expect_failure "fall stops at 0.7 V with VREF in its band" {
+    fit_fall $time [lmap v $vdd {expr {max($v, 0.7)}}] [lmap v $vref {expr {0.6}}] 60e-6
+} "*ends at 0.7*"
+
+# Buffer slew and settling at the pad
+puts "buffer fit"
+proc pad_waveform {slew tau} {
+    set time {}
+    set pad {}
+    for {set k 0} {$k <= 3200} {incr k} {
+        set t [expr {$k * 0.05e-6}]
+        if {$t < 60e-6} {
+            set p 0.0
+        } elseif {$t < 130e-6} {
+            set p [expr {min(0.6, $slew * ($t - 60e-6))}]
+        } else {
+            set p [expr {0.545 + 0.055 * exp(-($t - 130e-6) / $tau)}]
+        }
+        lappend time $t
+        lappend pad $p
+    }
+    list $time $pad
+}
+expect_values "slew 0.05 V/us, settling 1 us" {fit_buffer {*}[pad_waveform 5e4 1e-6]} {5e4 50 1e-6 0.02e-6}
+expect_values "slew 0.2 V/us, settling 0.3 us" {fit_buffer {*}[pad_waveform 2e5 0.3e-6]} {2e5 2000 0.3e-6 0.02e-6}
+lassign [pad_waveform 5e4 1e-6] time pad
+expect_failure "pad stays at 0 V" {fit_buffer $time [lmap p $pad {expr {0.0}}]} "*reaches*"
 
 # Worst error and drift
 puts "comparison"
@@ -176,204 +240,148 @@ expect_values "worst error second, model low" {worst_error {0.600 0.601} {0.6002
 expect_values "worst error first, model high" {worst_error {0.6009 0.601} {0.6 0.6008}} {9e-4 1e-12}
 expect_failure "no points to compare" {worst_error {} {}} "*0 model values*"
 expect_failure "unequal counts" {worst_error {0.6 0.6} {0.6}} "*2 model values against 1*"
-expect_values "box drift of a rising line" {
-    box_drift {-40 32.5 105} {0.599 0.6 0.601}
-} [list [expr {0.002 / 0.6 / 145 * 1e6}] 1e-9]
 expect_values "box drift of a bow, cold end first" {
     box_drift {-40 105 32.5} {0.5995 0.5992 0.6}
 } [list [expr {0.0008 / 0.5996 / 145 * 1e6}] 1e-9]
 
-# ngspice outputs
+# Waveform comparison
+proc lseq {first last} {
+    set values {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend values $k
+    }
+    return $values
+}
+proc wave_rows {values {invalid_from Inf}} {
+    set rows {}
+    set k 0
+    foreach v $values {
+        set t [expr {$k * 1e-6}]
+        lappend rows [list $t 1.2 [expr {$t >= $invalid_from ? "" : $v}]]
+        incr k
+    }
+    return $rows
+}
+set flat [lrepeat 100 0.6]
+set transistors [dict create time [lmap k [lseq 0 99] {expr {$k * 1e-6}}] vref $flat]
+expect_values "model 0.8 mV high at 70 us" {
+    wave_error [dict create step [wave_rows [lreplace $flat 70 70 0.6008]]] step $transistors 50e-6 1.0
+} {8e-4 1e-9 0 0}
+expect_values "model 0.3 mV low at 55 us, 0.2 mV high at 90 us" {
+    wave_error [dict create step [wave_rows [lreplace [lreplace $flat 55 55 0.5997] 90 90 0.6002]]] \
+        step $transistors 50e-6 1.0
+} {3e-4 1e-9 0 0}
+set falling [lmap k [lseq 0 99] {expr {$k < 80 ? 0.6 : 0.6 - 0.01 * ($k - 79)}}]
+set transistors [dict create time [lmap k [lseq 0 99] {expr {$k * 1e-6}}] vref $falling]
+expect_values "model invalid from 80 us where the transistors leave 5 % at 83 us" {
+    wave_error [dict create fall [wave_rows $flat 80e-6]] fall $transistors 50e-6 0.05
+} {0 1e-12 0 0}
+expect_values "model valid to 90 us: eight points outside 5 % counted" {
+    lassign [wave_error [dict create fall [wave_rows $flat 90e-6]] fall $transistors 50e-6 0.05] worst count
+    list $worst $count
+} {0.02 1e-9 8 0}
+expect_failure "model rows end before the transistors" {
+    wave_error [dict create step [lrange [wave_rows $flat] 0 60]] step \
+        [dict create time [lmap k [lseq 0 99] {expr {$k * 1e-6}}] vref $flat] 50e-6 1.0
+} "*outside the data*"
+
+# Temperature runs
 puts "ngspice outputs"
-proc point_text {celsius vref {kick 1e-5} {split 2e-5}} {
-    set text "temp = $celsius\nvref = $vref\nva = 0.57\nvb = [expr {0.57 + $split}]\nvq2 = 0.51\nkick = $kick\n"
-    for {set k 0} {$k < 16} {incr k} {
-        append text "tap$k = [expr {$vref * (1 + 0.005 * ($k - 8))}]\n"
-    }
-    return $text
-}
-
-proc supply_text {rows} {
-    set text " frequency hr hi\n"
-    lassign [transfer 7.4e-5 114] frequencies real imaginary
-    foreach f [lrange $frequencies 0 [expr {$rows - 1}]] re $real im $imaginary {
-        if {$f eq ""} {
-            break
+proc levels_text {celsius levels {moving 0} {kick 1e-5}} {
+    set text " time vdd vref va vb vq2 kick\n"
+    set ends [level_ends $levels]
+    for {set k 0} {$k <= [expr {int([lindex $ends end] / 0.2e-6)}]} {incr k} {
+        set t [expr {$k * 0.2e-6}]
+        set level [lindex $levels end]
+        foreach candidate $levels end $ends {
+            if {$t <= $end} {
+                set level $candidate
+                break
+            }
         }
-        append text [format "% .10e % .10e % .10e\n" $f $re $im]
+        set vref [expr {0.6 + 0.01 * ($level - 1.2) + 1e-5 * $celsius + $moving * $t}]
+        append text [format "%.10e %.10e %.10e 0.57 0.57002 0.515 %g\n" $t $level $vref $kick]
     }
     return $text
 }
+set folder [file join $cases levels_good]
+write_text [file join $folder levels.txt] [levels_text 25 {1.32 1.2 1.08}]
+expect_values "three levels read" {
+    set result [read_levels $folder 25 {1.32 1.2 1.08} 0]
+    list [dict get $result 1.32 vref] [dict get $result 1.08 vref] [dict get $result 1.2 vq2]
+} {0.60145 1e-9 0.59905 1e-9 0.515 1e-12}
+set folder [file join $cases levels_moving]
+write_text [file join $folder levels.txt] [levels_text 25 {1.32 1.08} 10.0]
+expect_failure "vref still moving 0.1 mV in the window" {read_levels $folder 25 {1.32 1.08} 0} "vref moves by 0.1 mV*"
+set folder [file join $cases levels_kick]
+write_text [file join $folder levels.txt] [levels_text 25 {1.32 1.08} 0 0.5]
+expect_failure "kick on at the first level" {read_levels $folder 25 {1.32 1.08} 0} "*kick up to 0.5 V*"
+set folder [file join $cases levels_supply]
+write_text [file join $folder levels.txt] [levels_text 25 {1.32 1.08}]
+expect_failure "run at other supplies than asked" {read_levels $folder 25 {1.32 1.1} 0} "vdd is 1.08 V*"
+set folder [file join $cases levels_garbled]
+write_text [file join $folder levels.txt] [string map {"0.57002 " "0.57x02 "} [levels_text 25 {1.32 1.08}]]
+expect_failure "garbled level run" {read_levels $folder 25 {1.32 1.08} 0} "*is not a number"
+expect_failure "missing level run" {read_levels [file join $cases none] 25 {1.32 1.08} 0} "no data file*"
+expect_failure "level run without taps" {read_levels [file join $cases levels_good] 32.5 {1.32 1.2 1.08} 1} "*no column tap0*"
 
-proc startup_text {{last 1600} {kick 0.0}} {
-    lassign [startup_waveform 1.2 4e-6 3e-6] time vref vdd
-    set text " time vref vdd va vb kick\n"
-    foreach t [lrange $time 0 $last] v [lrange $vref 0 $last] s [lrange $vdd 0 $last] {
-        append text [format "% .10e % .10e % .10e 0.57 0.5701 %g\n" $t $v $s $kick]
+# Parameter include
+puts "parameter include"
+set parameters [dict create corner_name test supply_low_v 1.08 supply_high_v 1.32 trim_step 0.005 \
+    supply_hf_gain 0.02 supply_resonance_hz 1e5 supply_q 0.5 supply_peak_gain 0 valid_vdd_v 0.9 fall_step_v 0.1 startup_delay_s 4e-6 \
+    startup_tau_s 3e-6 buffer_slew_v_per_s 5e4 buffer_tau_s 1e-6 fall_table {0 -0.002 -0.01}]
+foreach node {vref vbe1 vb vbe2} {
+    foreach end {low high} {
+        dict set parameters ${node}_${end}_v 0.6
+        dict set parameters ${node}_${end}_tc1 -1e-3
+        dict set parameters ${node}_${end}_tc2 0
     }
-    return $text
 }
-
-proc write_transistors {case} {
-    set folder [file join $::cases $case]
-    foreach celsius {-40 32.5 105 -4 68} {
-        set vref [expr {0.6 + 2e-6 * ($celsius - 27) - 3e-7 * ($celsius - 27) ** 2}]
-        write_text [file join $folder point_[point_name $celsius] point.txt] [point_text $celsius $vref]
-    }
-    write_text [file join $folder point_32p5 supply.txt] [supply_text 51]
-    write_text [file join $folder startup startup.txt] [startup_text]
-    return $folder
-}
-
-set folder [write_transistors good]
-expect_values "five points, supply and start-up read" {
-    lassign [read_transistors $folder] points supply startup
-    list [dict get $points -4 vref] [llength [dict get $supply frequency]] \
-        [llength [dict get $startup time]]
-} [list [expr {0.6 - 2e-6 * 31 - 3e-7 * 31 ** 2}] 1e-12 51 0 1601 0]
-
-set folder [write_transistors missing_point]
-file delete [file join $folder point_68 point.txt]
-expect_failure "missing point at 68 C" {read_transistors $folder} "no state file*"
-
-set folder [write_transistors short_point]
-write_text [file join $folder point_m40 point.txt] "temp = -40\nvref = 0.6\nva = 0.57\n"
-expect_failure "point file cut short" {read_transistors $folder} "*no value for vb"
-
-set folder [write_transistors garbled_point]
-write_text [file join $folder point_105 point.txt] [string map {"vref = 0.6\n" "vref = 0.6x\n"} [point_text 105 0.6]]
-expect_failure "garbled vref" {read_transistors $folder} "*is not a number"
-
-set folder [write_transistors wrong_temperature]
-write_text [file join $folder point_m4 point.txt] [point_text 4 0.6]
-expect_failure "point run at the wrong temperature" {read_transistors $folder} "*expected -4 C"
-
-set folder [write_transistors kick_on]
-write_text [file join $folder point_105 point.txt] [point_text 105 0.6 0.5]
-expect_failure "kick on at 105 C" {read_transistors $folder} "*kick up to 0.5 V*"
-
-set folder [write_transistors split]
-write_text [file join $folder point_32p5 point.txt] [point_text 32.5 0.6 1e-5 0.02]
-expect_failure "va and vb 20 mV apart" {read_transistors $folder} "*|vb - va| up to 20 mV*"
-
-set folder [write_transistors short_supply]
-write_text [file join $folder point_32p5 supply.txt] [supply_text 4]
-expect_failure "ac run of four points" {read_transistors $folder} "*4 points, needs at least 10"
-
-set folder [write_transistors garbled_supply]
-write_text [file join $folder point_32p5 supply.txt] [string map {"e-05 " "e-05x "} [supply_text 51]]
-expect_failure "garbled ac line" {read_transistors $folder} "*is not a number"
-
-set folder [write_transistors short_startup]
-write_text [file join $folder startup startup.txt] [startup_text 50]
-expect_failure "start-up of 50 points" {read_transistors $folder} "*51 points, needs at least 100"
-
-set folder [write_transistors startup_kick]
-write_text [file join $folder startup startup.txt] [startup_text 1600 0.4]
-expect_failure "kick on at the end of the start-up" {read_transistors $folder} "*kick up to 0.4 V*"
-
-set folder [write_transistors missing_startup]
-file delete [file join $folder startup startup.txt]
-expect_failure "missing start-up" {read_transistors $folder} "no data file*"
-
-# Whole fit from the generated runs
-set folder [write_transistors fit]
-lassign [read_transistors $folder] points supply startup
-expect_values "fit from the generated runs" {
-    lassign [fit_model $points $supply $startup 1.2] values settle
-    lmap name {vref_v vref_tc1 vref_tc2 trim_step supply_gain startup_delay_s startup_tau_s} {
-        dict get $values $name
-    }
-} {0.6 1e-12 2e-6 1e-12 -3e-7 1e-14 0.005 1e-12 7.4e-5 1e-9 4e-6 0.05e-6 3e-6 0.03e-6}
-
-# Parameter files
-puts "parameter files"
-set good [file join $inputs typical.params]
-expect_values "hand-written file read" {
-    set values [read_parameters $good]
-    list [dict get $values vref_tc2] [dict get $values startup_tau_s] [dict size $values]
-} {-3e-7 1e-20 3e-6 1e-20 19 0}
-set path [file join $cases written.params]
-expect_values "written file read back" {
-    write_parameters $path [read_parameters $good] {"test header"}
-    dict get [read_parameters $path] supply_zero_hz
-} {100 1e-9}
-set channel [open $good r]
-set lines [split [read -nonewline $channel] \n]
-close $channel
-foreach {label edit pattern} {
-    "missing trim_step" {lsearch -all -inline -not -glob $lines trim_step*} "*no value for trim_step"
-    "garbled vref_v" {lmap line $lines {regsub {^vref_v\s+0.6} $line "vref_v 0.6x"}} "*is not a number"
-    "vref_v without a value" {lmap line $lines {regsub {^vref_v\s+0.6} $line "vref_v"}} "*expected 'name value'"
-    "unknown parameter" {concat $lines {"vref_volts 0.6"}} "*unknown parameter vref_volts"
-} {
-    set path [file join $cases [string map {" " _} $label].params]
-    write_text $path [join [eval $edit] \n]
-    expect_failure $label {read_parameters $path} $pattern
-}
-expect_failure "missing parameter file" {read_parameters [file join $cases none.params]} "no parameter file*"
-expect_failure "parameter left out on writing" {
-    write_parameters [file join $cases partial.params] {supply_v 1.2} {}
-} "no value for parameter vref_v"
+set path [file join $cases written.svh]
+expect_values "include written with its table" {
+    write_parameters $path $parameters {"test header"}
+    set text [join [read_lines $path include] \n]
+    list [regexp {localparam real trim_step\s+= 0.005;} $text] [regexp {localparam int fall_points = 3;} $text] \
+        [regexp {2: return -1.000000e-02;} $text]
+} {1 0 1 0 1 0}
+expect_failure "parameter left out" {
+    write_parameters $path [dict remove $parameters buffer_tau_s] {}
+} "no value for parameter buffer_tau_s"
+expect_failure "parameter not a number" {
+    write_parameters $path [dict replace $parameters trim_step x] {}
+} "parameter trim_step is 'x'*"
 
 # Model run lines
 expect_failure "model run with no drift lines" {
-    read_model_run {"startup 0 0 0" "startup 1e-7 0 0.012" "sweep -40 0.6" "sweep 105 0.6"}
+    read_model_run {"point -40 1.08 0.6" "point 105 1.08 0.6"}
 } "*0 drift lines"
 expect_failure "garbled model line" {
-    read_model_run {"startup 0 0 0" "startup 1e-7 x 0.012"}
+    read_model_run {"point -40 1.08 0.6x"}
 } "*is not a number"
-
-# Figures from a model run
-proc model_lines {{hot 105}} {
-    set lines {}
-    for {set k 0} {$k <= 800} {incr k} {
-        set t [expr {$k * 100e-9}]
-        set v [expr {$t > 20e-6 ? 0.6 : 0.6 * $t / 20e-6}]
-        lappend lines "startup $t $v 1.2"
+expect_values "nan reads as invalid" {
+    set lines {"point -40 1.08 0.6" "point 105 1.08 0.6" "drift -40 0.6" "drift 105 0.6"}
+    foreach name {startup step fall} {
+        lappend lines "wave $name 0 0 0" "wave $name 1e-6 1.2 nan"
     }
-    for {set celsius -40} {$celsius <= $hot} {incr celsius} {
-        set v [expr {0.6 + 1e-5 * ($celsius - 27)}]
-        lappend lines "sweep $celsius $v"
-        lappend lines "drift $celsius $v"
-    }
-    return $lines
-}
-set transistor_points [dict create -4 {vref 0.59968} 68 {vref 0.60011}]
-expect_values "model 0.3 mV above at 68 C, 0.01 mV at -4 C" {
-    dict values [model_figures [read_model_run [model_lines]] $transistor_points]
-} [list 0.3 1e-9 [expr {1.45e-3 / 0.600055 / 145 * 1e6}] 1e-9 19.8 0.01]
-expect_values "model 0.2 mV below at -4 C, 0.1 mV at 68 C" {
-    dict values [model_figures [read_model_run [model_lines]] [dict create -4 {vref 0.59989} 68 {vref 0.60031}]]
-} {0.2 1e-9}
-expect_failure "model sweep without -4 C" {
-    model_figures [read_model_run [lsearch -all -inline -not -glob [model_lines] "sweep -4 *"]] \
-        $transistor_points
-} "*no point at -4 C"
-expect_failure "model drift sweep short of 105 C" {
-    model_figures [read_model_run [model_lines 100]] $transistor_points
-} "*does not reach*"
+    llength [lindex [dict get [read_model_run $lines] fall] 1 2]
+} {0 0}
 
 # The model in Icarus
 puts "model in Icarus"
 set binary [file join $cases model_check.vvp]
-if {[catch {exec iverilog -g2012 -o $binary [file join $project model trema_analog.sv] \
-        [file join $inputs model_check.sv]} message]} {
-    report "model and check compile" [list "iverilog: $message"]
-} else {
-    report "model and check compile" {}
+proc compile_check {include} {
+    set status [catch {exec iverilog -g2012 -o $::binary -I [file join $::project model] \
+        -DTREMA_PARAMETERS="$include" [file join $::project model trema_analog.sv] \
+        [file join $::inputs model_check.sv] 2>@1} message]
+    list $status $message
 }
-
-proc run_check {parameter_path} {
-    set arguments [list vvp -n $::binary]
-    if {$parameter_path ne ""} {
-        lappend arguments +trema_params=$parameter_path
-    }
-    set status [catch {exec {*}$arguments 2>@1} output]
-    list $status $output
+set good [file join $inputs typical.svh]
+lassign [compile_check $good] status message
+report "model and check compile" [expr {$status ? [list "iverilog: $message"] : {}}]
+set status [catch {exec vvp -n $binary 2>@1} output]
+if {$status} {
+    report "model runs on the hand-written include" [list "vvp failed"] $output
 }
-
-lassign [run_check $good] status output
 set seen {}
 foreach line [split $output \n] {
     if {[regexp {^(\S+) vref (\S+) pad (\S+) pad_z (\S+) vbe1 (\S+) vb (\S+) vbe2 (\S+)$} $line \
@@ -387,60 +395,82 @@ proc expect_line {label key expected} {
         lappend problems "no line $key"
     } else {
         foreach value [dict get $::seen $key] {target tolerance} $expected {
-            if {$target ne "" && ![near $value $target $tolerance]} {
+            if {$target eq ""} {
+                continue
+            }
+            if {$tolerance eq "same"} {
+                if {$value ne $target} {
+                    lappend problems "got $value, expected $target"
+                }
+            } elseif {![string is double -strict $value] || ![near $value $target $tolerance]} {
                 lappend problems "got $value, expected $target within $tolerance"
             }
         }
     }
     report $label $problems $::output
 }
-if {$status} {
-    report "model runs on the hand-written file" [list "vvp failed"] $output
-}
-# 5.1 us after vdd passed 0.6 V, 1.1 us past the delay
-expect_line "model still rising 10 us into the ramp" before \
-    [list [expr {0.6 * (1 - exp(-1.1 / 3))}] 2e-3 0.0 0 1 0]
-expect_line "model settled, test mode off" typical {0.6 1e-9 0.0 0 1 0 0.57 1e-9 0.571 1e-9 0.51 1e-9}
-expect_line "model at 105 C" hot [list [expr {0.6 + 2e-6 * 78 - 3e-7 * 78 ** 2}] 1e-9]
-expect_line "model at code 0" code0 {0.576 1e-9}
-expect_line "model at 1.32 V" high {0.600012 1e-9}
-# 1.26 V and the zero's share, 1e-4 * 1200 V/s / (2 pi 100 Hz)
-expect_line "model on a supply ramp" ramp \
-    [list [expr {0.6 + 1e-4 * 0.06 + 1e-4 * 1200 / (2 * acos(-1) * 100)}] 1e-7]
-expect_line "pad reads vref" sel0 {0.6 1e-9 0.6 1e-9 0 0}
-expect_line "pad reads VBE1" sel1 {0.6 1e-9 0.57 1e-9 0 0}
-expect_line "pad reads vb" sel2 {0.6 1e-9 0.571 1e-9 0 0}
-expect_line "pad reads VBE2" sel3 {0.6 1e-9 0.51 1e-9 0 0}
-
-foreach {label edit pattern} {
-    "model stops on a missing parameter" {lsearch -all -inline -not -glob $lines startup_tau_s*} "*gives no startup_tau_s*"
-    "model stops on a garbled value" {lmap line $lines {regsub {^trim_step\s+0.005} $line "trim_step 0.005x"}} "*is not 'name value'*"
-    "model stops on a repeated name" {concat $lines {"vref_v 0.7"}} "*vref_v given twice*"
+expect_line "model still off 2.6 us after 0.9 V" before {0.0 1e-12 0.0 0 1 same}
+expect_line "model settled at 1.2 V, between the ends" typical \
+    {0.6006 1e-9 0.0 0 1 same 0.57 1e-9 0.571 1e-9 0.51 1e-9}
+expect_line "model at 105 C" hot [list [expr {0.6 + 2e-6 * 78 - 3e-7 * 78 ** 2 + 0.0006}] 1e-9]
+expect_line "model at code 0" code0 [list [expr {0.6006 * 0.96}] 1e-9]
+expect_line "model with trim 1x00" trim_unknown {nan same}
+expect_line "model with trim z000" trim_floating {nan same}
+expect_line "model at 1.32 V" high {0.6012 1e-9}
+expect_line "model at 1.08 V" low {0.6 1e-9}
+expect_line "model 20 ns after a 0.12 V step" step {0.6024 2e-5}
+expect_line "model at 1.03 V, half a table step down" below {0.599 1e-9}
+expect_line "model at 0.85 V" collapsed {nan same 0.0 0 1 same nan same}
+expect_line "model started again at 1.2 V" back {0.6006 1e-9}
+expect_line "pad 1 us after entry, slewing" entry_1us {0.6006 1e-9 0.05 1e-3 0 same}
+expect_line "pad reads vref" sel0 {0.6006 1e-9 0.6006 1e-6 0 same}
+expect_line "pad reads VBE1" sel1 {"" "" 0.57 1e-6 0 same}
+expect_line "pad reads vb" sel2 {"" "" 0.571 1e-6 0 same}
+expect_line "pad reads VBE2" sel3 {"" "" 0.51 1e-6 0 same}
+expect_line "pad with sel x1" sel_unknown {"" "" nan same 0 same}
+expect_line "pad with test_en x" test_unknown {"" "" nan same x same}
+expect_line "pad off 1 ns after test_en falls" test_off {"" "" 0.0 0 1 same}
+foreach {label pattern count} {
+    "one warning for the supply" "*vdd = 0.85 V, below 0.9 V*" 1
+    "one warning for the trim" "*trim = 1x00 is unknown*" 1
+    "one warning for the test pins" "*test_en = 1, sel = x1*" 1
 } {
-    set path [file join $cases [string map {" " _} $label].params]
+    set found [llength [lsearch -all -glob [split $output \n] $pattern]]
+    report $label [expr {$found == $count ? {} : [list "$found lines match '$pattern'"]}] $output
+}
+
+# Parameter checks of the model
+set lines [read_lines $good include]
+foreach {label edit pattern} {
+    "vref in mV" {lmap line $lines {regsub {vref_low_v\s+= 0.6;} $line "vref_low_v = 600.0;"}}
+        "*vref_low_v = 600 is outside 0.5 to 0.7 V*"
+    "negative buffer time constant" {lmap line $lines {regsub {buffer_tau_s\s+= 1e-6;} $line "buffer_tau_s = -1e-6;"}}
+        "*buffer_tau_s = -1e-06 is outside*"
+    "fall table short of the lowest supply" {lmap line $lines {regsub {fall_points = 3;} $line "fall_points = 2;"}}
+        "*fall table end = 0.98 is outside*"
+} {
+    set path [file join $cases [string map {" " _} $label].svh]
     write_text $path [join [eval $edit] \n]
-    lassign [run_check $path] status output
+    lassign [compile_check $path] status message
     set problems {}
-    if {!$status} {
-        lappend problems "vvp exited with 0"
+    if {$status} {
+        lappend problems "iverilog: $message"
+    } else {
+        set status [catch {exec vvp -n $binary 2>@1} message]
+        if {!$status} {
+            lappend problems "vvp exited with 0"
+        }
+        if {![string match $pattern $message]} {
+            lappend problems "no message matching '$pattern'"
+        }
     }
-    if {![string match $pattern $output]} {
-        lappend problems "no message matching '$pattern'"
-    }
-    report $label $problems $output
+    report $label $problems $message
 }
-foreach {label path pattern} [list \
-        "model stops without a parameter file" [file join $cases none.params] "*cannot open*" \
-        "model stops without +trema_params" "" "*no +trema_params*"] {
-    lassign [run_check $path] status output
-    set problems {}
-    if {!$status} {
-        lappend problems "vvp exited with 0"
-    }
-    if {![string match $pattern $output]} {
-        lappend problems "no message matching '$pattern'"
-    }
-    report $label $problems $output
-}
+set path [file join $cases missing.svh]
+write_text $path [join [lsearch -all -inline -not -glob $lines {*trim_step*}] \n]
+lassign [compile_check $path] status message
+report "include without trim_step does not compile" [expr {$status && [string match *trim_step* $message] ? {} : [list "status $status: $message"]}]
+lassign [compile_check [file join $cases none.svh]] status message
+report "missing include does not compile" [expr {$status ? {} : [list "compiled"]}]
 
 finish

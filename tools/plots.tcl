@@ -179,4 +179,29 @@ write_data [file join $work_dir startup.gp] [list $style \
     "plot $series"]
 run_gnuplot [file join $work_dir startup.gp]
 
+# Gather VREF against the supply during the model bench's 2 mV/us fall
+set series {}
+foreach corner $corners {
+    set path [file join $spec_dir model $corner fall_check fall.txt]
+    lassign [read_table $path] header rows
+    set time [column $header time $path]
+    set supply [column $header vdd $path]
+    set vref [column $header vref $path]
+    set lines {}
+    foreach row $rows {
+        if {[lindex $row $time] >= 60e-6} {
+            lappend lines "[lindex $row $supply] [expr {1e3 * [lindex $row $vref]}]"
+        }
+    }
+    write_data [file join $work_dir fall_$corner.dat] $lines
+    lappend series "'[file join $work_dir fall_$corner.dat]' using 1:2 with lines title '$corner'"
+}
+puts "plots: VREF against a falling supply"
+write_data [file join $work_dir fall.gp] [list $style \
+    "set output '[file join $out_dir vref_supply.png]'" "set key top left" \
+    "set xlabel 'vdd (V)'" "set ylabel 'VREF (mV)'" "set xrange \[0.6:1.32\]" "set yrange \[500:680\]" \
+    "set title 'VREF while vdd falls at 2 mV/us, extracted core'" \
+    "plot [join $series {, }]"]
+run_gnuplot [file join $work_dir fall.gp]
+
 puts "plots: written to $out_dir"

@@ -466,6 +466,26 @@ foreach {label edit pattern} {
     }
     report $label $problems $message
 }
+# A planted bug in a copy of the model must fail the collapse check
+set copy [file join $cases planted]
+file mkdir [file join $copy model]
+file copy -force [file join $project model trema_analog.sv] [file join $copy model trema_analog.sv]
+set problems {}
+if {[catch {exec patch -d $copy -p1 -s -i [file join $here faults model_holds_vref.patch]} message]} {
+    lappend problems "patch: $message"
+} elseif {[catch {exec iverilog -g2012 -o $binary -I [file join $project model] -DTREMA_PARAMETERS="$good" \
+        [file join $copy model trema_analog.sv] [file join $inputs model_check.sv] 2>@1} message]} {
+    lappend problems "iverilog: $message"
+} else {
+    catch {exec vvp -n $binary 2>@1} message
+    if {![regexp {collapsed vref (\S+)} $message -> value]} {
+        lappend problems "no collapsed line"
+    } elseif {$value eq "nan"} {
+        lappend problems "the planted copy still reads nan at 0.85 V"
+    }
+}
+report "planted bug model_holds_vref fails the collapse check" $problems
+
 set path [file join $cases missing.svh]
 write_text $path [join [lsearch -all -inline -not -glob $lines {*trim_step*}] \n]
 lassign [compile_check $path] status message

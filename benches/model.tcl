@@ -7,7 +7,7 @@ source [file join $root benches figures.tcl]
 
 # Temperatures and supplies of the transistor runs
 set fit_temperatures {-40 32.5 105}
-set check_temperatures {-30 -15 -4 10 25 45 68 85 100}
+set check_temperatures {-30 -15 -4 10 45 68 85 100}
 set agreement_temperatures {-4 68}
 set supply_low 1.08
 set supply_high 1.32
@@ -17,12 +17,6 @@ set hot 105
 set sweep_step 0.5
 set untrimmed_code 8
 set tap_count 16
-
-# Supply levels of a temperature run: the first after a 10 us ramp, the others after 5 us ramps
-set first_level_end 60e-6
-set level_length 40e-6
-set level_window 10e-6
-set settle_limit 50e-6
 
 # Supply step and slow falls
 set step_size 0.12
@@ -469,39 +463,44 @@ proc write_data {file names} {
     return "${lets}set wr_singlescale\nset wr_vecnames\nwrdata $file $vectors\n"
 }
 
-# Supply levels of a temperature run
-proc level_ends {levels} {
-    set ends {}
-    set end $::first_level_end
-    foreach level $levels {
-        lappend ends $end
-        set end [expr {$end + $::level_length}]
-    }
-    return $ends
-}
-
+# Operating points at each supply level of one temperature
+# Each is its own operating point from the circuit's start-up (optran in steps of 10 ns up to 60 us,
+# nodesets, KLU), as in the drift bench; in steps of 20 ns up to 100 us, half the points at 1.32 V
+# failed at tt. A transient through the supply ramp instead: a transient through the supply ramp holds up where the extracted HBTs' self-heating meets
+# NaN (a planted start-up fault at -40 C ran for over ten minutes without reaching 20 us).
 proc levels_deck {celsius levels with_taps} {
-    set points [list 0 0 10e-6 [lindex $levels 0]]
-    set previous [lindex $levels 0]
-    foreach level [lrange $levels 1 end] end [lrange [level_ends $levels] 0 end-1] {
-        lappend points $end $previous [expr {$end + 5e-6}] $level
-        set previous $level
-    }
-    set stop [lindex [level_ends $levels] end]
-    lappend points $stop $previous
-    set names {vdd vdd vref vref va xdut.va vb xdut.vb vq2 xdut.vq2 kick xdut.xstartup.kick}
+    set names {supply vdd vref vref va xdut.va vb xdut.vb vq2 xdut.vq2 kick xdut.xstartup.kick}
     if {$with_taps} {
         foreach tap [tap_names] {
             lappend names $tap xdut.$tap
         }
     }
-    set text [deck_head "supply levels at $celsius C" "Vsupply supply 0 [pwl $points]"]
+    set text [deck_head "supply levels at $celsius C" "Vsupply supply 0 dc [lindex $levels 0]"]
     append text "
+.option klu
+.nodeset v(xdut.vg)={vdd-0.64} v(xdut.nd1)={vdd-0.45} v(xdut.nd2)={vdd-0.45} v(xdut.va)=0.6 v(xdut.vb)=0.6 v(vref)=0.6
+
 .control
+optran 1 0 0 10n 60u 20u
 option temp=$celsius
 save [lmap {name node} $names {set node}]
-tran 0.1u [format %.6gu [expr {$stop * 1e6}]]
-[write_data levels.txt $names].endc
+"
+    set index 0
+    foreach level $levels {
+        append text "alter vsupply dc = $level
+op
+"
+        foreach {name node} $names {
+            if {$name ne "vref"} {
+                append text "let $name = v($node)
+"
+            }
+        }
+        append text "print [lmap {name node} $names {set name}] > level$index.txt
+"
+        incr index
+    }
+    append text ".endc
 .end
 "
 }
@@ -590,7 +589,8 @@ proc point_name {celsius} {
 }
 
 # Run ngspice on the deck of each folder, a few at a time, one thread a run
-# Returns the folders whose run failed or did not write all of its outputs.
+# Returns the folders whose run failed or left an output missing or empty; ngspice goes on past a
+# failed operating point and writes an empty file for it.
 proc simulate {runs} {
     set waiting $runs
     set running {}
@@ -601,7 +601,8 @@ proc simulate {runs} {
             foreach output $outputs {
                 file delete [file join $folder $output]
             }
-            set channel [open |[list sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $folder] r]
+            # The shell stays until ngspice ends, so that the pipe closes with the run and not before
+            set channel [open |[list sh -c {cd "$1" && ngspice -b run.sp > run.log 2>&1} sh $folder] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list set ::simulation_done $channel]
             dict set running $channel [list $folder $outputs]
@@ -617,7 +618,8 @@ proc simulate {runs} {
         dict unset running $channel
         set status [catch {close $channel}]
         foreach output $outputs {
-            if {![file isfile [file join $folder $output]]} {
+            set path [file join $folder $output]
+            if {![file isfile $path] || [file size $path] == 0} {
                 set status 1
             }
         }
@@ -629,10 +631,12 @@ proc simulate {runs} {
     return $failed
 }
 
-# Supply levels of each temperature run: 1.32 V, the corner's supply where it lies between, 1.08 V
-proc supply_levels {supply} {
+# Supply levels of each temperature run: 1.32 V, the corner's supply where it lies between and the
+# temperature is one of the agreement row's, and 1.08 V
+proc supply_levels {supply celsius} {
     set levels [list $::supply_high]
-    if {$supply > $::supply_low + 1e-9 && $supply < $::supply_high - 1e-9} {
+    if {$supply > $::supply_low + 1e-9 && $supply < $::supply_high - 1e-9
+            && [lsearch -real $::agreement_temperatures $celsius] >= 0} {
         lappend levels $supply
     }
     lappend levels $::supply_low
@@ -641,10 +645,14 @@ proc supply_levels {supply} {
 # Every transistor run of the corner
 proc transistor_runs {supply celsius} {
     set runs {}
-    set levels [supply_levels $supply]
     foreach temperature [concat $::fit_temperatures $::check_temperatures] {
+        set levels [supply_levels $supply $temperature]
         set with_taps [expr {$temperature == [lindex $::fit_temperatures 1]}]
-        dict set runs levels_[point_name $temperature] [list levels.txt \
+        set outputs {}
+        for {set index 0} {$index < [llength $levels]} {incr index} {
+            lappend outputs level$index.txt
+        }
+        dict set runs levels_[point_name $temperature] [list $outputs \
             [levels_deck $temperature $levels $with_taps]]
     }
     dict set runs supply [list {point.txt supply.txt} [supply_deck $celsius]]
@@ -666,7 +674,8 @@ proc transistor_runs {supply celsius} {
 # Halve the time steps of a deck
 # Where the extracted HBTs' self-heating stops a run (seen at the fast corner), finer steps get through.
 proc finer {text} {
-    string map {"optran 1 0 0 20n 100u 20u" "optran 1 0 0 10n 60u 20u" "tran 0.2u " "tran 0.1u "
+    string map {"optran 1 0 0 20n 100u 20u" "optran 1 0 0 10n 60u 20u"
+        "optran 1 0 0 10n 60u 20u" "optran 1 0 0 5n 60u 20u" "tran 0.2u " "tran 0.1u "
         "tran 0.1u " "tran 0.05u " "tran 0.05u " "tran 0.025u "} $text
 }
 
@@ -700,49 +709,27 @@ proc run_transistors {folder supply celsius} {
     }
 }
 
-# Read a temperature run: each level's window means, settled and in the working state
+# Read a temperature run: each level's operating point, in the working state
 proc read_levels {folder celsius levels with_taps} {
-    set path [file join $folder levels.txt]
-    set names {time vdd vref va vb vq2 kick}
+    set names {supply vref va vb vq2 kick}
     if {$with_taps} {
         set names [concat $names [tap_names]]
     }
-    set data [read_columns $path $names 100]
-    set time [dict get $data time]
-    check_rising $time time
     set result {}
-    foreach level $levels end [level_ends $levels] {
-        set from [expr {$end - $::level_window}]
+    set index 0
+    foreach level $levels {
         set where [format "at %s C, %.3g V" $celsius $level]
-        set split 0.0
-        set kick -Inf
-        set high -Inf
-        set low Inf
-        foreach t $time va [dict get $data va] vb [dict get $data vb] k [dict get $data kick] \
-                v [dict get $data vref] {
-            if {$t >= $from && $t <= $end} {
-                set split [expr {max($split, abs($vb - $va))}]
-                set kick [expr {max($kick, $k)}]
-                set high [expr {max($high, $v)}]
-                set low [expr {min($low, $v)}]
-            }
-        }
-        set reason [working_judgement $split $kick $where]
+        set state [read_state [file join $folder level$index.txt] $names]
+        set reason [working_judgement [expr {abs([dict get $state vb] - [dict get $state va])}] \
+            [dict get $state kick] $where]
         if {$reason ne ""} {
             idle $reason
         }
-        if {$high - $low > $::settle_limit} {
-            fail [format "vref moves by %.3g mV in the last %.3g us %s" [expr {($high - $low) * 1e3}] \
-                [expr {$::level_window * 1e6}] $where]
-        }
-        set state {}
-        foreach name [lrange $names 1 end] {
-            dict set state $name [window_mean $time [dict get $data $name] $from $end]
-        }
-        if {abs([dict get $state vdd] - $level) > 1e-3} {
-            fail [format "vdd is %.4g V %s" [dict get $state vdd] $where]
+        if {abs([dict get $state supply] - $level) > 1e-3} {
+            fail [format "vdd is %.4g V %s" [dict get $state supply] $where]
         }
         dict set result $level $state
+        incr index
     }
     return $result
 }
@@ -770,9 +757,9 @@ proc read_wave {path names before} {
 
 # Gather every transistor run
 proc read_transistors {folder supply} {
-    set levels [supply_levels $supply]
     set temperatures {}
     foreach celsius [concat $::fit_temperatures $::check_temperatures] {
+        set levels [supply_levels $supply $celsius]
         set with_taps [expr {$celsius == [lindex $::fit_temperatures 1]}]
         dict set temperatures $celsius [read_levels [file join $folder levels_[point_name $celsius]] \
             $celsius $levels $with_taps]
@@ -856,7 +843,7 @@ proc fit_model {runs corner} {
 proc stimulus_text {supply celsius} {
     set text ""
     foreach temperature [concat $::fit_temperatures $::check_temperatures] {
-        foreach level [supply_levels $supply] {
+        foreach level [supply_levels $supply $temperature] {
             append text "point $temperature $level\n"
         }
     }

@@ -562,3 +562,16 @@ through the loop's resonance near 70 kHz, which a single pole cannot follow.
 
 The model now reaches the static value through a resonant pair, with a high-frequency gain and a
 peak term, fitted to the same ac run (doc/model.rst). On the same step run at tt it gives 0.91 mV.
+
+Supply levels as transients
+---------------------------
+
+The model bench first took its supply levels from one transient a temperature: a 10 us ramp to
+1.32 V, 50 us of settling, then each further level 5 us later and 35 us long, with the mean of the
+last 10 us of each. On the circuit it agreed with the operating points within 10 uV and took a
+third of their time. With the planted fault startup_replica_copies applied, the run at -40 C
+(tt) reported "the temperature limiting function received NaN" at an extracted HBT unit and had
+not reached 20 us of simulated time after 5 minutes, so the fault's run would have held its core
+to signoff's time limit. Each level is now its own operating point from the circuit's start-up
+(optran), as in the drift bench and the model bench before, which ran with that fault at every
+corner.

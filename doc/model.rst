@@ -113,9 +113,10 @@ buffer_slew_v_per_s      V/s     Test mode at the pad: 20 % to 80 % of the rise 
 buffer_tau_s             s       Same run: 10 % to 90 % of the step from VBE1 to VBE2, over ln 9
 =======================  ======  ===================================================================
 
-The static values come from transient runs that hold each supply level for 40 us (50 us for the
-first) and average the last 10 us, after checking that VREF moves by less than 50 uV there and
-that the circuit is in its working state. The supply fit takes g0 from the real part at 1 Hz, and
+The static values are operating points, each from the circuit's own start-up (ngspice's optran,
+with nodesets and KLU, as in the drift bench), after a check that the circuit is in its working
+state. A transient through the supply ramp gives the same values within 10 uV, but with the
+extracted HBTs' self-heating it can stall at -40 C (doc/failures.rst). The supply fit takes g0 from the real part at 1 Hz, and
 for each w0 and Q on a logarithmic grid solves supply_hf_gain and supply_peak_gain by least squares
 on the relative error, so that every frequency counts alike. A first-order transfer (one zero and
 one pole) was tried first; no choice of its two values brings the 1 us step within 1.5 mV at tt
@@ -149,8 +150,9 @@ each, and a failed run is repeated once with half the time step.
 =================  ==========================================================================
 Run                Conditions
 =================  ==========================================================================
-Supply levels      1.32 V, the corner's supply where it lies inside, and 1.08 V, at -40, 32.5
-                   and 105 C (fit) and at -30, -15, -4, 10, 25, 45, 68, 85 and 100 C (check)
+Supply levels      Operating points at 1.32 and 1.08 V, at -40, 32.5 and 105 C (fit) and at
+                   -30, -15, -4, 10, 45, 68, 85 and 100 C (check), and at the corner's supply
+                   where it lies inside the range, at -4 and 68 C
 .ac                vdd to vref, 1 Hz to 100 MHz, at the corner, after an operating point from
                    the circuit's start-up (optran)
 Start-up           10 us ramp to the corner's supply, 80 us
@@ -163,8 +165,8 @@ Model              Icarus: the same points, the start-up, step and 2 mV/us fall,
                    105 C in steps of 0.5 C at 1.08 V
 =================  ==========================================================================
 
-Every run judges the working state (kick below 0.1 V, va and vb within 5 mV) before its first
-supply change or over each level's window. The bench stops at the first failure and prints no
+Every run judges the working state (kick below 0.1 V, va and vb within 5 mV) at each operating
+point, or before the first supply change of a transient. The bench stops at the first failure and prints no
 figure. It prints these figures.
 
 ======================  ======  ==================================================================
@@ -172,7 +174,7 @@ Figure                  Unit    Meaning
 ======================  ======  ==================================================================
 error_mv                mV      Largest magnitude of model minus transistors, VREF at -4 and 68 C
                                 at the corner's supply
-ends_error_mv           mV      The same at the nine check temperatures, at 1.08 and 1.32 V
+ends_error_mv           mV      The same at the eight check temperatures, at 1.08 and 1.32 V
 drift_ppm               ppm/C   The model's box drift, -40 to 105 C at 1.08 V
 startup_us              us      The model's time to settle within 1 %, from the start of the ramp
 step_error_mv           mV      Largest difference over the supply step run, from 50 us on

@@ -287,43 +287,56 @@ expect_failure "model rows end before the transistors" {
 
 # Temperature runs
 puts "ngspice outputs"
-proc levels_text {celsius levels {moving 0} {kick 1e-5}} {
-    set text " time vdd vref va vb vq2 kick\n"
-    set ends [level_ends $levels]
-    for {set k 0} {$k <= [expr {int([lindex $ends end] / 0.2e-6)}]} {incr k} {
-        set t [expr {$k * 0.2e-6}]
-        set level [lindex $levels end]
-        foreach candidate $levels end $ends {
-            if {$t <= $end} {
-                set level $candidate
-                break
-            }
-        }
-        set vref [expr {0.6 + 0.01 * ($level - 1.2) + 1e-5 * $celsius + $moving * $t}]
-        append text [format "%.10e %.10e %.10e 0.57 0.57002 0.515 %g\n" $t $level $vref $kick]
+proc level_text {level vref {kick 1e-5} {split 2e-5}} {
+    set text "supply = $level\nvref = $vref\nva = 0.57\nvb = [expr {0.57 + $split}]\nvq2 = 0.515\nkick = $kick\n"
+    for {set k 0} {$k < 16} {incr k} {
+        append text "tap$k = [expr {$vref * (1 + 0.005 * ($k - 8))}]\n"
     }
     return $text
 }
-set folder [file join $cases levels_good]
-write_text [file join $folder levels.txt] [levels_text 25 {1.32 1.2 1.08}]
+proc write_levels {case levels} {
+    set folder [file join $::cases $case]
+    set index 0
+    foreach level $levels {
+        write_text [file join $folder level$index.txt] [level_text $level [expr {0.6 + 0.01 * ($level - 1.2)}]]
+        incr index
+    }
+    return $folder
+}
+set folder [write_levels levels_good {1.32 1.2 1.08}]
 expect_values "three levels read" {
-    set result [read_levels $folder 25 {1.32 1.2 1.08} 0]
-    list [dict get $result 1.32 vref] [dict get $result 1.08 vref] [dict get $result 1.2 vq2]
-} {0.60145 1e-9 0.59905 1e-9 0.515 1e-12}
-set folder [file join $cases levels_moving]
-write_text [file join $folder levels.txt] [levels_text 25 {1.32 1.08} 10.0]
-expect_failure "vref still moving 0.1 mV in the window" {read_levels $folder 25 {1.32 1.08} 0} "vref moves by 0.1 mV*"
-set folder [file join $cases levels_kick]
-write_text [file join $folder levels.txt] [levels_text 25 {1.32 1.08} 0 0.5]
-expect_failure "kick on at the first level" {read_levels $folder 25 {1.32 1.08} 0} "*kick up to 0.5 V*"
-set folder [file join $cases levels_supply]
-write_text [file join $folder levels.txt] [levels_text 25 {1.32 1.08}]
+    set result [read_levels $folder 25 {1.32 1.2 1.08} 1]
+    list [dict get $result 1.32 vref] [dict get $result 1.08 vref] [dict get $result 1.2 vq2] \
+        [dict get $result 1.32 tap8]
+} {0.6012 1e-12 0.5988 1e-12 0.515 1e-12 0.6012 1e-12}
+set folder [write_levels levels_missing {1.32 1.08}]
+file delete [file join $folder level1.txt]
+expect_failure "missing second level" {read_levels $folder 25 {1.32 1.08} 0} "no state file*"
+set folder [write_levels levels_kick {1.32 1.08}]
+write_text [file join $folder level0.txt] [level_text 1.32 0.6 0.5]
+expect_failure "kick on at 1.32 V" {read_levels $folder 25 {1.32 1.08} 0} "*kick up to 0.5 V at 25 C, 1.32 V*"
+set folder [write_levels levels_split {1.32 1.08}]
+write_text [file join $folder level1.txt] [level_text 1.08 0.6 1e-5 0.02]
+expect_failure "va and vb 20 mV apart at 1.08 V" {read_levels $folder 25 {1.32 1.08} 0} "*|vb - va| up to 20 mV*"
+set folder [write_levels levels_supply {1.32 1.08}]
 expect_failure "run at other supplies than asked" {read_levels $folder 25 {1.32 1.1} 0} "vdd is 1.08 V*"
-set folder [file join $cases levels_garbled]
-write_text [file join $folder levels.txt] [string map {"0.57002 " "0.57x02 "} [levels_text 25 {1.32 1.08}]]
-expect_failure "garbled level run" {read_levels $folder 25 {1.32 1.08} 0} "*is not a number"
-expect_failure "missing level run" {read_levels [file join $cases none] 25 {1.32 1.08} 0} "no data file*"
-expect_failure "level run without taps" {read_levels [file join $cases levels_good] 32.5 {1.32 1.2 1.08} 1} "*no column tap0*"
+set folder [write_levels levels_garbled {1.32 1.08}]
+write_text [file join $folder level0.txt] [string map {"vq2 = 0.515" "vq2 = 0.5x15"} [level_text 1.32 0.6]]
+expect_failure "garbled level" {read_levels $folder 25 {1.32 1.08} 0} "*is not a number"
+set folder [write_levels levels_short {1.32 1.08}]
+write_text [file join $folder level0.txt] "supply = 1.32\nvref = 0.6\n"
+expect_failure "level cut short" {read_levels $folder 25 {1.32 1.08} 0} "*no value for va"
+expect_failure "level without taps" {
+    write_text [file join $cases levels_taps level0.txt] "supply = 1.32\nvref = 0.6\nva = 0.57\nvb = 0.57\nvq2 = 0.5\nkick = 0\n"
+    read_levels [file join $cases levels_taps] 32.5 {1.32} 1
+} "*no value for tap0"
+set problems {}
+foreach {supply celsius expected} {1.2 -4 {1.32 1.2 1.08} 1.2 10 {1.32 1.08} 1.08 68 {1.32 1.08} 1.32 -4 {1.32 1.08}} {
+    if {[supply_levels $supply $celsius] ne $expected} {
+        lappend problems "at $supply V, $celsius C: [supply_levels $supply $celsius], expected $expected"
+    }
+}
+report "the corner's supply at the agreement temperatures only" $problems
 
 # Parameter include
 puts "parameter include"

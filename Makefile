@@ -59,10 +59,10 @@ $(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
 		NUM_CORES=2 > $(FLOW_WORK)/flow.log 2>&1 || { tail -20 $(FLOW_WORK)/flow.log; exit 1; }
 
-# The placed netlist as a subcircuit of kit cells for the IP level
+# The routed netlist, without its physical-only cells, as a subcircuit of kit cells for the IP level
 build/tmctl.spice: $(FLOW_RESULTS)/6_final.odb tools/tmctl_spice.tcl
-	TMCTL_NETLIST=$(FLOW_RESULTS)/1_2_yosys.v TMCTL_SPICE=$@ STDCELL_SPICE=$(STDCELL_SPICE) \
-		yosys -q -l build/tmctl_spice.log -c tools/tmctl_spice.tcl
+	TMCTL_NETLIST=$(FLOW_RESULTS)/6_final.v TMCTL_DEF=$(FLOW_RESULTS)/6_final.def TMCTL_SPICE=$@ \
+		STDCELL_SPICE=$(STDCELL_SPICE) yosys -q -l build/tmctl_spice.log -c tools/tmctl_spice.tcl
 
 # Tester channels for the tester's procedure bench, with the key read from the RTL
 build/tester_pattern.inc: rtl/tmctl.sv tools/tester_pattern.tcl

@@ -309,21 +309,13 @@ proc select_runs {time sels} {
 }
 
 # Compare the pad with the selected input over the last fifth of each run
-proc compare_inputs {time data runs {settle_limit ""}} {
+proc compare_inputs {time data runs} {
     set figures {}
     set worst 0.0
     foreach k [lsort -integer [dict keys $runs]] {
         lassign [dict get $runs $k] first last
         set from [expr {$last - 0.2 * ($last - $first)}]
         require_working $time $data $from $last "while input $k is read"
-        if {$settle_limit ne ""} {
-            set pads [dict get $data pad]
-            set drift [expr {abs([value_at $time $pads $last] - [value_at $time $pads $from])}]
-            if {$drift > $settle_limit} {
-                idle [format "the pad moves %.3g mV while input %d is read (limit %.3g mV)" \
-                    [expr {$drift * 1e3}] $k [expr {$settle_limit * 1e3}]]
-            }
-        }
         set pad [window_mean $time [dict get $data pad] $from $last]
         set input [window_mean $time [dict get $data in$k] $from $last]
         set error [expr {abs($pad - $input) * 1e3}]
@@ -357,8 +349,69 @@ proc logic_level {value supply top} {
     return ""
 }
 
+# Trim code of the tester's procedure from the untrimmed reading in mV, before rounding
+proc trim_target {reading_mv} {
+    if {$reading_mv <= 0} {
+        fail [format "the untrimmed reading is %.6g mV" $reading_mv]
+    }
+    expr {8 + (600.0 - $reading_mv) / (0.00494 * $reading_mv)}
+}
+
+# Codes that the formula gives, limited to 0 to 15
+# Where the target lies within 0.01 of a rounding boundary, the neighbour is allowed too, because
+# the tester's average in the deck and this one take different time points.
+proc trim_codes {reading_mv} {
+    set target [trim_target $reading_mv]
+    set codes {}
+    foreach shift {0 -0.01 0.01} {
+        set code [expr {min(15, max(0, round($target + $shift)))}]
+        if {$code ni $codes} {
+            lappend codes $code
+        }
+    }
+    return $codes
+}
+
+# Find the reads that the pattern marks with their number, 1 to count in order
+# Runs of a single point lie on a ramp between two marks and are ignored.
+proc read_windows {time marks count} {
+    set runs {}
+    set current ""
+    set points 0
+    foreach t $time mark $marks {
+        set k [expr {round($mark)}]
+        if {$k < 1 || abs($mark - $k) >= 0.1} {
+            set k ""
+        }
+        if {$k ne $current} {
+            set current $k
+            set points 0
+        }
+        incr points
+        if {$k eq ""} {
+            continue
+        }
+        if {$points == 2} {
+            lappend runs [list $k $previous $t]
+        } elseif {$points > 2} {
+            lset runs end 2 $t
+        }
+        set previous $t
+    }
+    set numbers [lmap run $runs {lindex $run 0}]
+    set expected {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend expected $k
+    }
+    if {$numbers ne $expected} {
+        fail "the reads are marked [join $numbers {, }], not [join $expected {, }]"
+    }
+    lmap run $runs {lrange $run 1 2}
+}
+
 proc measure_tester {path} {
-    set data [read_columns $path {time pad in0 in1 in2 in3 en s0 s1 supply done va vb kick}]
+    set data [read_columns $path \
+        {time pad in0 in1 in2 in3 en s0 s1 supply done va vb kick read t0 t1 t2 t3}]
     set time [dict get $data time]
     check_rising $time time
 
@@ -366,45 +419,126 @@ proc measure_tester {path} {
     if {[lindex [dict get $data done] end] < 0.5} {
         fail [format "the run ends at %.6g s, before the end of the procedure" [lindex $time end]]
     }
-
-    # Find the entry into test mode, which must last to the end
     set top [tcl::mathfunc::max {*}[dict get $data supply]]
     if {$top <= 0} {
         fail "the supply never rises"
     }
+
+    # Decode test_en, sel and the trim pins once the supply is up
+    set enables {}
+    set sels {}
+    set codes {}
+    foreach s0 [dict get $data s0] s1 [dict get $data s1] en [dict get $data en] \
+            t0 [dict get $data t0] t1 [dict get $data t1] t2 [dict get $data t2] \
+            t3 [dict get $data t3] supply [dict get $data supply] {
+        lappend enables [logic_level $en $supply $top]
+        set bit0 [logic_level $s0 $supply $top]
+        set bit1 [logic_level $s1 $supply $top]
+        lappend sels [expr {$bit0 eq "" || $bit1 eq "" ? "" : 2 * $bit1 + $bit0}]
+        set code 0
+        foreach weight {1 2 4 8} pin [list $t0 $t1 $t2 $t3] {
+            set bit [logic_level $pin $supply $top]
+            if {$bit eq ""} {
+                set code ""
+                break
+            }
+            incr code [expr {$weight * $bit}]
+        }
+        lappend codes $code
+    }
+
+    # Find the entry into test mode and the exit, after which it must stay off
     set entry ""
-    set left 0
-    foreach t $time en [dict get $data en] supply [dict get $data supply] {
-        set level [logic_level $en $supply $top]
-        if {$level eq "1" && $entry eq ""} {
-            set entry $t
-        } elseif {$entry ne "" && $level ne "1"} {
-            set left 1
+    set exit ""
+    foreach t $time level $enables {
+        if {$entry eq ""} {
+            if {$level eq "1"} {
+                set entry $t
+            }
+        } elseif {$exit eq ""} {
+            if {$level ne "1"} {
+                set exit $t
+            }
+        } elseif {$level eq "1"} {
+            fail [format "test mode is entered again at %.6g s" $t]
         }
     }
-    if {$entry eq "" || $left} {
+    if {$entry eq ""} {
+        return {entered 0}
+    }
+    set windows [read_windows $time [dict get $data read] 5]
+    if {$exit eq ""} {
+        fail "test mode is never left"
+    }
+    if {$exit < [lindex $windows end 1]} {
         return {entered 0}
     }
 
-    # Decode the select lines in test mode; -1 marks a point outside it or between levels
-    set sels {}
-    foreach t $time s0 [dict get $data s0] s1 [dict get $data s1] \
-            supply [dict get $data supply] {
-        set bit0 [logic_level $s0 $supply $top]
-        set bit1 [logic_level $s1 $supply $top]
-        if {$t < $entry || $bit0 eq "" || $bit1 eq ""} {
-            lappend sels -1
-        } else {
-            lappend sels [expr {2 * $bit1 + $bit0}]
+    # Require trim 1000 from power-up to the end of the first read
+    set first_end [lindex $windows 0 1]
+    foreach t $time supply [dict get $data supply] code $codes {
+        if {$t > $first_end} {
+            break
+        }
+        if {$supply >= 0.9 * $top && $code ne "8"} {
+            fail [format "trim3..0 read code %s at %.6g s, before the end of the first read,\
+                not 1000" [expr {$code eq "" ? "between levels" : $code}] $t]
         }
     }
-    lassign [select_runs $time $sels] runs order
-    if {$order ne {0 1 2 3}} {
-        fail "the select lines step through [join $order {, }], not 0, 1, 2, 3"
+
+    # Read each window on its node, with the pad settled and the core working
+    set names {vref va vb vq2 trimmed}
+    set figures {entered 1}
+    set errors {}
+    set worst 0.0
+    set written ""
+    foreach window $windows name $names expected {0 1 2 3 0} {
+        lassign $window from to
+        foreach t $time sel $sels code $codes {
+            if {$t < $from || $t > $to} {
+                continue
+            }
+            if {$sel ne $expected} {
+                fail [format "sel reads %s at %.6g s in the read of %s, not %d" \
+                    [expr {$sel eq "" ? "between levels" : $sel}] $t $name $expected]
+            }
+            if {$name ne "vref"} {
+                if {$written eq ""} {
+                    set written $code
+                }
+                if {$code ne $written} {
+                    fail [format "trim3..0 read code %s at %.6g s after the write, and %s before" \
+                        [expr {$code eq "" ? "between levels" : $code}] $t $written]
+                }
+            }
+        }
+        require_working $time $data $from $to "in the read of $name"
+        set pads [dict get $data pad]
+        set drift [expr {abs([value_at $time $pads $to] - [value_at $time $pads $from])}]
+        if {$drift > 0.5e-3} {
+            idle [format "the pad moves %.3g mV in the read of %s (limit 0.5 mV)" \
+                [expr {$drift * 1e3}] $name]
+        }
+        set pad [expr {[window_mean $time $pads $from $to] * 1e3}]
+        set node [expr {[window_mean $time [dict get $data in$expected] $from $to] * 1e3}]
+        set error [expr {abs($pad - $node)}]
+        set worst [expr {max($worst, $error)}]
+        dict set readings $name $pad
+        lappend errors error_${name}_mv $error
     }
 
-    # Compare the settled pad with each node
-    list entered 1 {*}[compare_inputs $time $data $runs 0.5e-3]
+    # Check the code against the formula applied to the first reading
+    set first [dict get $readings vref]
+    set allowed [trim_codes $first]
+    if {$written ni $allowed} {
+        fail [format "code %d was written, the formula gives %d from the first reading of %.4f mV" \
+            $written [lindex $allowed 0] $first]
+    }
+    set trimmed [dict get $readings trimmed]
+    lappend figures vref_untrimmed_mv $first code $written vref_trimmed_mv $trimmed \
+        trim_error_mv [expr {abs($trimmed - 600.0)}] \
+        va_mv [dict get $readings va] vb_mv [dict get $readings vb] vq2_mv [dict get $readings vq2]
+    list {*}$figures {*}$errors error_mv $worst
 }
 
 proc measure_testmode {path} {

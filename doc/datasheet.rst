@@ -260,41 +260,85 @@ The drawn trema_core, 288.9 by 164.6 um (47,544 um2).
 Tester's procedure at 1.2 V
 ---------------------------
 
-You read VREF, VBE1 (va), vb and VBE2 (vq2) at the pad and choose the trim code from the VREF
-reading. Load the pad with no more than 1 Mohm in parallel with 20 pF.
+In production the tester enters test mode, reads VREF at the pad with the untrimmed code 1000,
+writes the trim code computed from that reading, reads VBE1 (va), vb and VBE2 (vq2), and
+returns to VREF to verify the trimmed value. Every time in the procedure is counted from an
+edge that the tester drives itself. The procedure runs at 1.2 V and 27 C.
 
-#. Ramp vdd to 1.2 V with rst_n low, clk low, key low and step low, and wait 50 us after the
-   ramp begins, so that VREF has settled.
-#. Release rst_n.
-#. Clock in the key 16'h35CB (0011 0101 1100 1011), first bit first, one bit on each rising edge
-   of clk, then give one more rising edge. Change key at least 25 ns after a falling edge and
-   hold it to the next rising edge. test_en rises on the seventeenth rising edge after reset,
-   and sel starts at 0, so the pad carries VREF. The controller looks at the last 16 bits only
-   once 16 edges have passed since reset, so idle bits of either level may come before the key.
-#. Wait 30 us, then read VREF at the pad. The buffer slews at about 0.05 V/us into 20 pF and
-   reaches VREF about 22 us after entry at the slow corner.
-#. Step to the next node: with step low for at least one rising edge of clk, raise step and give
-   three rising edges. sel advances on the third. The order is VREF, VBE1, vb, VBE2 and back to
-   VREF. Wait 15 us after each step before you read.
-#. Step back to VREF (sel 0), then pull rst_n low to leave test mode. Leaving with another input
-   selected makes the mux share the buffer input's charge with vref.
+Timing
+~~~~~~
 
-The tester's procedure bench (``benches/tester.sp``, signoff/trema_ip.toml) runs this sequence
-on the whole IP at transistor level at each corner's supply, with a 5 MHz clock, 1 ns tester
-edges, reset released at 40 us, steps at 75, 95 and 115 us, and readings over the last fifth of
-each selection.
+The clock and input timing below holds for every clk period from 20 ns to 1 us. At 20 ns the
+flow times tmctl with the inputs changing 4 ns after the rising edge of clk, and finds 14.89 ns of
+setup slack at slow, which also covers a change as late as 10 ns after the edge.
 
-=================  =====================================  =======================================
-Reading            Expected at 27 C, 1.2 V                Use
-=================  =====================================  =======================================
-VREF (sel 0)       582 to 618 mV untrimmed, 600.6 at tt   Trim code, below
-VBE1 (sel 1, va)   570 to 579 mV                          Q1 junction, temperature check
-vb (sel 2)         va + 0.01 to 0.06 mV, plus offset      vb - va is the loop's error
-VBE2 (sel 3, vq2)  54.8 to 55.0 mV below va               va - vq2 is VT ln 8, the PTAT voltage
-=================  =====================================  =======================================
+==============================  ==============================  ====================================
+Parameter                       Value                           Counted from
+==============================  ==============================  ====================================
+Supply ramp, 0 to 1.2 V         1 us to 1 ms
+rst_n release                   at least 30 us                  vdd reaching 1.2 V
+clk period                      20 ns to 1 us, high and low
+                                at least 10 ns each
+Set-up of key, step, rst_n      at least 10 ns                  before each rising edge of clk
+Hold of key and step            at least 4 ns                   after each rising edge of clk
+Entry edge                      17th rising edge of clk         rst_n release
+VREF read, untrimmed            average over 30 to 34 us        entry edge
+Trim write                      after the VREF read, before
+                                step rises for the first step
+Node and verify reads           average over 15 to 19 us        rising edge of clk on which sel
+                                                                advances
+==============================  ==============================  ====================================
 
-The ranges of the three core nodes are the model's values at 27 C at the three corners' process,
-passives and HBT, fitted from the extracted core (model/trema_*.params).
+Set-up and hold apply to every rising edge of clk, so key and step change only between 4 ns
+after one rising edge and 10 ns before the next. The clock may stop low between the key and
+the steps and between the steps, because tmctl only samples.
+
+Procedure
+~~~~~~~~~
+
+#. Drive trim3..0 to 1000 and rst_n, clk, key and step low before vdd rises. Load the pad with
+   at least 1 Mohm and at most 20 pF, which is the load that the pad was verified into.
+#. Ramp vdd to 1.2 V.
+#. Release rst_n at least 30 us after vdd reaches 1.2 V. VREF is then within 1 % of its final
+   value after every allowed ramp.
+#. Send the key 16'h35CB (0011 0101 1100 1011) first bit first, one bit for each of the first 16
+   rising edges of clk after the release, and give one more rising edge. test_en rises on this
+   17th edge, the entry edge, and sel is 0, so the pad carries VREF.
+#. Average the pad from 30 to 34 us after the entry edge. This is the untrimmed reading V8.
+   The buffer slews at about 0.05 V/us into 20 pF and reaches VREF about 22 us after entry at
+   the slow corner.
+#. Compute the trim code from V8 (`Choosing the trim code`_) and drive it on trim3..0 before
+   the first step. The pins are static, and VREF follows them directly.
+#. Step to VBE1, vb and VBE2 in turn, and after each step average the pad from 15 to 19 us after
+   the rising edge of clk on which sel advances. To step, hold step low at a rising edge of clk,
+   raise it and give three rising edges. sel advances on the third. step is low from reset, so
+   the first step needs no low edge.
+#. Step once more, back to VREF (sel 0), and average the pad from 15 to 19 us after the edge on
+   which sel returns to 0. This verify reading must lie within 2 mV of 600 mV, which is half a
+   code plus 0.5 mV.
+#. Pull rst_n low after the verify read. test_en and sel clear at once, and the pad becomes
+   high impedance. Leave test mode only with sel at 0, because with another input selected the
+   mux shares the buffer input's charge with vref as the buffer turns off.
+
+In the application the trim code is held on trim3..0 by the SoC, for example from its fuses.
+
+=================  ===  ======================================  =================  ================================
+Reading            sel  Window at 27 C, 1.2 V                   Slope at 27 C      Use
+=================  ===  ======================================  =================  ================================
+VREF, untrimmed    0    582 to 618 mV, 600.6 at tt              +0.006 to +0.009   Trim code, below
+                                                                mV/K
+VBE1 (va)          1    570 to 579 mV                           -1.62 to -1.65     Q1 junction, temperature check
+                                                                mV/K
+vb                 2    va + 0.01 to 0.06 mV, plus offset       0.00 mV/K          vb - va is the loop's error
+VBE2 (vq2)         3    54.8 to 55.0 mV below va                va - vq2 +0.19     va - vq2 is VT ln 8, the PTAT
+                                                                mV/K               voltage
+VREF, trimmed      0    600 mV within 2 mV                      as untrimmed       Verify
+=================  ===  ======================================  =================  ================================
+
+The windows of the three core nodes are the model's values at 27 C at the three corners'
+process, passives and HBT, fitted from the extracted core, and the slopes are the linear
+temperature terms of the same fit (model/trema_*.params). Neither includes mismatch. To read
+at another temperature, shift each window by its slope times the difference from 27 C.
 
 Choosing the trim code
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -302,14 +346,53 @@ Choosing the trim code
 VREF is taken from a tap of R4, and the taps carry no DC current, so VREF scales with the
 resistance below the chosen tap. One code is 0.494 % of VREF (about 2.96 mV), the step that the
 model bench fits to the 16 tap voltages of the extracted core at tt (0.493 % at slow, 0.495 % at
-fast, model/trema_*.params). By drawn length alone it would be 6.35 / 1319.6 um, 0.481 %; the
+fast, model/trema_*.params). By drawn length alone it would be 6.35 / 1319.6 um, 0.481 %. The
 rest is the resistance of the contacts of each short segment. The range runs from -3.95 % (code
 0) to +3.46 % (code 15). From the untrimmed reading V8 in mV, choose
 
     code = 8 + round((600 - V8) / (0.00494 V8)), limited to 0 to 15
 
-For example, a reading of 606.0 mV gives 8 + round(-2.00) = 6. Note that the pad reads VREF with
-an offset of 0.44 mV sigma (run S), about a seventh of a code.
+For example, a reading of 606.0 mV gives 8 + round(-2.00) = 6. The reading must be taken with
+the code at 1000. A part read with trim3..0 at 0000 reads about 576.9 mV at tt, the formula
+then gives 15, and the part ends near 621 mV. Note that the pad reads VREF with an offset of
+0.44 mV sigma (run S), about a seventh of a code. The verify reading contains the same offset.
+
+Verification
+~~~~~~~~~~~~
+
+The tester's procedure bench (``benches/tester.sp``, signoff/trema_ip.toml) runs the procedure
+above on the whole IP at transistor level at each corner's supply, with trema_core extracted,
+the other analog blocks as schematics, and tmctl as the routed netlist of kit cells
+(build/tmctl.spice, written from the flow's 6_final.v). Every tester channel, the trim pins
+included, drives its pin through 1 kohm and a kit buffer with 1 ns edges
+(tools/tester_pattern.tcl writes the pattern). The supply ramps in 10 us, rst_n is released at
+40 us, and clk runs at 5 MHz, with key and step changed 125 ns after a rising edge (75 ns of
+set-up). The entry edge is at 44.3 us, the reads start at 74.3, 94.7, 114.8, 134.9 and 155.0 us,
+the code is written at 78.8 us, and rst_n falls at 159.5 us. The tester's own arithmetic is
+behavioural in the deck: it averages the pad over the first read and forms each trim bit from
+that average, switched onto the pin's level with a 1 ns ramp at the write.
+
+The measurement (``benches/measure.tcl``) requires trim3..0 at 1000 until the end of the first
+read, sel at the procedure's input and the core in its working state in every read, and the pad
+within 0.5 mV from the start to the end of each read. It recomputes the code from its own average
+of the first read and fails the run unless that code is the one on trim3..0. Its rows are
+tester_entry (test mode entered), tester_pad (pad against the selected node in every read, at
+most 5 mV) and tester_trim (the verify reading against 600 mV, at most 2 mV).
+
+=======================================  ==========  ==========  ==========
+Figure                                   tt          slow        fast
+=======================================  ==========  ==========  ==========
+Untrimmed reading V8 (mV)
+Code written
+Verify reading (mV)
+Pad against the node, worst read (mV)
+CPU time of the run (min)
+=======================================  ==========  ==========  ==========
+
+These figures come from ``signoff sim signoff/trema_ip.toml tester --corner C -j 1``, one run
+at each corner, and are marked "extracted core, tmctl routed". The bench does not run the
+20 ns clock or the 1 us and 1 ms ramps. Those rest on the flow's timing and on the start-up runs
+of the crossings (doc/crossings.rst).
 
 Integration
 -----------

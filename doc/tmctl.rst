@@ -14,7 +14,7 @@ Port      Direction  Function
 clk       input      clock, 50 MHz in the flow's constraints
 rst_n     input      asynchronous reset, active low
 key       input      key bits, sampled on every rising clk edge
-step      input      mux step from the tester, asynchronous to clk
+step      input      mux step, sampled on every rising clk edge through a synchroniser
 test_en   output     test mode, drives the buffer and mux enable of trema_analog
 sel[1:0]  output     mux input: 0 vref, 1 va (VBE1), 2 vb, 3 vq2 (VBE2)
 ========  =========  ============================================================
@@ -28,8 +28,10 @@ The key is 0x35CB (parameter KEY). Send it most significant bit first, one bit a
 
     0 0 1 1  0 1 0 1  1 1 0 0  1 0 1 1
 
-Drive key away from the rising edge of clk, for example on the falling edge. The last 16
-samples are compared with the key as a whole, so the key is found after any idle run on key,
+key, step and the release of rst_n must be set up at least 10 ns before a rising edge of clk
+and held at least 4 ns after it, at every clock period from 20 ns to 1 us. The flow times the
+inputs as changing 4 ns after the rising edge at a 20 ns period, and its setup slack of 14.89 ns
+at slow leaves room for a change up to 10 ns after the edge. The last 16 samples are compared with the key as a whole, so the key is found after any idle run on key,
 at either level. test_en rises on the clock after the key's last bit is sampled.
 
 The key is not compared until 16 samples have been taken after reset. Because reset clears the
@@ -43,9 +45,10 @@ Stepping the multiplexer
 ------------------------
 
 sel is 0 whenever test_en is low. In test mode each rising edge of step advances sel by one,
-from 3 back to 0. step passes through two synchroniser stages before its edge is detected, so
-sel changes on the third rising clk edge after step rises. Hold step high and low for longer than
-one clock period each.
+from 3 back to 0. step passes through two synchroniser stages before its edge is detected. To
+step, hold step low at a rising edge of clk, raise it and give three rising edges. sel advances
+on the third. step is low from reset, so the first step after entry needs no low edge. The clock
+may stop low between steps.
 
 Verification
 ------------
@@ -87,8 +90,10 @@ the top and bottom edges. ``signoff sim signoff/trema.toml flow --corner tt`` re
 slack at the slow corner and the hold slack at the fast corner from 6_final.odb with its SDC and
 SPEF, and the routing violations from the router's log and report.
 
-``make build/tmctl.spice`` writes the synthesised netlist that the flow places as a subcircuit
-of kit cells for the IP level, with the ports vdd, vss, clk, rst_n, key, step, test_en, sel0
-and sel1 in that order. In a short deck of its own outside CI (reset, the key, test_en rising,
-20 clocks), ngspice ran it with the kit's sg13g2_stdcell.spice at about 15 s of CPU time a clock.
-The tester's procedure (doc/datasheet.rst) runs it with the whole macro.
+``make build/tmctl.spice`` writes the routed netlist (6_final.v) as a subcircuit of kit cells for
+the IP level, with the ports vdd, vss, clk, rst_n, key, step, test_en, sel0 and sel1 in that
+order. Fill, decap and tap cells are left out, and every other cell is kept: 127 cells, with the
+clock-tree buffers and the 42 delay cells of the hold repair. ``tools/tmctl_spice.tcl`` fails
+unless the count equals the functional cells that 6_final.def places and every cell has a
+subcircuit in the kit's sg13g2_stdcell.spice. The tester's procedure (doc/datasheet.rst) runs it
+with the whole macro, and the CPU time of that run is given there.

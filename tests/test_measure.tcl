@@ -552,73 +552,128 @@ expect "testinputs reads like testpath" testinputs testinputs_pair {
 expect_error "testinputs, no file" testinputs testpath_pair
 
 # Tester procedure
-proc write_tester {case offsets {sequence {0 1 2 3}} {leave ""} {slow_slot -1} {dead_slot -1} \
-        {stop 100e-6} {first {}}} {
-    set inputs {0.60 0.65 0.6512 0.52}
+# Supply up at 10 us, test mode from 20 us, trim written at 35 us, sel stepped at 40, 60, 80 and
+# 100 us, reads from 30, 55, 75, 95 and 115 us for 4 us each, exit at 121 us.
+proc write_tester {case untrimmed offsets {options {}}} {
+    set settings [dict merge {
+        sequence {0 1 2 3 0} marks {1 2 3 4 5} leave 121e-6 slow_read -1 dead_read -1
+        stop 125e-6 first {} before 8 written "" no_exit 0
+    } $options]
+    dict with settings {}
+    set nodes [list $untrimmed 0.574 0.57402 0.519]
+    if {$written eq ""} {
+        set reading [expr {($untrimmed + [lindex $offsets 0]) * 1e3}]
+        set written [expr {min(15, max(0,
+            round(8 + (600.0 - $reading) / (0.00494 * $reading))))}]
+    }
+    set trimmed [expr {$untrimmed * (1 + 0.00494 * ($written - 8))}]
+    set reads {30e-6 55e-6 75e-6 95e-6 115e-6}
+    set changes {20e-6 40e-6 60e-6 80e-6 100e-6}
     set rows {}
     foreach t [uniform 0 $stop 0.05e-6] {
-        set done [expr {$t >= 99e-6 ? 1.0 : 0.0}]
         set supply [expr {$t < 10e-6 ? 1.2 * $t / 10e-6 : 1.2}]
-        set entered [expr {$t >= 20e-6 && ($leave eq "" || $t < $leave)}]
+        set done [expr {$t >= 123e-6 ? 1.0 : 0.0}]
+        set entered [expr {$t >= 20e-6 && ($no_exit || $t < $leave)}]
         set en [expr {$entered ? $supply : 0.0}]
-        set slot [expr {$t < 20e-6 ? -1 : min(int(($t - 20e-6) / 20e-6 + 1e-9), 3)}]
-        set k [expr {$slot < 0 ? 0 : [lindex $sequence $slot]}]
-        set s0 [expr {$k & 1 ? $supply : 0.0}]
-        set s1 [expr {$k & 2 ? $supply : 0.0}]
+        set code [expr {$t < 35e-6 ? $before : $written}]
+        set vref [expr {$t < 35e-6 ? $untrimmed : $trimmed}]
+        set inputs [lreplace $nodes 0 0 $vref]
+
+        # Find the stretch of the procedure and its read
+        set slot -1
+        foreach change $changes {
+            if {$t >= $change} {
+                incr slot
+            }
+        }
+        set read 0
+        foreach from $reads mark $marks {
+            if {$t >= $from && $t <= $from + 4e-6} {
+                set read $mark
+            }
+        }
+        set k [expr {$slot < 0 || !$entered ? 0 : [lindex $sequence $slot]}]
         set pad 0.0
         set kick 0.0
-        if {$slot >= 0} {
-            set start [expr {20e-6 * ($slot + 1)}]
-            set tau [expr {$slot == $slow_slot ? 20e-6 : 0.5e-6}]
-            set pad [expr {[lindex $inputs $k] + [lindex $offsets $k]
+        if {$slot >= 0 && $entered} {
+            set start [lindex $changes $slot]
+            set tau [expr {$slot == $slow_read ? 20e-6 : 0.5e-6}]
+            set pad [expr {[lindex $inputs $k] + [lindex $offsets $slot]
                 + 0.05 * exp(-($t - $start) / $tau)}]
-            set kick [expr {$slot == $dead_slot && $t - $start > 18e-6 ? 0.9 : 0.0}]
+            set kick [expr {$slot == $dead_read && $t - $start > 17e-6 ? 0.9 : 0.0}]
         }
+        set s0 [expr {$k & 1 ? $supply : 0.0}]
+        set s1 [expr {$k & 2 ? $supply : 0.0}]
+        set pins [lmap weight {1 2 4 8} {expr {$code & $weight ? $supply : 0.0}}]
+
         # The simulator's first row can hold tiny values of either sign for en and the supply
         if {$t == 0 && $first ne ""} {
             lassign $first en supply
         }
-        lappend rows [list $t $pad {*}$inputs $en $s0 $s1 $supply $done 0.65 0.6512 $kick]
+        lappend rows [list $t $pad {*}$inputs $en $s0 $s1 $supply $done 0.574 0.57402 $kick \
+            $read {*}$pins]
     }
-    write_table $case tester {time pad in0 in1 in2 in3 en s0 s1 supply done va vb kick} $rows
+    write_table $case tester \
+        {time pad in0 in1 in2 in3 en s0 s1 supply done va vb kick read t0 t1 t2 t3} $rows
 }
-write_tester tester_first {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3}
-write_tester tester_last {0.2e-3 0.1e-3 -0.3e-3 -2.5e-3}
-write_tester tester_never {0 0 0 0} {0 1 2 3} 0
-write_tester tester_leaves {0 0 0 0} {0 1 2 3} 70e-6
-write_tester tester_skip {0 0 0 0} {0 2 3 0}
-write_tester tester_slow {0 0 0 0} {0 1 2 3} "" 2
-write_tester tester_kick {0 0 0 0} {0 1 2 3} "" -1 1
-write_tester tester_cut {0 0 0 0} {0 1 2 3} "" -1 -1 95e-6
-write_tester tester_tiny_low {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3} {0 1 2 3} "" -1 -1 100e-6 \
-    {2.5e-46 -6.7e-55}
-write_tester tester_tiny_high {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3} {0 1 2 3} "" -1 -1 100e-6 \
-    {-2.5e-46 6.7e-55}
-write_tester tester_tiny_above {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3} {0 1 2 3} "" -1 -1 100e-6 \
-    {2.5e-46 6.7e-55}
+write_tester tester_low 0.591 {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3 0.2e-3}
+write_tester tester_high 0.606 {0.2e-3 0.1e-3 -0.3e-3 -0.4e-3 -2.5e-3}
+write_tester tester_clip 0.5769 {0 0 0 0 0}
+write_tester tester_boundary 0.592680397 {0 0 0 0 0} {written 10}
+write_tester tester_wrong_code 0.591 {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3 0.2e-3} {written 10}
+write_tester tester_unprogrammed 0.5769 {0 0 0 0 0} {before 0}
+write_tester tester_never 0.6 {0 0 0 0 0} {leave 0}
+write_tester tester_leaves 0.6 {0 0 0 0 0} {leave 70e-6}
+write_tester tester_stays 0.6 {0 0 0 0 0} {no_exit 1}
+write_tester tester_skip 0.6 {0 0 0 0 0} {sequence {0 2 3 0 1}}
+write_tester tester_unmarked 0.6 {0 0 0 0 0} {marks {1 2 3 0 5}}
+write_tester tester_slow 0.6 {0 0 0 0 0} {slow_read 2}
+write_tester tester_kick 0.6 {0 0 0 0 0} {dead_read 1}
+write_tester tester_cut 0.6 {0 0 0 0 0} {stop 118e-6}
+foreach {case first} {low {2.5e-46 -6.7e-55} high {-2.5e-46 6.7e-55} above {2.5e-46 6.7e-55}} {
+    write_tester tester_tiny_$case 0.591 {0.3e-3 -1.2e-3 0.4e-3 -0.7e-3 0.2e-3} [list first $first]
+}
 
 puts "bench tester"
-expect "tester worst second" tester tester_first {
-    entered 1 0 error_in0_mv 0.3 0.001 error_in1_mv 1.2 0.001 error_in2_mv 0.4 0.001
-    error_in3_mv 0.7 0.001 error_mv 1.2 0.001
+set tester_low {
+    entered 1 0 vref_untrimmed_mv 591.3 0.001 code 11 0 vref_trimmed_mv 599.95862 0.001
+    trim_error_mv 0.04138 0.001 va_mv 572.8 0.001 vb_mv 574.42 0.001 vq2_mv 518.3 0.001
+    error_vref_mv 0.3 0.001 error_va_mv 1.2 0.001 error_vb_mv 0.4 0.001 error_vq2_mv 0.7 0.001
+    error_trimmed_mv 0.2 0.001 error_mv 1.2 0.001
 }
-expect "tester worst last" tester tester_last {
-    entered 1 0 error_in0_mv 0.2 0.001 error_in1_mv 0.1 0.001 error_in2_mv 0.3 0.001
-    error_in3_mv 2.5 0.001 error_mv 2.5 0.001
+expect "tester low part, code 11, worst second" tester tester_low $tester_low
+expect "tester high part, code 6, worst last" tester tester_high {
+    entered 1 0 vref_untrimmed_mv 606.2 0.001 code 6 0 vref_trimmed_mv 597.51272 0.001
+    trim_error_mv 2.48728 0.001 va_mv 574.1 0.001 vb_mv 573.72 0.001 vq2_mv 518.6 0.001
+    error_vref_mv 0.2 0.001 error_va_mv 0.1 0.001 error_vb_mv 0.3 0.001 error_vq2_mv 0.4 0.001
+    error_trimmed_mv 2.5 0.001 error_mv 2.5 0.001
 }
+expect "tester code limited to 15" tester tester_clip {
+    entered 1 0 vref_untrimmed_mv 576.9 0.001 code 15 0 vref_trimmed_mv 596.849202 0.001
+    trim_error_mv 3.150798 0.001 va_mv 574 0.001 vb_mv 574.02 0.001 vq2_mv 519 0.001
+    error_vref_mv 0 0.001 error_va_mv 0 0.001 error_vb_mv 0 0.001 error_vq2_mv 0 0.001
+    error_trimmed_mv 0 0.001 error_mv 0 0.001
+}
+expect "tester code 10 at the boundary of 10 and 11" tester tester_boundary {
+    entered 1 0 vref_untrimmed_mv 592.680397 0.001 code 10 0 vref_trimmed_mv 598.536079 0.001
+    trim_error_mv 1.463921 0.001 va_mv 574 0.001 vb_mv 574.02 0.001 vq2_mv 519 0.001
+    error_vref_mv 0 0.001 error_va_mv 0 0.001 error_vb_mv 0 0.001 error_vq2_mv 0 0.001
+    error_trimmed_mv 0 0.001 error_mv 0 0.001
+}
+expect_error "tester writes code 10 where the formula gives 11" tester tester_wrong_code
+expect_error "tester reads VREF with trim at 0000" tester tester_unprogrammed
 expect "tester never enters" tester tester_never {entered 0 0}
-expect "tester leaves test mode" tester tester_leaves {entered 0 0}
+expect "tester leaves test mode before the last read" tester tester_leaves {entered 0 0}
+expect_error "tester never leaves test mode" tester tester_stays
 expect_error "tester select lines skip input 1" tester tester_skip
-expect_idle "tester pad still settling on input 2" tester tester_slow
-expect_idle "tester kick while input 1 is read" tester tester_kick
-expect_error "tester run cut short at 95 us" tester tester_cut
-foreach case {tester_tiny_low tester_tiny_high tester_tiny_above} {
-    expect "$case: first row before the supply" tester $case {
-        entered 1 0 error_in0_mv 0.3 0.001 error_in1_mv 1.2 0.001 error_in2_mv 0.4 0.001
-        error_in3_mv 0.7 0.001 error_mv 1.2 0.001
-    }
+expect_error "tester fourth read unmarked" tester tester_unmarked
+expect_idle "tester pad still settling in the read of vb" tester tester_slow
+expect_idle "tester kick in the read of va" tester tester_kick
+expect_error "tester run cut short at 118 us" tester tester_cut
+foreach case {low high above} {
+    expect "tester first row tiny, supply $case" tester tester_tiny_$case $tester_low
 }
-write_broken tester tester_first
+write_broken tester tester_low
 expect_broken tester
 
 # Test mode

@@ -1,14 +1,16 @@
-# Test-mode controller as a subcircuit of kit cells
+# Routed test-mode controller as a subcircuit of kit cells
 #
-# Run as: yosys -c tools/tmctl_spice.tcl, with TMCTL_NETLIST (the flow's synthesised netlist),
-# TMCTL_SPICE (the subcircuit to write) and STDCELL_SPICE (the kit's cell netlist) set.
+# Run as: yosys -c tools/tmctl_spice.tcl, with TMCTL_NETLIST (the flow's routed 6_final.v),
+# TMCTL_DEF (its 6_final.def), TMCTL_SPICE (the subcircuit to write) and STDCELL_SPICE (the kit's
+# cell netlist) set.
 
-foreach name {TMCTL_NETLIST TMCTL_SPICE STDCELL_SPICE} {
+foreach name {TMCTL_NETLIST TMCTL_DEF TMCTL_SPICE STDCELL_SPICE} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set"
     }
 }
 set netlist $::env(TMCTL_NETLIST)
+set placement $::env(TMCTL_DEF)
 set output $::env(TMCTL_SPICE)
 set library $::env(STDCELL_SPICE)
 set work [file rootname $output]_yosys
@@ -25,6 +27,52 @@ foreach line [split [read $channel] \n] {
 close $channel
 if {[dict size $cells] == 0} {
     error "no subcircuit in $library"
+}
+
+# Physical-only cells carry no function and are left out; antenna diodes stay
+proc physical_only {cell} {
+    regexp -nocase {^sg13g2_(fill|decap|tap)} $cell
+}
+
+# Count the functional cells that the router placed
+set channel [open $placement r]
+set placed 0
+set in_components 0
+foreach line [split [read $channel] \n] {
+    if {[regexp {^COMPONENTS\s} $line]} {
+        set in_components 1
+    } elseif {[regexp {^END COMPONENTS} $line]} {
+        set in_components 0
+    } elseif {$in_components && [regexp {^\s*-\s+\S+\s+(\S+)} $line -> cell]} {
+        if {![physical_only $cell]} {
+            incr placed
+        }
+    }
+}
+close $channel
+if {$placed == 0} {
+    error "no functional cell in the COMPONENTS of $placement"
+}
+
+# Check every cell of the routed netlist against the kit
+set channel [open $netlist r]
+set kept 0
+set dropped 0
+foreach line [split [read $channel] \n] {
+    if {![regexp {^\s*(sg13g2_\S+)\s+\S} $line -> cell]} {
+        continue
+    }
+    if {[physical_only $cell]} {
+        incr dropped
+    } elseif {![dict exists $cells $cell]} {
+        error "$cell in $netlist has no subcircuit in $library"
+    } else {
+        incr kept
+    }
+}
+close $channel
+if {$kept != $placed} {
+    error "$netlist holds $kept functional cells, $placement places $placed"
 }
 
 # Write blackbox stubs in that order, supplies included
@@ -64,6 +112,7 @@ yosys read_verilog $netlist
 yosys rename tmctl tmctl_core
 yosys read_verilog $wrapper
 yosys hierarchy -check -top tmctl
+yosys delete t:sg13g2_fill* t:sg13g2_decap* t:sg13g2_tap*
 yosys flatten -noscopeinfo
 yosys opt_clean -purge
 yosys hierarchy -top tmctl
@@ -82,8 +131,8 @@ foreach line [split [read $channel] \n] {
     }
 }
 close $channel
-if {[llength $instances] == 0} {
-    error "no cell in tmctl"
+if {[llength $instances] != $kept} {
+    error "tmctl holds [llength $instances] cells after flattening, $netlist $kept"
 }
 foreach instance $instances {
     yosys connect -port $instance VDD vdd
@@ -96,4 +145,4 @@ yosys setattr -mod -unset top tmctl
 
 yosys check -assert
 yosys write_spice -big_endian -neg vss -pos vdd $output
-puts "wrote $output with [llength $instances] cells"
+puts "wrote $output with [llength $instances] cells of $netlist, $dropped physical-only cells left out"

@@ -545,3 +545,21 @@ the macro's) it also cut off the run at tt, 105 C, whose row the pending key the
 alone (`signoff sim signoff/trema.toml testinputs --corner tt --at temp=105 -j 1`) met the row
 with 0.081 mV in 4 min 38 s, and the other healthy runs took 145 to 181 s in the CI run, so the
 limit is now 15 minutes. In the clean CI run at 0bbb3b2 the run at tt, 105 C took 465 s.
+
+Tester's procedure that no test program could follow
+----------------------------------------------------
+
+The datasheet's procedure read VREF without first setting trim3..0, so an unprogrammed part
+(0000) read 576.9 mV at tt, the formula gave 16, limited to 15, and the part ended at 621.4 mV,
+outside 582 to 618 mV. Nothing read VREF again after the write. The key had to change 25 ns
+after a falling edge, which a 50 MHz clock cannot give, the 50 us power-up wait covered only a
+10 us ramp, and the step rule of the datasheet differed from that of doc/tmctl.rst. The bench
+ran a fixed code of 1000 on the controller's netlist before placement (70 cells), without the
+hold repair and the clock tree of the routed netlist (127 cells).
+
+Fix: the procedure sets trim3..0 to 1000 before power-up, counts every wait from an edge that
+the tester drives, gives a set-up of 10 ns and a hold of 4 ns for clock periods of 20 ns to
+1 us, writes the code computed from the first reading and verifies it at the end. The bench runs
+it on the routed netlist, with the code formed in the deck from the tester's own average of the
+pad and driven through the trim pins' buffers, and the measurement recomputes the code from the
+first reading and holds the verify reading to 2 mV of 600 mV (row tester_trim).

@@ -8,7 +8,7 @@ if {[llength $argv] != 2} {
 }
 lassign $argv rtl_path pattern_path
 
-# Procedure timing, in ns, as the datasheet gives it
+# Procedure timing in ns, within the datasheet's limits
 set ramp 10000
 set reset_wait 30000
 set clock_period 200
@@ -45,7 +45,8 @@ proc clock_pulse {time} {
     lappend events [list $time clk 1] [list [expr {$time + $half}] clk 0]
 }
 
-# Give clocks with data changed data_delay after each rising edge; returns the last rising edge
+# Give count clocks from start, each with its data changed data_delay after the rising edge
+# before it, and return the last rising edge
 proc clock_data {start changes count} {
     global events clock_period data_delay
     set rise $start

@@ -290,7 +290,8 @@ Node and verify reads           average over 15 to 19 us        rising edge of c
 ==============================  ==============================  ====================================
 
 Set-up and hold apply to every rising edge of clk, so key and step change only between 4 ns
-after one rising edge and 10 ns before the next. The clock may stop low between the key and
+after one rising edge and 10 ns before the next. rst_n is released while clk is stopped low, at
+least 10 ns before the first rising edge. The clock may stop low between the key and
 the steps and between the steps, because tmctl only samples.
 
 Procedure
@@ -314,8 +315,8 @@ Procedure
    raise it and give three rising edges. sel advances on the third. step is low from reset, so
    the first step needs no low edge.
 #. Step once more, back to VREF (sel 0), and average the pad from 15 to 19 us after the edge on
-   which sel returns to 0. This verify reading must lie within 2 mV of 600 mV, which is half a
-   code plus 0.5 mV.
+   which sel returns to 0. This verify reading must lie within 2 mV of 600 mV, about half a code
+   (1.5 mV) plus 0.5 mV.
 #. Pull rst_n low after the verify read. test_en and sel clear at once, and the pad becomes
    high impedance. Leave test mode only with sel at 0, because with another input selected the
    mux shares the buffer input's charge with vref as the buffer turns off.
@@ -361,16 +362,16 @@ Verification
 ~~~~~~~~~~~~
 
 The tester's procedure bench (``benches/tester.sp``, signoff/trema_ip.toml) runs the procedure
-above on the whole IP at transistor level at each corner's supply, with trema_core extracted,
-the other analog blocks as schematics, and tmctl as the routed netlist of kit cells
+above on the whole IP at transistor level at each corner's supply and temperature, with trema_core
+extracted, the other analog blocks as schematics, and tmctl as the routed netlist of kit cells
 (build/tmctl.spice, written from the flow's 6_final.v). Every tester channel, the trim pins
-included, drives its pin through 1 kohm and a kit buffer with 1 ns edges
-(tools/tester_pattern.tcl writes the pattern). The supply ramps in 10 us, rst_n is released at
-40 us, and clk runs at 5 MHz, with key and step changed 125 ns after a rising edge (75 ns of
-set-up). The entry edge is at 44.3 us, the reads start at 74.3, 94.7, 114.8, 134.9 and 155.0 us,
-the code is written at 78.8 us, and rst_n falls at 159.5 us. The tester's own arithmetic is
-behavioural in the deck: it averages the pad over the first read and forms each trim bit from
-that average, switched onto the pin's level with a 1 ns ramp at the write.
+included, drives its pin through 1 kohm and a kit buffer with 1 ns edges (tools/tester_pattern.tcl
+writes the pattern). The supply ramps in 10 us, rst_n is released at 40 us, and clk runs at 5 MHz,
+with key and step changed 125 ns after a rising edge (75 ns of set-up). The entry edge is at 44.3
+us, the reads start at 74.3, 94.7, 114.8, 134.9 and 155.0 us, the code is written at 78.8 us, and
+rst_n falls at 159.5 us. The tester's own arithmetic is behavioural in the deck: it averages the
+pad over the first read and forms each trim bit from that average, switched onto the pin's level
+with a 1 ns ramp at the write.
 
 The measurement (``benches/measure.tcl``) requires trim3..0 at 1000 until the end of the first
 read, sel at the procedure's input and the core in its working state in every read, and the pad
@@ -382,17 +383,21 @@ most 5 mV) and tester_trim (the verify reading against 600 mV, at most 2 mV).
 =======================================  ==========  ==========  ==========
 Figure                                   tt          slow        fast
 =======================================  ==========  ==========  ==========
-Untrimmed reading V8 (mV)
-Code written
-Verify reading (mV)
-Pad against the node, worst read (mV)
-CPU time of the run (min)
+Untrimmed reading V8 (mV)                600.52      603.33      598.94
+Code written                             1000        0111        1000
+Verify reading (mV)                      600.52      600.36      598.94
+Verify reading against 600 mV (mV)       0.52        0.36        1.06
+Pad against the node, worst read (mV)    0.058       0.240       0.088
+CPU time of the run (min)                18.8        19.2        19.4
 =======================================  ==========  ==========  ==========
 
-These figures come from ``signoff sim signoff/trema_ip.toml tester --corner C -j 1``, one run
-at each corner, and are marked "extracted core, tmctl routed". The bench does not run the
-20 ns clock or the 1 us and 1 ms ramps. Those rest on the flow's timing and on the start-up runs
-of the crossings (doc/crossings.rst).
+These figures come from ``signoff sim signoff/trema_ip.toml tester --corner C -j 1``, one run at
+each corner (slow and fast side by side), at the commit "Run the tester's procedure as written
+on the routed controller ...". They are marked "extracted core, tmctl routed". In CI the same
+bench gives the rows tester_entry, tester_pad and tester_trim of
+``signoff run signoff/trema_ip.toml``. The bench does not run the 20 ns clock or the 1 us and
+1 ms ramps. Those rest on the flow's timing and on the start-up runs of the crossings
+(doc/crossings.rst).
 
 Integration
 -----------

@@ -28,11 +28,13 @@ The key is 0x35CB (parameter KEY). Send it most significant bit first, one bit a
 
     0 0 1 1  0 1 0 1  1 1 0 0  1 0 1 1
 
-key, step and the release of rst_n must be set up at least 10 ns before a rising edge of clk
-and held at least 4 ns after it, at every clock period from 20 ns to 1 us. The flow times the
-inputs as changing 4 ns after the rising edge at a 20 ns period, and its setup slack of 14.89 ns
-at slow leaves room for a change up to 10 ns after the edge. The last 16 samples are compared with the key as a whole, so the key is found after any idle run on key,
-at either level. test_en rises on the clock after the key's last bit is sampled.
+The inputs key and step and the release of rst_n must be set up at least 10 ns before a rising edge
+of clk and held at least 4 ns after it, at every clock period from 20 ns to 1 us. The flow times
+the inputs as changing 4 ns after the rising edge at a 20 ns period, and its setup slack of 14.89
+ns at slow leaves room for a change up to 10 ns after the edge.
+
+The last 16 samples are compared with the key as a whole, so the key is found after any idle run on
+key, at either level. test_en rises on the clock after the key's last bit is sampled.
 
 The key is not compared until 16 samples have been taken after reset. Because reset clears the
 window to zeros and the key begins with two zeros, an earlier compare could complete the key

@@ -575,6 +575,7 @@ not reached 20 us of simulated time after 5 minutes, so the fault's run would ha
 to signoff's time limit. Each level is now its own operating point from the circuit's start-up
 (optran), as in the drift bench and the model bench before, which ran with that fault at every
 corner.
+
 Tester's procedure that no test program could follow
 ----------------------------------------------------
 

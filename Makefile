@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 GDS := build/gds/trema_core.gds
 
 .PHONY: all schematics netlists layout flow logic rules plots run test unit signoff clean breakdown crossings \
-	model-params compare standin
+	model-params compare standin ramps vrefload windows
 .DELETE_ON_ERROR:
 
 all: netlists layout flow build/tmctl.spice build/tester_pattern.inc
@@ -105,6 +105,7 @@ unit: netlists
 	tclsh tests/test_logic.tcl
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_figure_limit.tcl
+	tclsh tests/test_windows.tcl
 
 # Fit the model at each corner and keep its parameter files beside it
 # The copy goes ahead when a row is missed, and stops when the bench wrote no file.
@@ -143,6 +144,8 @@ test: unit rules standin signoff
 
 # Sweeps outside sign-off; JOBS=3 on a shared machine
 JOBS ?= 8
+# The last three sweeps write under SWEEP_OUT, which may lie outside the clone
+SWEEP_OUT ?= build
 BREAKDOWN_GROUPS := all hbt pair load mirror resistors rest
 CROSSING_BENCHES := vref startup loop bufloop psrr testinputs ramp1us ramp1ms dip
 MM_OK_SEEDS := 1 2 3
@@ -170,6 +173,26 @@ breakdown: netlists
 crossings: netlists layout
 	-signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings/runs
 	tclsh tools/sweep_table.tcl crossings build/crossings/runs/spec build/crossings
+
+# The start-up cases of the crossings from supply ramps of 1 us and 1 ms, at tt, slow and fast
+ramps: netlists layout
+	-signoff sim sweeps/crossings.toml ramp1us ramp1ms -j $(JOBS) --out $(SWEEP_OUT)/ramps/runs
+	tclsh tools/sweep_table.tcl crossings $(SWEEP_OUT)/ramps/runs/spec $(SWEEP_OUT)/ramps
+
+# Start-up, core loop and test-mode rows with vref at its largest load of 5 pF
+vrefload: netlists layout
+	signoff sim sweeps/vrefload.toml heavy_startup heavy_loop heavy_testmode -j $(JOBS) --out $(SWEEP_OUT)/vrefload
+
+# The tester's node windows: 40 samples at 27 C, 1.2 V and nominal runs at -40, 27 and 105 C,
+# at tt, slow and fast
+# signoff's exit code is left out, because a sample outside 582 to 618 mV still belongs in the
+# spread; the table refuses a run that printed no figures.
+WINDOW_SAMPLES := 40
+
+windows: netlists layout
+	tclsh tests/test_windows.tcl
+	-signoff sim sweeps/windows.toml nodes --samples $(WINDOW_SAMPLES) -j $(JOBS) --out $(SWEEP_OUT)/windows/runs
+	tclsh tools/windows.tcl $(SWEEP_OUT)/windows/runs/spec $(WINDOW_SAMPLES) $(SWEEP_OUT)/windows/windows.rst
 
 # Compare every netlist with the last revision before the drawn schematics (not run in CI)
 COMPARE_BASE ?= 93017bc

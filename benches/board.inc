@@ -24,3 +24,10 @@ XBUF out in vdd vss sg13g2_buf_1
 XMCMP vss vref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMADC vss vref vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1
 .ends
+
+* largest allowed VREF load, 5.0 pF at typical: the two comparator gates and a larger MIM
+.subckt vref_heavy vref vss
+XCADC vref vss cap_cmim w=57u l=57u m=1
+XMCMP vss vref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMADC vss vref vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1
+.ends

@@ -473,6 +473,22 @@ proc measure_testoffset {path} {
     list offset_mv [expr {($pad - $vref) * 1e3}]
 }
 
+# Read the tester's nodes over the last 10 us, with the pad on VREF
+proc measure_nodes {path} {
+    set data [read_columns $path {time pad vref va vb vq2 kick}]
+    set time [dict get $data time]
+    check_rising $time time
+    set end [lindex $time end]
+    set from [expr {$end - 10e-6}]
+    require_working $time $data $from $end "in the last 10 us"
+    foreach name {pad vref va vb vq2} {
+        set $name [window_mean $time [dict get $data $name] $from $end]
+    }
+    list vref_mv [expr {$vref * 1e3}] pad_mv [expr {$pad * 1e3}] \
+        offset_mv [expr {($pad - $vref) * 1e3}] va_mv [expr {$va * 1e3}] \
+        split_mv [expr {($vb - $va) * 1e3}] ptat_mv [expr {($va - $vq2) * 1e3}]
+}
+
 proc measure_testload {path} {
     set data [read_columns $path {time vref bare dut_va dut_vb dut_kick bare_va bare_vb bare_kick}]
     set time [dict get $data time]
@@ -674,17 +690,21 @@ proc main {arguments} {
     switch -- $bench {
         vref     {measure_vref $path}
         drift    {measure_drift $path}
-        startup  {measure_startup $path}
+        startup  -
+        heavy_startup {measure_startup $path}
         current  {measure_current $path}
         psrr     {measure_psrr $path}
         lowv     {measure_lowv $path}
         loop     -
+        heavy_loop -
         bufloop  {measure_loop $path}
         testpath   -
         testinputs {measure_testpath $path}
         tester   {measure_tester $path}
-        testmode {measure_testmode $path}
+        testmode -
+        heavy_testmode {measure_testmode $path}
         testoffset {measure_testoffset $path}
+        nodes    {measure_nodes $path}
         testload {measure_testload $path}
         units    {measure_units $path}
         ramp1us  -

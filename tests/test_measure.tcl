@@ -697,6 +697,33 @@ expect_idle "testoffset kick in the window" testoffset testoffset_kick
 write_broken testoffset testoffset_low
 expect_broken testoffset
 
+# Tester's nodes
+# The pad sits 0.3 mV under VREF, vb 0.05 mV over va and vq2 55 mV under it, with the columns
+# shuffled; the 1 mV ripple has a 2 us period, so it averages out over the last 10 us.
+proc write_nodes {case {kick_from 1}} {
+    set rows {}
+    foreach t [uneven 0 60e-6 0.05e-6] {
+        set settle [expr {0.05 * exp(-$t / 2e-6) + 1e-3 * sin(2 * $::pi * $t / 2e-6)}]
+        set vref [expr {0.6012 + $settle}]
+        set va [expr {0.5741 + $settle}]
+        set kick [expr {$t >= $kick_from ? 0.9 : 0.0}]
+        lappend rows [list $t [expr {$va - 0.055}] $kick [expr {$vref - 0.3e-3}] \
+            [expr {$va + 0.05e-3}] $vref $va]
+    }
+    write_table $case nodes {time vq2 kick pad vb vref va} $rows
+}
+write_nodes nodes_settled
+write_nodes nodes_kick 55e-6
+
+puts "bench nodes"
+expect "nodes, pad 0.3 mV under VREF" nodes nodes_settled {
+    vref_mv 601.2 0.002 pad_mv 600.9 0.002 offset_mv -0.3 0.002
+    va_mv 574.1 0.002 split_mv 0.05 0.0005 ptat_mv 55.0 0.002
+}
+expect_idle "nodes, kick in the window" nodes nodes_kick
+write_broken nodes nodes_settled
+expect_broken nodes
+
 # Test path load
 proc write_testload {case shift {dead ""}} {
     set rows {}
@@ -886,6 +913,31 @@ expect_idle "dip, stays off after the dip" dip dip_stays_off
 expect_error "dip, vdd never dips" dip dip_none
 write_broken dip dip_recovers
 expect_broken dip
+
+# Benches with vref at 5 pF write under their own names and share the measurements
+proc copy_renamed {from to bench} {
+    set folder [file join $::cases $to]
+    file delete -force $folder
+    file mkdir $folder
+    foreach path [glob -directory [file join $::cases $from] *.txt] {
+        set name [string map [list $bench heavy_$bench] [file tail $path]]
+        file copy $path [file join $folder $name]
+    }
+}
+copy_renamed startup_rise heavy_startup_rise startup
+copy_renamed loop_two_pole heavy_loop_two_pole loop
+copy_renamed loop_dead heavy_loop_dead loop
+copy_renamed testmode_fall_slower heavy_testmode_fall_slower testmode
+
+puts "benches at 5 pF"
+expect "heavy_startup rise, tau 3 us" heavy_startup heavy_startup_rise \
+    [list settle_us [expr {3 * log(100)}] 0.005]
+expect "heavy_loop poles 100 Hz, 1 MHz" heavy_loop heavy_loop_two_pole \
+    {unity_khz 99.5085 0.1 pm_deg 84.3749 0.05 dc_gain_db 60.0 0.001}
+expect_idle "heavy_loop dead core" heavy_loop heavy_loop_dead
+expect "heavy_testmode fall recovers slower" heavy_testmode heavy_testmode_fall_slower \
+    [list excursion_mv 6.0 0.001 recovery_us [expr {2 * log(12)}] 0.003 shift_mv 0 1e-5]
+expect_error "heavy_startup reads no startup.txt" heavy_startup startup_rise
 
 # Check the command line
 puts "command line"

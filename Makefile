@@ -89,10 +89,24 @@ doc/trema_amp_schematic.png: cells/trema_amp.sch tools/schematic_png.tcl
 	tclsh tools/schematic_png.tcl $< $@ 2800 1300
 
 # Run the whole circuit at typical: VREF after a supply ramp, drift and supply current
+# signoff prints a run's figures only when it ends, so the drift sweep's own line for each
+# temperature is followed in its log while it runs.
+RUN_OUT ?= build/run
+
 run: netlists layout
-	signoff sim signoff/trema.toml vref --corner tt --samples 0
-	signoff sim signoff/trema.toml drift --corner tt
-	signoff sim signoff/trema.toml current --corner tt
+	@echo "make run: 1 of 3, VREF after a 10 us supply ramp at tt, under a minute"
+	signoff sim signoff/trema.toml vref --corner tt --samples 0 --out $(RUN_OUT)/vref
+	@echo "make run: 2 of 3, drift at tt, 11 temperatures from -40 to 105 C at 1.08 V, about 8 minutes"
+	@rm -rf $(RUN_OUT)/drift
+	@echo "signoff sim signoff/trema.toml drift --corner tt --out $(RUN_OUT)/drift"
+	@signoff sim signoff/trema.toml drift --corner tt --out $(RUN_OUT)/drift & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && ! ls $(RUN_OUT)/drift/spec/drift/*/run.log >/dev/null 2>&1; do \
+		sleep 1; \
+	done; \
+	tail -n +1 -F --pid=$$sim $(RUN_OUT)/drift/spec/drift/*/run.log 2>/dev/null | grep --line-buffered '^drift:'; \
+	wait $$sim
+	@echo "make run: 3 of 3, supply current at tt, under a minute"
+	signoff sim signoff/trema.toml current --corner tt --out $(RUN_OUT)/current
 
 unit: netlists
 	tclsh tests/test_measure.tcl
@@ -144,7 +158,7 @@ test: unit rules standin signoff
 
 # Sweeps outside sign-off; JOBS=3 on a shared machine
 JOBS ?= 8
-# The last three sweeps write under SWEEP_OUT, which may lie outside the clone
+# ramps, vrefload and windows write under SWEEP_OUT, which may lie outside the clone
 SWEEP_OUT ?= build
 BREAKDOWN_GROUPS := all hbt pair load mirror resistors rest
 CROSSING_BENCHES := vref startup loop bufloop psrr testinputs ramp1us ramp1ms dip
@@ -181,7 +195,7 @@ ramps: netlists layout
 
 # Start-up, core loop and test-mode rows with vref at its largest load of 5 pF
 vrefload: netlists layout
-	signoff sim sweeps/vrefload.toml heavy_startup heavy_loop heavy_testmode -j $(JOBS) --out $(SWEEP_OUT)/vrefload
+	signoff sim sweeps/vrefload.toml loadcap heavy_startup heavy_loop heavy_testmode -j $(JOBS) --out $(SWEEP_OUT)/vrefload
 
 # The tester's node windows: 40 samples at 27 C, 1.2 V and nominal runs at -40, 27 and 105 C,
 # at tt, slow and fast

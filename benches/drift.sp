@@ -41,6 +41,7 @@ foreach celsius -40 -25 -10 5 20 35 50 65 80 95 105
   let vb = v(xdut.vb)
   let kick = v(xdut.xstartup.kick)
   wrdata drift.txt temp vref va vb kick
+  echo drift: point at $celsius C done
   * later points add rows under the first header
   unset wr_vecnames
   set appendwrite

@@ -9,8 +9,8 @@ contributes, so that you can see which part of the circuit to improve.
 
 The breakdown runs on the schematic (sweeps/breakdown.toml gives trema_core no layout), and its
 figures below predate the drawn core. With trema_core drawn and extracted, the sign-off's 40
-samples give 4.34 mV (README), with the resistors as chains of unit segments that each draw
-their own mismatch.
+samples give 4.07 mV on the drawn cells (README), with the resistors as chains of unit segments
+that each draw their own mismatch.
 
 Every device of the kit takes the instance parameter mm_ok, which is 1 by default. With mm_ok = 0
 the device takes its nominal values in a mismatch run. For each group, a copy of the netlists is
@@ -128,3 +128,105 @@ interact through the operating point.
 In the run above the groups add up to 94 % of the variance, or 4.05 mV against the full run's
 4.18 mV, well inside what 40-sample estimates allow. In the first run they added up to only 57 %,
 with several groups cut short.
+
+Tester's node windows
+=====================
+
+The tester reads VREF, VBE1 (va), vb and VBE2 (vq2) at the pad, with the trim code at 1000, at
+27 C and 1.2 V. The expected range of each reading is set by the mismatch of the devices as much
+as by the process, so the windows below come from 40 fixed-seed mismatch samples at each of the
+three corners' process, passives and HBT (tt, slow and fast), all at 27 C and 1.2 V, on the
+extracted core. Each reading also has a temperature coefficient, so that a tester at another
+temperature can shift its window.
+
+The bench
+---------
+
+The nodes bench (benches/nodes.sp) connects trema_analog through the pins and loads of board.inc
+as the vref bench does, ramps the supply in 10 us, enters test mode at 30 us with sel at 0 and runs
+to 60 us. Over the last 10 us it checks the working state and reads the pad, VREF, va, vb and vq2.
+The readings are formed as the tester sees them:
+
+================  ========================================================================
+Reading           Taken as
+================  ========================================================================
+VREF (sel 0)      The pad, through the buffer into 1 Mohm and 20 pF
+VBE1 (sel 1, va)  va plus the sample's own pad offset (pad against VREF in the same run)
+vb - va (sel 2)   vb - va at the nodes
+va - vq2 (sel 3)  va - vq2 at the nodes
+================  ========================================================================
+
+VBE1 is read through the same buffer as VREF, 26 mV lower, so it takes the offset that the
+sample shows at VREF. The two differences are each read as two pad readings through the same
+buffer, so the offset cancels in them. Note that this assumes that the buffer's offset does not
+change between its inputs. The testinputs bench, which reads each input through the pad, finds
+every input within 0.24 mV of the pad at the three corners (README), a bound on that change at
+nominal. The pad offset of the 40 samples at tt is 0.439 mV sigma, the figure of the sign-off's
+testoffset row (0.44 mV), because both decks hold the same devices and draw the same mismatch.
+
+The temperature coefficients come from nominal runs of the same bench at -40, 27 and 105 C at
+1.2 V, at each corner's process, passives and HBT. Each is the slope from 27 C to the other end,
+in uV/C, given as the range over the three corners.
+
+The windows are made by one rule: the mean plus and minus 4.5 sigma of the 40 samples at each
+corner, over the union of the three corners, rounded outward to 0.1 mV (VREF and VBE1) or
+0.01 mV (the differences). To read at another temperature T, shift the lower end by the
+coefficient of the side of 27 C on which T lies that gives the lower value, and the upper end by
+the one that gives the higher value. The spread of VBE1 and of va - vq2 comes mostly from the
+HBT area draw, which acts through VT, so at 105 C it is up to a quarter wider than at 27 C.
+
+Results
+-------
+
+The figures are from ``make windows JOBS=3`` (``signoff sim sweeps/windows.toml nodes --samples 40``
+and ``tools/windows.tcl``) on 2026-12-26 on the cells of commit "Add the tester's node windows
+(nodes bench, sweeps/windows.toml, tools/windows.tcl with its tests), the benches with vref at
+5 pF (sweeps/vrefload.toml) and the sweep targets windows, vrefload and ramps", with trema_core
+extracted from its layout and the other blocks as schematics. Its 129 runs took 25 min 19 s with
+three runs at once on a shared machine. One sample (fast, sample 7) crawled through its run for
+13 minutes and then gave figures in line with the others. Every sample started and passed the
+working-state check.
+
+================  ======  =========  ==========  ============
+Reading           Corner  Mean (mV)  Sigma (mV)  Nominal (mV)
+================  ======  =========  ==========  ============
+VREF (sel 0)      tt      602.227    3.969       600.523
+VREF (sel 0)      slow    605.543    3.991       603.823
+VREF (sel 0)      fast    599.978    3.939       598.293
+VBE1 (sel 1, va)  tt      574.140    0.846       573.696
+VBE1 (sel 1, va)  slow    579.454    0.845       579.006
+VBE1 (sel 1, va)  fast    570.919    0.846       570.478
+vb - va (sel 2)   tt      0.121      0.411       0.025
+vb - va (sel 2)   slow    0.170      0.417       0.072
+vb - va (sel 2)   fast    0.092      0.404       -0.002
+va - vq2 (sel 3)  tt      55.011     0.625       54.898
+va - vq2 (sel 3)  slow    54.970     0.624       54.858
+va - vq2 (sel 3)  fast    55.038     0.626       54.926
+================  ======  =========  ==========  ============
+
+================  ==========================  ======================  ======================
+Reading           Window at 27 C, 1.2 V (mV)  TC, -40 to 27 C (uV/C)  TC, 27 to 105 C (uV/C)
+================  ==========================  ======================  ======================
+VREF (sel 0)      582.2 to 623.6              -0.2 to 14.9            4.0 to 15.3
+VBE1 (sel 1, va)  567.1 to 583.3              -1618.2 to -1590.0      -1689.3 to -1660.2
+vb - va (sel 2)   -1.73 to 2.05               -0.9 to -0.7            -1.0 to -0.3
+va - vq2 (sel 3)  52.16 to 57.86              188.5 to 189.2          193.4 to 194.2
+================  ==========================  ======================  ======================
+
+The nominal column is the nominal run at 27 C. The means of the samples lie 0.1 to 1.7 mV above
+it at every corner, because the same 40 draws are used at each corner and their own mean is not
+zero. The spread is the same at the three corners within the error of a 40-sample estimate
+(about 11 %).
+
+The windows are wider than the ranges of the nominal corners alone. va at slow is 579.16 mV
+nominal (579.01 mV with the pad's offset), above a window of 570 to 579 mV taken from the
+corners, and the HBT area draw gives va - vq2 a sigma of 0.63 mV,
+so its window is 5.7 mV wide where the corners alone span 0.07 mV. vb - va is the loop's error,
+the input offset of the amplifier as seen at the HBT nodes, and spreads by about 0.41 mV sigma.
+The VREF window lies inside the range that the trim can bring back to 600 mV (code 0 from about
+623.1 mV, code 15 up to about 579.3 mV, at 0.494 % a code). Its upper end lies above 618 mV,
+the specification's limit for the untrimmed VREF at the nominal corners, which the mismatch
+samples do not have to meet one by one.
+
+What was not run: the readings through the pad at sel 1 to 3 in each sample, and mismatch
+samples at other temperatures or supplies.

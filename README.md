@@ -38,12 +38,30 @@ with the tester's procedure.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V core supply and ground, shared by the reference and tmctl |
 | vref | output | 600 mV reference. Load: MOS gates of 0.2 to 5 pF (the brown-out comparator's input at least), no DC current. The macro holds 2.5 pF on vref itself. A switched-capacitor ADC input needs its own buffer, because the node's source resistance is about 340 kohm |
-| trim3..trim0 | input | Static trim code, 1000 untrimmed, one code about 0.48 % of VREF |
+| trim3..trim0 | input | Static trim code, 1000 untrimmed. One code is 0.494 % of VREF (about 2.96 mV), the step that the model bench fits at tt |
 | clk | input | Test clock, sampled edges only in test entry and stepping |
 | rst_n | input | Asynchronous reset of tmctl, active low; the only way out of test mode |
 | key | input | Key bits, sampled on the rising edge of clk |
 | step | input | Advances the mux in test mode, sampled on the rising edge of clk |
 | pad | output | Buffered test node, high impedance outside test mode |
+
+The benches load vref with 2.09 pF at tt (vref_load in benches/board.inc), and the testmode
+bench with the two comparator gates alone (0.14 pF). `make vrefload` reruns the rows that a
+heavier load moves with vref at 5.03 pF at tt (vref_heavy, a 57 by 57 um MIM and the same gates),
+at tt, slow and fast on the extracted core. Its MIM follows the corner, so the load is 5.51 pF at
+slow and 4.54 pF at fast (the loadcap bench, small-signal capacitance at 0.6 V). Every row is met
+there:
+
+| Row, vref at 5 pF | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Settling after a 10 us ramp to 1.08 V | at most 50 us | 23.9 us | 33.2 us | 24.2 us |
+| Core loop phase margin | at least 45 deg | 58.4 deg | 62.5 deg | 57.1 deg |
+| VREF step on entering or leaving test mode | at most 6 mV | 0.93 mV | 0.85 mV | 1.02 mV |
+| VREF back within 0.5 mV after the step | at most 20 us | 2.0 us | 8.4 us | 2.1 us |
+| VREF settled in test mode against before entry | at most 0.5 mV | 0.001 mV | 0.062 mV | 0.008 mV |
+
+The heavier load slows the start-up at slow from 25.6 to 33.2 us and leaves the loop's phase
+margin as it is, because vref is a tap of R4 outside the loop.
 
 trema_analog has vdd, vss, vref and trim3..trim0 as above, and takes test_en and sel1, sel0
 (0 vref, 1 va = VBE1, 2 vb, 3 vq2 = VBE2) in place of the four test pins. Set sel to 0 before
@@ -51,21 +69,61 @@ test_en falls.
 
 ## Set-up
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice, xschem, Magic, KLayout, Tcl with tcllib,
-GNU make, Icarus Verilog, Yosys (with read_slang), the OpenROAD flow scripts under $FLOW_HOME,
-and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
-signed off. `make plots` also needs gnuplot and xvfb (Debian's packages).
+TREMA builds on Linux with the IHP SG13G2 kit under $PDK_ROOT, the OpenROAD flow scripts under
+$FLOW_HOME, a Python with KLayout's module in $PYTHON_EXE, and `signoff`, the project's sign-off
+tool, on the PATH. On Debian 13 the packaged tools are installed with
 
-| Command | What it does |
-|---|---|
-| `make run` | Builds the netlists and the core's layout, then runs the whole circuit at typical: VREF after a supply ramp, the drift sweep and the supply current |
-| `make test` | Builds every schematic, netlist, the core's GDS, tmctl through the stock flow and its netlist of kit cells, runs the unit tests and the core's own layout rule check, then `signoff run -v` (met items printed too) on every configuration in signoff/, and prints signoff/pending |
+```
+sudo apt-get install make tcl tcllib rsync ngspice xschem klayout iverilog verilator gnuplot-nox xvfb
+```
 
-Other targets: `make flow` (tmctl through the stock OpenROAD flow into build/flow), `make logic`
-(the controller bench and the reset test in Icarus), `make model-params` (the model's parameter
-files at the three corners, about 13 CPU minutes), `make plots` (the pictures in doc/ from the
-last sign-off run), `make compare` (the drawn schematics against the device lists they
-replaced), `make breakdown` and `make crossings` (doc/mismatch.rst, doc/crossings.rst).
+Magic, Yosys with read_slang built in, and OpenROAD are not packaged in Debian 13 in a usable
+version, so build them from their own sources. The figures in this README were made with
+ngspice 45 (Debian 13 has 44.2), xschem 3.4.7, Magic 8.3.629, KLayout 0.30.8, Yosys 0.69 and
+Icarus Verilog 12.0.
+
+With the tools in place, run the whole circuit at typical, then the tests and the sign-off:
+
+```
+make run
+make test
+```
+
+`make run` takes about 10 minutes on a built clone and prints a line as each of its three
+simulations starts, then one line a temperature of the drift sweep. `make test` takes over an
+hour on 8 cores (Run time below).
+
+Every `signoff sim` and `signoff run` prints each simulation's figures, then one line a row with
+its status, and `signoff run` ends with its verdict. Only a `signoff run` whose last line is
+SIGNOFF PASS is signed off. The configurations in signoff/ and sweeps/ are of kind models, and
+signoff calls every met row of such a configuration "met on the schematic", whatever the
+netlist. In these runs trema_core is simulated from its extraction (build/gds/trema_core.gds,
+extracted by Magic with wiring capacitance) and every other block from its schematic, so this
+README and the documents in doc/ mark the figures "extracted core". A run with `--schematic`, or
+a configuration whose trema_core has no layout key (sweeps/breakdown.toml), simulates the
+schematic alone and is marked "schematic".
+
+| Target | What it does | Tools | Results |
+|---|---|---|---|
+| `make all` | Netlists, the core's GDS, tmctl through the stock flow, tmctl's netlist of kit cells and the tester's pattern | xschem, Magic, KLayout's Python module, OpenROAD flow, Yosys, Tcl | build/*.spice, build/gds/, build/flow/, build/tmctl.spice, build/tester_pattern.inc |
+| `make run` | VREF after a supply ramp, the drift sweep and the supply current at tt | xschem, Magic, ngspice, signoff | build/run/vref, build/run/drift and build/run/current, each with spec/table.md, spec/values.csv and each run's deck, log and waveforms |
+| `make test` | `make unit`, `make rules`, `make standin`, then `signoff run -v` on every configuration in signoff/, and prints signoff/pending | all of the above, Icarus Verilog | build/signoff/NAME/report.json for each configuration, build/signoff_ip.log |
+| `make unit` | Unit tests of the measurement scripts, the model, the tools and the flow reader | Tcl with tcllib, KLayout, Icarus Verilog, xschem | printed; generated cases in build/test_* |
+| `make rules` | LU.b and the wide-line spacing on the drawn core (doc/layout_rules.rst) | KLayout | printed; build/gds/trema_core_rules.lyrdb |
+| `make standin` | testinputs at slow, 105 C on the schematic, held to 5 mV (signoff/pending) | ngspice, signoff | build/standin/ |
+| `make flow` | tmctl through the stock OpenROAD flow | Yosys, OpenROAD flow | build/flow/ (flow.log, results, reports) |
+| `make logic` | The controller bench and the reset test in Icarus | Icarus Verilog | build/logic/ |
+| `make model-params` | The model's parameter files at the three corners, about 13 CPU minutes | ngspice, signoff | model/trema_*.params, build/model/ |
+| `make plots` | The pictures in doc/ from the last sign-off run | gnuplot-nox, xvfb, xschem, KLayout's Python module | doc/*.png, build/plots/ |
+| `make compare` | The drawn schematics against the device lists they replaced | xschem, git | printed; build/compare/ |
+| `make breakdown` | Share of VREF sigma by device group, 40 samples at tt (doc/mismatch.rst) | ngspice, signoff | build/breakdown/breakdown.rst |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | ngspice, signoff | build/crossings/crossings.md |
+| `make ramps` | The start-up from supply ramps of 1 us and 1 ms at tt, slow and fast (doc/crossings.rst) | ngspice, signoff | build/ramps/crossings.md |
+| `make vrefload` | Start-up, core loop and test-mode rows with vref at 5 pF at tt, slow and fast | ngspice, signoff | build/vrefload/spec/ (table.md, values.csv) |
+| `make windows` | The tester's node windows from 40 samples at tt, slow and fast (doc/mismatch.rst) | ngspice, signoff | build/windows/windows.rst |
+
+The last five targets are sweeps outside CI. They run JOBS=8 ngspice runs at once, one thread
+each, so give them JOBS=3 on a shared machine.
 
 ## Design
 
@@ -100,18 +158,17 @@ controller's benches and flow, and signoff/trema_core.toml checks the core's DRC
 extraction and its VREF row. Both include the locked limits files beside them. Rows that are not
 met yet, and parts that are not built yet, are listed with their reasons in signoff/pending,
 which `make test` prints after the sign-off. The configurations in sweeps/ serve
-`make breakdown` and `make crossings` and are never run by CI.
+`make breakdown`, `make crossings`, `make ramps`, `make vrefload` and `make windows` and are
+never run by CI.
 
 ## Results
 
 Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "Give the
 tester's runs 45 minutes beside the macro's configuration and stalled testinputs runs 15; one
 printer of figures for both bench scripts". In `signoff run signoff/trema.toml` and
-`signoff run signoff/trema_ip.toml`, trema_core is extracted from its layout
-(build/gds/trema_core.gds, Magic, wiring capacitance included) and every other block is its
-schematic, so the figures are marked "extracted core". signoff's own table calls them "met on the
-schematic", because the configurations are of kind models; the netlist that it simulates for
-trema_core is the extraction. Corners: tt is 27 C, 1.2 V; slow is ss MOS, worst-case passives and
+`signoff run signoff/trema_ip.toml`, trema_core is extracted from its layout and every other
+block is its schematic, so the figures are marked "extracted core" (signoff's "met on the
+schematic", as described under Set-up). Corners: tt is 27 C, 1.2 V; slow is ss MOS, worst-case passives and
 HBT, -40 C, 1.08 V; fast is ff MOS, best-case passives and HBT, 105 C, 1.32 V. Rows marked "at
 1.08 V" run at 1.08 V at every corner. The untrimmed code 1000 is used throughout.
 
@@ -186,6 +243,16 @@ ss MOS, 105 C, 1.08 V with best-case passives and HBT: 39.86 dB against 40 dB at
 on the schematic), which stands in signoff/pending. `make breakdown` gives the share of VREF sigma
 of each device group on the schematic (doc/mismatch.rst). Neither is part of CI, and neither was
 run again on the drawn cells.
+
+Three sweeps outside CI were run on the drawn cells with trema_core extracted, at the commit "Add
+the tester's node windows (nodes bench, sweeps/windows.toml, tools/windows.tcl with its tests),
+the benches with vref at 5 pF (sweeps/vrefload.toml) and the sweep targets windows, vrefload and
+ramps". `make ramps` (doc/crossings.rst) settles within 1 % 16.31 to 17.73 us after a 1 us supply
+ramp and at the end of a 1 ms ramp (0 us) at tt, slow and fast, which backs the supply ramps of
+1 us to 1 ms. `make windows` (doc/mismatch.rst) gives the tester's node windows from 40 mismatch
+samples at each corner's process, passives and HBT at 27 C and 1.2 V, with their temperature
+coefficients. `make vrefload` runs the rows that a heavier vref load moves with vref at 5 pF, the
+largest allowed load (Ports of trema).
 
 ## Test path
 

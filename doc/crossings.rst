@@ -120,13 +120,11 @@ The core loop's phase margin is least at ff_cold_high (ff MOS, -40 C, 1.32 V), 4
 Supply ramps on the drawn cells
 -------------------------------
 
-``make ramps`` runs the two ramp cases of this configuration alone
-(``signoff sim sweeps/crossings.toml ramp1us ramp1ms``) at tt, slow and fast, and writes signoff's
-table to build/ramps/crossings.md. It was run with ``make ramps JOBS=2`` on 2026-12-26 on the
-drawn cells, at the commit "Add the tester's node windows (nodes bench, sweeps/windows.toml,
-tools/windows.tcl with its tests), the benches with vref at 5 pF (sweeps/vrefload.toml) and the
-sweep targets windows, vrefload and ramps", with trema_core extracted from its layout and the
-other blocks as schematics. It took 7 min 30 s, most of it in the three runs of the 1 ms ramp.
+``make ramps`` runs the two ramp cases of this configuration alone (``signoff sim
+sweeps/crossings.toml ramp1us ramp1ms``) at tt, slow and fast, and writes signoff's table to
+build/ramps/crossings.md. It was run with ``make ramps JOBS=2`` on 2026-12-26 on the drawn cells, at
+dd85299, with trema_core extracted from its layout and the other blocks as schematics. It took 7 min
+30 s, most of it in the three runs of the 1 ms ramp.
 
 ======  ======================  ======================
 Corner  After a 1 us ramp (us)  After a 1 ms ramp (us)
@@ -136,12 +134,11 @@ slow    17.73                   0
 fast    16.31                   0
 ======  ======================  ======================
 
-Settling is counted from the end of the ramp (vdd within 1 mV of its final value), and every
-case is within the 50 us limit with the circuit in its working state at the end. After the 1 ms
-ramp VREF is already within 1 % of its final value when the ramp ends. The figures repeat those
-of the run above, made before the cells were drawn as schematics. They back the
-supply ramps of 1 us to 1 ms in the operating conditions. The dip case and the other crossings
-were not run again on the drawn cells.
+Settling is counted from the end of the ramp (vdd within 1 mV of its final value), and every case is
+within the 50 us limit with the circuit in its working state at the end. After the 1 ms ramp VREF is
+already within 1 % of its final value when the ramp ends. The figures repeat those of the run above,
+made before the cells were drawn as schematics. They back the supply ramps of 1 us to 1 ms in the
+operating conditions. The dip case and the other crossings were not run again on the drawn cells.
 
 Earlier run on the schematic
 ----------------------------

@@ -161,8 +161,8 @@ sample shows at VREF. The two differences are each read as two pad readings thro
 buffer, so the offset cancels in them. Note that this assumes that the buffer's offset does not
 change between its inputs. The testinputs bench, which reads each input through the pad, finds
 every input within 0.24 mV of the pad at the three corners (README), a bound on that change at
-nominal. The pad offset of the 40 samples at tt is 0.439 mV sigma, the figure of the sign-off's
-testoffset row (0.44 mV), because both decks hold the same devices and draw the same mismatch.
+nominal. The pad offset of the 40 samples at tt is 0.439 mV sigma, as in the sign-off's
+testoffset row (0.44 mV), whose deck holds the same devices.
 
 The temperature coefficients come from nominal runs of the same bench at -40, 27 and 105 C at
 1.2 V, at each corner's process, passives and HBT. Each is the slope from 27 C to the other end,
@@ -179,13 +179,10 @@ Results
 -------
 
 The figures are from ``make windows JOBS=3`` (``signoff sim sweeps/windows.toml nodes --samples 40``
-and ``tools/windows.tcl``) on 2026-12-26 on the cells of commit "Add the tester's node windows
-(nodes bench, sweeps/windows.toml, tools/windows.tcl with its tests), the benches with vref at
-5 pF (sweeps/vrefload.toml) and the sweep targets windows, vrefload and ramps", with trema_core
-extracted from its layout and the other blocks as schematics. Its 129 runs took 25 min 19 s with
-three runs at once on a shared machine. One sample (fast, sample 7) crawled through its run for
-13 minutes and then gave figures in line with the others. Every sample started and passed the
-working-state check.
+and ``tools/windows.tcl``) on 2026-12-26 at dd85299, with trema_core extracted from its layout and
+the other blocks as schematics. Its 129 runs took 25 min 19 s with three runs at once on a shared
+machine. One sample (fast, sample 7) crawled through its run for 13 minutes and then gave figures in
+line with the others. Every sample started and passed the working-state check.
 
 ================  ======  =========  ==========  ============
 Reading           Corner  Mean (mV)  Sigma (mV)  Nominal (mV)

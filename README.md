@@ -45,12 +45,16 @@ with the tester's procedure.
 | step | input | Advances the mux in test mode, sampled on the rising edge of clk |
 | pad | output | Buffered test node, high impedance outside test mode |
 
+trema_analog has vdd, vss, vref and trim3..trim0 as above, and takes test_en and sel1, sel0
+(0 vref, 1 va = VBE1, 2 vb, 3 vq2 = VBE2) in place of the four test pins. Set sel to 0 before
+test_en falls.
+
 The benches load vref with 2.09 pF at tt (vref_load in benches/board.inc), and the testmode
 bench with the two comparator gates alone (0.14 pF). `make vrefload` reruns the rows that a
 heavier load moves with vref at 5.03 pF at tt (vref_heavy, a 57 by 57 um MIM and the same gates),
 at tt, slow and fast on the extracted core. Its MIM follows the corner, so the load is 5.51 pF at
-slow and 4.54 pF at fast (the loadcap bench, small-signal capacitance at 0.6 V). Every row is met
-there:
+slow and 4.54 pF at fast (the loadcap bench, small-signal capacitance at 0.6 V). In
+`make vrefload JOBS=3` at f984a31 (3 min 41 s) every row is met:
 
 | Row, vref at 5 pF | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -62,10 +66,6 @@ there:
 
 The heavier load slows the start-up at slow from 25.6 to 33.2 us and leaves the loop's phase
 margin as it is, because vref is a tap of R4 outside the loop.
-
-trema_analog has vdd, vss, vref and trim3..trim0 as above, and takes test_en and sel1, sel0
-(0 vref, 1 va = VBE1, 2 vb, 3 vq2 = VBE2) in place of the four test pins. Set sel to 0 before
-test_en falls.
 
 ## Set-up
 
@@ -89,8 +89,8 @@ make run
 make test
 ```
 
-`make run` takes about 10 minutes on a built clone and prints a line as each of its three
-simulations starts, then one line a temperature of the drift sweep. `make test` takes over an
+`make run` takes about 10 minutes on a built clone. It prints a line as each of its three
+simulations starts and one line a temperature of the drift sweep, so that you can follow it. `make test` takes over an
 hour on 8 cores (Run time below).
 
 Every `signoff sim` and `signoff run` prints each simulation's figures, then one line a row with
@@ -244,12 +244,10 @@ on the schematic), which stands in signoff/pending. `make breakdown` gives the s
 of each device group on the schematic (doc/mismatch.rst). Neither is part of CI, and neither was
 run again on the drawn cells.
 
-Three sweeps outside CI were run on the drawn cells with trema_core extracted, at the commit "Add
-the tester's node windows (nodes bench, sweeps/windows.toml, tools/windows.tcl with its tests),
-the benches with vref at 5 pF (sweeps/vrefload.toml) and the sweep targets windows, vrefload and
-ramps". `make ramps` (doc/crossings.rst) settles within 1 % 16.31 to 17.73 us after a 1 us supply
-ramp and at the end of a 1 ms ramp (0 us) at tt, slow and fast, which backs the supply ramps of
-1 us to 1 ms. `make windows` (doc/mismatch.rst) gives the tester's node windows from 40 mismatch
+Three sweeps outside CI were run on the drawn cells with trema_core extracted, at dd85299 (vrefload
+at f984a31). `make ramps` (doc/crossings.rst) settles within 1 % 16.31 to 17.73 us after a 1 us
+supply ramp and at the end of a 1 ms ramp (0 us) at tt, slow and fast, which backs the supply ramps
+of 1 us to 1 ms. `make windows` (doc/mismatch.rst) gives the tester's node windows from 40 mismatch
 samples at each corner's process, passives and HBT at 27 C and 1.2 V, with their temperature
 coefficients. `make vrefload` runs the rows that a heavier vref load moves with vref at 5 pF, the
 largest allowed load (Ports of trema).
@@ -290,5 +288,6 @@ the stalled testinputs run at slow, 105 C its 15 minute limit. The clean run at 
 the one at fast ran to the end beside the macro's runs. A second clean run, at the commit "Find
 the model bench's settling with the shared last_exit, and keep each point's outputs in one
 place", gave the same figures in 79 min 10 s (492 CPU minutes; spec group 3,453 s).
-`make run` took 12 min 20 s on a built clone in the previous release, most of it in the drift
-sweep at tt; it was not timed again after the change to 60 us.
+`make run` took 9 min 48 s on a built clone with the target of f984a31, beside other runs on a
+shared machine, 8 min 40 s of it in the drift sweep (VREF 600.58 mV, drift 4.85 ppm/C, supply
+current 8.05 uA, as in the CI run).

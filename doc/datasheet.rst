@@ -52,8 +52,8 @@ Condition                   Range
 Supply vdd                  1.08 to 1.32 V, ramp of 1 us to 1 ms
 Junction temperature        -40 to 105 C
 vref load                   MOS gates only, 0.2 to 5 pF, no DC current
-pad load (tester)           1 Mohm in parallel with up to 20 pF
-clk                         up to 50 MHz (the flow times tmctl at 20 ns)
+pad load (tester)           at least 1 Mohm in parallel with at most 20 pF
+clk                         period of 20 ns to 1 us (the flow times tmctl at 20 ns)
 trim3..0, key, step, rst_n  CMOS levels of vdd
 ==========================  =================================================================
 
@@ -217,10 +217,17 @@ least and greatest value over those corners or samples, not production limits.
      - deg
      - run S, extracted core
    * - Tester's procedure, pad against each node
-     - whole IP, tmctl as kit cells, three corners
+     - whole IP, tmctl routed (127 kit cells), three corners
      - 0.058
      -
      - 0.240
+     - mV
+     - run S, extracted core
+   * - Tester's procedure, trimmed VREF read at the pad against 600 mV
+     - whole IP, tmctl routed, code written by the procedure, three corners
+     - 0.36
+     -
+     - 1.06
      - mV
      - run S, extracted core
    * - tmctl setup slack
@@ -343,23 +350,26 @@ Procedure
 
 In the application the trim code is held on trim3..0 by the SoC, for example from its fuses.
 
-=================  ===  ======================================  =================  ================================
-Reading            sel  Window at 27 C, 1.2 V                   Slope at 27 C      Use
-=================  ===  ======================================  =================  ================================
-VREF, untrimmed    0    582 to 618 mV, 600.6 at tt              +0.006 to +0.009   Trim code, below
-                                                                mV/K
-VBE1 (va)          1    570 to 579 mV                           -1.62 to -1.65     Q1 junction, temperature check
-                                                                mV/K
-vb                 2    va + 0.01 to 0.06 mV, plus offset       0.00 mV/K          vb - va is the loop's error
-VBE2 (vq2)         3    54.8 to 55.0 mV below va                va - vq2 +0.19     va - vq2 is VT ln 8, the PTAT
-                                                                mV/K               voltage
-VREF, trimmed      0    600 mV within 2 mV                      as untrimmed       Verify
-=================  ===  ======================================  =================  ================================
+=================  ===  ==================================  ============================  ================================
+Reading            sel  Window at 27 C, 1.2 V, code 1000    Temperature coefficient       Use
+=================  ===  ==================================  ============================  ================================
+VREF, untrimmed    0    582.2 to 623.6 mV                   -0.2 to +15.3 uV/C            Trim code, below
+VBE1 (va)          1    567.1 to 583.3 mV                   -1618 to -1590 uV/C below     Q1 junction, temperature check
+                                                            27 C, -1689 to -1660 above
+vb                 2    va - 1.73 to va + 2.05 mV           about -1 uV/C                 vb - va is the loop's error
+VBE2 (vq2)         3    52.16 to 57.86 mV below va          +188.5 to +189.2 uV/C below   va - vq2 is VT ln 8, the PTAT
+                                                            27 C, +193.4 to +194.2 above  voltage
+VREF, trimmed      0    600 mV within 2 mV                  as untrimmed                  Verify
+=================  ===  ==================================  ============================  ================================
 
-The windows of the three core nodes are the model's values at 27 C at the three corners'
-process, passives and HBT, fitted from the extracted core, and the slopes are the linear
-temperature terms of the same fit (model/trema_*.params). Neither includes mismatch. To read
-at another temperature, shift each window by its slope times the difference from 27 C.
+Each window is the mean plus and minus 4.5 sigma of 40 mismatch samples at each of the tt, slow
+and fast process, passives and HBT, at 27 C and 1.2 V, over the union of the three, rounded
+outward (doc/mismatch.rst, "Tester's node windows"; ``make windows``, extracted core). The
+readings are as the tester sees them at the pad: VREF through the buffer, VBE1 with the pad's
+offset of the same sample, and the two differences, in which that offset cancels. To read at
+another temperature T, shift each end of a window by its coefficient times (T - 27 C), taking
+the coefficient of the side of 27 C on which T lies that widens the window. The nominal readings
+at tt are 600.5, 573.7, va + 0.03 and va - 54.90 mV.
 
 Choosing the trim code
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -367,7 +377,7 @@ Choosing the trim code
 VREF is taken from a tap of R4, and the taps carry no DC current, so VREF scales with the
 resistance below the chosen tap. One code is 0.494 % of VREF (about 2.96 mV), the step that the
 model bench fits to the 16 tap voltages of the extracted core at tt (0.493 % at slow, 0.495 % at
-fast, model/trema_*.params). By drawn length alone it would be 6.35 / 1319.6 um, 0.481 %. The
+fast, model/trema_*.svh). By drawn length alone it would be 6.35 / 1319.6 um, 0.481 %. The
 rest is the resistance of the contacts of each short segment. The range runs from -3.95 % (code
 0) to +3.46 % (code 15). From the untrimmed reading V8 in mV, choose
 
@@ -425,17 +435,26 @@ Integration
 vref
     Load vref with MOS gates only (0.2 to 5 pF in all). The macro holds 2.5 pF on vref itself.
     The node's source resistance is about 340 kohm, so a switched-capacitor ADC input needs its
-    own buffer, and any DC load shifts VREF.
+    own buffer, and any DC load shifts VREF. The rows that a heavier load moves were run with
+    vref at 5 pF (5.03 pF at tt, a MIM that follows the corner, ``make vrefload``, extracted
+    core): VREF settles within 1 % 23.9, 33.2 and 24.2 us after the start of a 10 us ramp to
+    1.08 V at tt, slow and fast, the core loop keeps 58.4, 62.5 and 57.1 deg of phase margin, and
+    after entering or leaving test mode VREF steps by at most 1.02 mV and is back within 0.5 mV
+    in at most 8.4 us.
 
 pad
     The pad is high impedance outside test mode and may be left unconnected in the application.
-    In test mode the buffer drives 1 Mohm in parallel with 20 pF.
+    In test mode the buffer drives at least 1 Mohm in parallel with at most 20 pF.
 
 Supply and start-up
     The start-up circuit needs no enable. VREF settles within 1 % by 50 us after the start of a
     10 us ramp to 1.08 V or 1.32 V at every corner. On the way it overshoots to about 0.95 V for
     a few microseconds (start-up plot above), so the brown-out comparator and the ADC should
-    ignore VREF until 50 us after the supply ramp begins.
+    ignore VREF until 50 us after the supply ramp begins. After a 1 us supply ramp VREF settles
+    within 1 % 16.3 to 17.7 us after vdd reaches its final value, and after a 1 ms ramp it is
+    already settled when the ramp ends, at tt, slow and fast (``make ramps``, extracted core).
+    Below the supply range VREF holds only down to the lowest working supply given under
+    `Below the supply range`_.
 
 Test pins
     In the application, tie key and step low and hold rst_n low or drive it from the chip's
@@ -461,6 +480,9 @@ minutes beside the macro's configuration ..." (``signoff run signoff/trema.toml`
 every other block is simulated from its schematic, so its figures are marked "extracted core".
 "model" marks a figure of the real-number model, whose parameters the same run fitted from the
 extracted core, and "routed" a figure of tmctl after the stock OpenROAD flow. The trim step and
-the node ranges of the tester's procedure come from the parameter files model/trema_*.params,
-written by ``make model-params`` from the same netlists. The plots are written by ``make plots``
+the lowest working supplies and the model's figures come from the model bench in the same run,
+and the include files model/trema_*.svh are written by ``make model-params`` from the same
+netlists. The node windows, the 5 pF load and the supply ramps come from ``make windows``,
+``make vrefload`` and ``make ramps`` on the drawn cells, with trema_core extracted, on
+2026-12-26 (doc/mismatch.rst, README, doc/crossings.rst). The plots are written by ``make plots``
 (``tools/plots.tcl`` and ``tools/layout_png.py``) from run S's own output.

@@ -60,8 +60,11 @@ Verification
 ``reset_unknowns``.
 
 The controller bench (benches/tmctl_tb.sv) drives tmctl into the real-number model of
-trema_analog with model/trema_tt.params. A reference model inside the bench predicts test_en and
-sel on every clock, and the pad is compared with the selected model node within 1 uV. The
+trema_analog with model/trema_tt.svh. A reference model inside the bench predicts test_en and
+sel on every clock, and the node that the model's buffer follows (``dut.selected``) is compared
+with the selected model node within 1 uV. The model's pad slews toward that node over
+microseconds, so the pad itself is not compared on each clock. The bench starts rst_n high and
+pulls it low at 1 ns, so that the controller resets on a falling edge (doc/model.rst). The
 checks are:
 
 ===========  ===================================================================================

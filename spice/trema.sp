@@ -4,7 +4,7 @@
 
 .subckt trema vdd vss vref trim0 trim1 trim2 trim3 clk rst_n key step pad
 
-* test-mode controller, kit standard cells from the synthesised RTL
+* test-mode controller, kit standard cells from the routed netlist
 xcontrol vdd vss clk rst_n key step test_en sel0 sel1 tmctl
 
 * reference and test path

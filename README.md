@@ -113,7 +113,7 @@ schematic alone and is marked "schematic".
 | `make standin` | testinputs at slow, 105 C on the schematic, held to 5 mV (signoff/pending) | ngspice, signoff | build/standin/ |
 | `make flow` | tmctl through the stock OpenROAD flow | Yosys, OpenROAD flow | build/flow/ (flow.log, results, reports) |
 | `make logic` | The controller bench and the reset test in Icarus | Icarus Verilog | build/logic/ |
-| `make model-params` | The model's parameter files at the three corners, about 13 CPU minutes | ngspice, signoff | model/trema_*.params, build/model/ |
+| `make model-params` | The model's include files at the three corners, about 20 CPU minutes a corner | ngspice, signoff, Icarus Verilog | model/trema_*.svh, build/model/ |
 | `make plots` | The pictures in doc/ from the last sign-off run | gnuplot-nox, xvfb, xschem, KLayout's Python module | doc/*.png, build/plots/ |
 | `make compare` | The drawn schematics against the device lists they replaced | xschem, git | printed; build/compare/ |
 | `make breakdown` | Share of VREF sigma by device group, 40 samples at tt (doc/mismatch.rst) | ngspice, signoff | build/breakdown/breakdown.rst |
@@ -134,7 +134,8 @@ the device. trema_trim and trema_mux are regular and are typed out by their own 
 cells/schematic_writer.tcl) beside their output. xschem netlists the schematics
 into build/. The two levels above them are hand-written SPICE in spice/: trema_analog.sp holds
 the macro, and trema.sp adds tmctl as the netlist of kit standard cells that Yosys writes from
-the flow's synthesis (build/tmctl.spice, `tools/tmctl_spice.tcl`). Benches are plain ngspice
+the flow's routed netlist, without its fill, tap and decap cells (build/tmctl.spice,
+`tools/tmctl_spice.tcl`). Benches are plain ngspice
 decks in benches/, with the board in board.inc and the macro's pins and loads in macro.inc, and
 `benches/measure.tcl` turns the waveforms that they write into figures, with the readers and
 window figures of `benches/figures.tcl`, which the model bench `benches/model.tcl` shares.
@@ -142,8 +143,8 @@ window figures of `benches/figures.tcl`, which the model bench `benches/model.tc
 tmctl is synthesisable SystemVerilog (rtl/tmctl.sv, doc/tmctl.rst), taken through the kit's stock
 OpenROAD flow by flow/config.mk at the slow and fast corners with a 5 % derate. The real-number
 model model/trema_analog.sv (doc/model.rst) stands in for the macro in the SoC's verification.
-Its parameters are fitted from the transistors at each corner, and model/trema_tt.params,
-trema_slow.params and trema_fast.params are written by `make model-params`.
+Its parameters are fitted from the transistors at each corner, and the include files
+model/trema_tt.svh, trema_slow.svh and trema_fast.svh are written by `make model-params`.
 
 trema_core, the matched core, is drawn by the Magic Tcl script layout/trema_core.tcl
 (doc/layout.rst): `make layout` writes build/gds/trema_core.gds, and `make rules` measures LU.b

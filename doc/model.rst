@@ -191,8 +191,9 @@ supply_fit_error                Root mean square of the supply fit's relative er
 The rows model_agreement (error_mv, at most 1.5 mV), model_levels (ends_error_mv, at most 1.5 mV,
 with the stretch row model_levels_goal at 0.5 mV), model_step (at most 1.5 mV), model_fall (at
 most 3 mV), model_fall_invalid (at most 0 points) and model_drift (at most 60 ppm/C) hold at every
-corner. No check point is a point of the fit. The fault startup_replica_copies enters the start-up
-replica ten times over, whose base current then tilts VREF, and must fail model_drift.
+corner. No check point is a point of the fit. The planted bug ``tests/faults/model_holds_vref.patch``
+makes the model hold VREF through a supply collapse, and ``tests/test_model.tcl`` requires its
+collapse check to fail on a copy with that bug.
 
 Committed include files
 -----------------------

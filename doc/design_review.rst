@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading it against the specification, with hand
 calculations from the kit's model cards. A second review of the plan added cases C1 to C5, and a
 review of the first whole circuit, by reading its netlists and by runs of its own benches, added
-D1 to D10. Each row gives the failing case, its severity, what was changed and the run that covers
+D1 to D10, and a review of the integration views added E1 to E10. Each row gives the failing case, its severity, what was changed and the run that covers
 it.
 
 First review
@@ -341,3 +341,116 @@ against the RTL, the model source and the benches. Each case names the check of
      - Stated in doc/model.rst: drive vdd with edges of a microsecond or more. The model shows
        no start-up overshoot, buffer offset or test-mode disturbance
      - not covered by a row; the logic bench drives vdd as a constant
+
+Review of the integration views
+-------------------------------
+
+The model, the controller, the IP-level run and the datasheet were reviewed by reading them and
+by short runs of copies of the project's benches: a slow supply fall and a 1 us supply step on the
+transistors at tt and slow, the model in Icarus at the same points, the datasheet's procedure on
+the RTL and the model, and copies of the tester's deck. Figures in the last column come from the
+runs named there, with trema_core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The model held VREF through a supply collapse. On the transistors at tt VREF leaves 1 %
+       at 0.886 V and reads 397 mV at 0.70 V, while the model gave 600.5 mV there, because it
+       dropped VREF only below half the corner's supply, a constant of the bench
+     - high
+     - The model bench fits VREF against vdd from a supply fall at 1 mV/us at each corner, down
+       to the supply where VREF first leaves 1 % (0.884, 0.945 and 0.932 V at tt, slow and fast).
+       Below it the model's outputs are NaN with one warning, and its start-up counts from it.
+       The datasheet states that supply with a plot of VREF against vdd
+     - rows ``model_fall`` (2 mV/us fall, 0.55, 0.41 and 0.54 mV at tt, slow and fast against
+       3 mV) and ``model_fall_invalid`` (0 points at every corner); the planted bug
+       ``model_holds_vref`` fails the collapse check of ``tests/test_model.tcl``
+   * - E2
+     - The model's supply term was wrong in size and, at slow, in sign, and grew without bound
+       on fast edges; its drift at 1.08 V was 11.8 ppm/C against 4.85 on the transistors
+     - medium
+     - VREF and the nodes are fitted at both ends of the supply range at three temperatures and
+       taken on the straight line between them. Supply changes pass through a resonant pair with
+       a high-frequency gain, fitted to the magnitude and phase of the ac run at the corner. A
+       zero and a pole could not bring the step within 1.5 mV (doc/failures.rst)
+     - rows ``model_levels`` (nine temperatures at 1.08 and 1.32 V: 0.36, 0.38 and 0.38 mV
+       against 1.5) and ``model_step`` (1 us steps of 0.12 V: 0.91, 1.19 and 1.30 mV against
+       1.5); ``model_agreement`` 0.17, 0.20 and 0.25 mV
+   * - E3
+     - Unknown inputs gave plausible values, a parameter file in mV was accepted, and a bench
+       holding rst_n low from time 0 left tmctl unknown
+     - medium
+     - X or Z on trim makes vref NaN, on test_en or sel the pad, each with one warning. The
+       parameters are compiled in, and each is checked against a plausible range at time 0.
+       doc/model.rst states the reset rule, and the controller bench now follows it
+     - ``tests/test_model.tcl``: trim 1x00 and z000, sel x1, test_en x, vref_low_v in mV,
+       a negative time constant, a short fall table, a missing parameter; the logic bench's
+       first run on the new model stopped on the warning for test_en = x at 10 ns
+   * - E4
+     - The tester's procedure could not be turned into a test program: no step set trim to 1000
+       before VREF was read (an unprogrammed part ended near 621 mV at tt), nothing read VREF
+       again after the write, the node windows came from the nominal corners only, the key
+       set-up did not fit the 50 MHz clock, the waits did not cover a 1 ms ramp or name their
+       edges, and the step rule differed between documents
+     - medium
+     - The datasheet's procedure sets trim to 1000 before power-up, counts every wait from an
+       edge that the tester drives, gives 10 ns set-up and 4 ns hold for clock periods of 20 ns
+       to 1 us, writes the code from the first reading and verifies it after a fourth step.
+       The windows are the mean plus and minus 4.5 sigma of 40 samples at each corner, with
+       their temperature coefficients (``make windows``). doc/tmctl.rst gives the same step rule
+     - tester bench (signoff/trema_ip.toml) runs the procedure as written at every corner: row
+       ``tester_trim`` (trimmed reading against 600 mV, at most 2 mV), ``tester_entry`` and
+       ``tester_pad``; the measurement recomputes the code from the first reading and fails
+       unless it is the one on the trim pins
+   * - E5
+     - The tester's run stopped in ngspice at tt and slow on 10 ns tester edges, and a first row
+       of tiny values read as test mode entered at 0 s
+     - medium
+     - 1 ns tester edges; logic levels read only where the supply is within 90 % of its highest
+       value
+     - tester bench at every corner; known-answer cases of tiny first-row values of either sign
+       in ``tests/test_measure.tcl``
+   * - E6
+     - build/tmctl.spice was written from the netlist before placement (70 cells), without the
+       42 delay cells of the hold repair and the clock-tree buffers
+     - low
+     - ``tools/tmctl_spice.tcl`` writes it from the routed 6_final.v without fill, tap and decap
+       cells (127 cells), and stops unless that count matches the routed design and every cell
+       has a kit subcircuit
+     - tester bench on the routed netlist at every corner
+   * - E7
+     - Supply rejection has 0.3 dB of margin at fast and misses at one crossing
+     - medium
+     - Taken up with the CI time in the next change of the circuit, not here
+     - crossings:spec:psrr stays in signoff/pending
+   * - E8
+     - CI takes longer than its 30-minute aim
+     - medium
+     - Taken up with E7. The start-up replica fault now reruns only the VREF bench at tt
+       (vref_typical, 591.5 mV) in place of the model bench at three corners, while the model
+       bench itself grew with the rows of E1 and E2
+     - the CI run named in the README
+   * - E9
+     - ``make run`` printed nothing for 8 of its 9 minutes, the README named tools without
+       commands, targets or result folders, and the trim step differed between documents
+     - low
+     - ``make run`` prints a line for each temperature of the drift sweep as it runs; the README
+       gives the set-up commands, each target's tools and results, and one trim step (0.494 %)
+     - ``make run`` on a built clone (9 min 48 s, one progress line for each drift temperature)
+   * - E10
+     - Figures without a run that the project can repeat: the tester's 0.058 mV at tt, "15 s of
+       CPU a clock", a Verilator check made by hand, the 1 us to 1 ms ramps, and the 5 pF vref
+       load
+     - low
+     - The tester's figures come from its CI rows; the CPU figure and the Verilator sentence are
+       gone (Verilator is two-state and cannot show the model's unknown-input checks); ``make
+       ramps`` and ``make vrefload`` run the ramps and the 5 pF load on the drawn cells
+     - CI rows of signoff/trema_ip.toml; ``make ramps`` (16.3 to 17.7 us after a 1 us ramp,
+       settled at the end of a 1 ms ramp); ``make vrefload`` (doc/datasheet.rst, Integration)

@@ -1,4 +1,4 @@
-// trema_analog parameters, corner tt (tt, 1.2 V, 27 C)
+// trema_analog parameters, corner tt (tt, 1.2 V, 27.0 C)
 // Written by benches/model.tcl (make model-params) from ngspice runs of the transistors with
 // trema_core extracted from its layout: supply levels of 1.08 and 1.32 V at -40, 32.5 and 105 C,
 // an ac run from vdd to vref, a start-up, a supply fall at 1 mV/us and test mode at the pad,
@@ -6,35 +6,35 @@
 localparam string corner_name = "tt";
 localparam real supply_low_v         = 1.08;
 localparam real supply_high_v        = 1.32;
-localparam real vref_low_v           = 0.600651873;
-localparam real vref_low_tc1         = 7.71332265e-07;
-localparam real vref_low_tc2         = 2.09548183e-08;
-localparam real vref_high_v          = 0.600501602;
-localparam real vref_high_tc1        = 1.08502452e-05;
-localparam real vref_high_tc2        = 1.32196018e-08;
-localparam real vbe1_low_v           = 0.573735015;
-localparam real vbe1_low_tc1         = -0.00164063155;
-localparam real vbe1_low_tc2         = -4.84098637e-07;
-localparam real vbe1_high_v          = 0.57376021;
-localparam real vbe1_high_tc1        = -0.0016403666;
-localparam real vbe1_high_tc2        = -4.83807143e-07;
-localparam real vb_low_v             = 0.573740624;
-localparam real vb_low_tc1           = -0.00164165506;
-localparam real vb_low_tc2           = -4.84223714e-07;
-localparam real vb_high_v            = 0.573797101;
-localparam real vb_high_tc1          = -0.00164107115;
-localparam real vb_high_tc2          = -4.83870748e-07;
-localparam real vbe2_low_v           = 0.518842468;
-localparam real vbe2_low_tc1         = -0.00183181649;
-localparam real vbe2_low_tc2         = -5.18595646e-07;
-localparam real vbe2_high_v          = 0.518860847;
-localparam real vbe2_high_tc1        = -0.00183162501;
-localparam real vbe2_high_tc2        = -5.18460927e-07;
-localparam real trim_step            = 0.00493652039;
-localparam real supply_hf_gain       = 0.015782318;
+localparam real vref_low_v           = 0.60065192;
+localparam real vref_low_tc1         = 7.81217e-07;
+localparam real vref_low_tc2         = 2.08399153e-08;
+localparam real vref_high_v          = 0.600501598;
+localparam real vref_high_tc1        = 1.08436628e-05;
+localparam real vref_high_tc2        = 1.32863201e-08;
+localparam real vbe1_low_v           = 0.573735011;
+localparam real vbe1_low_tc1         = -0.00164063177;
+localparam real vbe1_low_tc2         = -4.84095922e-07;
+localparam real vbe1_high_v          = 0.573760208;
+localparam real vbe1_high_tc1        = -0.00164036657;
+localparam real vbe1_high_tc2        = -4.83807325e-07;
+localparam real vb_low_v             = 0.573740626;
+localparam real vb_low_tc1           = -0.00164165528;
+localparam real vb_low_tc2           = -4.84221357e-07;
+localparam real vb_high_v            = 0.573797106;
+localparam real vb_high_tc1          = -0.00164107104;
+localparam real vb_high_tc2          = -4.83870895e-07;
+localparam real vbe2_low_v           = 0.518842469;
+localparam real vbe2_low_tc1         = -0.00183181658;
+localparam real vbe2_low_tc2         = -5.18594721e-07;
+localparam real vbe2_high_v          = 0.518860848;
+localparam real vbe2_high_tc1        = -0.00183162498;
+localparam real vbe2_high_tc2        = -5.18460845e-07;
+localparam real trim_step            = 0.00493652058;
+localparam real supply_hf_gain       = 0.0156028789;
 localparam real supply_resonance_hz  = 71779.4291;
-localparam real supply_q             = 1.13240036;
-localparam real supply_peak_gain     = 0.031910309;
+localparam real supply_q             = 1.12719746;
+localparam real supply_peak_gain     = 0.032016963;
 localparam real valid_vdd_v          = 0.883884183;
 localparam real fall_step_v          = 0.01;
 localparam real startup_delay_s      = 2.33556078e-06;

@@ -1,6 +1,7 @@
 # Sweep result tables
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] rst_table.tcl]
 
 proc fail {message} {
     return -code error -errorcode {SWEEP FAIL} $message
@@ -14,27 +15,6 @@ proc read_text {path} {
     set text [read -nonewline $channel]
     close $channel
     return $text
-}
-
-# Write a table in reStructuredText's simple form
-proc rst_table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [list $header {} {*}$rows] {
-        if {$row eq {}} {
-            lappend lines $rule
-            continue
-        }
-        lappend lines [string trimright [join [lmap width $widths cell $row {
-            format "%-*s" $width $cell
-        }] "  "]]
-    }
-    lappend lines $rule
-    join $lines \n
 }
 
 proc write_file {path text} {

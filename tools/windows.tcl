@@ -1,6 +1,7 @@
 # Tester's node windows
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] rst_table.tcl]
 
 set corners {tt slow fast}
 set temperatures {-40 27 105}
@@ -142,27 +143,6 @@ proc coefficient_range {data name from to} {
         lappend slopes [expr {1e3 * ([dict get $points $to] - [dict get $points $from]) / ($to - $from)}]
     }
     format "%.1f to %.1f" [tcl::mathfunc::min {*}$slopes] [tcl::mathfunc::max {*}$slopes]
-}
-
-# Write a table in reStructuredText's simple form
-proc rst_table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [list $header {} {*}$rows] {
-        if {$row eq {}} {
-            lappend lines $rule
-            continue
-        }
-        lappend lines [string trimright [join [lmap width $widths cell $row {
-            format "%-*s" $width $cell
-        }] "  "]]
-    }
-    lappend lines $rule
-    join $lines \n
 }
 
 proc windows {spec count target} {

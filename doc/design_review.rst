@@ -380,7 +380,7 @@ runs named there, with trema_core extracted.
        taken on the straight line between them. Supply changes pass through a resonant pair with
        a high-frequency gain, fitted to the magnitude and phase of the ac run at the corner. A
        zero and a pole could not bring the step within 1.5 mV (doc/failures.rst)
-     - rows ``model_levels`` (nine temperatures at 1.08 and 1.32 V: 0.36, 0.38 and 0.38 mV
+     - rows ``model_levels`` (eight temperatures at 1.08 and 1.32 V: 0.36, 0.38 and 0.38 mV
        against 1.5) and ``model_step`` (1 us steps of 0.12 V: 0.91, 1.19 and 1.30 mV against
        1.5); ``model_agreement`` 0.17, 0.20 and 0.25 mV
    * - E3

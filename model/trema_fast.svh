@@ -1,4 +1,4 @@
-// trema_analog parameters, corner fast (ff, 1.32 V, 105 C)
+// trema_analog parameters, corner fast (ff, 1.32 V, 105.0 C)
 // Written by benches/model.tcl (make model-params) from ngspice runs of the transistors with
 // trema_core extracted from its layout: supply levels of 1.08 and 1.32 V at -40, 32.5 and 105 C,
 // an ac run from vdd to vref, a start-up, a supply fall at 1 mV/us and test mode at the pad,
@@ -6,35 +6,35 @@
 localparam string corner_name = "fast";
 localparam real supply_low_v         = 1.08;
 localparam real supply_high_v        = 1.32;
-localparam real vref_low_v           = 0.598260584;
-localparam real vref_low_tc1         = -5.02175619e-06;
-localparam real vref_low_tc2         = 4.41644544e-08;
-localparam real vref_high_v          = 0.598249605;
-localparam real vref_high_tc1        = 5.78764802e-06;
-localparam real vref_high_tc2        = 3.7172526e-08;
-localparam real vbe1_low_v           = 0.570413;
+localparam real vref_low_v           = 0.598260565;
+localparam real vref_low_tc1         = -5.02678749e-06;
+localparam real vref_low_tc2         = 4.42268252e-08;
+localparam real vref_high_v          = 0.598249559;
+localparam real vref_high_tc1        = 5.78178636e-06;
+localparam real vref_high_tc2        = 3.72522369e-08;
+localparam real vbe1_low_v           = 0.57041299;
 localparam real vbe1_low_tc1         = -0.00165150162;
-localparam real vbe1_low_tc2         = -4.82421721e-07;
-localparam real vbe1_high_v          = 0.570447031;
-localparam real vbe1_high_tc1        = -0.0016511717;
-localparam real vbe1_high_tc2        = -4.81869564e-07;
-localparam real vb_low_v             = 0.570385352;
+localparam real vbe1_low_tc2         = -4.82421344e-07;
+localparam real vbe1_high_v          = 0.570447021;
+localparam real vbe1_high_tc1        = -0.00165117174;
+localparam real vbe1_high_tc2        = -4.81867819e-07;
+localparam real vb_low_v             = 0.570385335;
 localparam real vb_low_tc1           = -0.00165221376;
-localparam real vb_low_tc2           = -4.78948691e-07;
-localparam real vb_high_v            = 0.570460967;
-localparam real vb_high_tc1          = -0.00165154137;
-localparam real vb_high_tc2          = -4.78385946e-07;
-localparam real vbe2_low_v           = 0.515494113;
+localparam real vb_low_tc2           = -4.78947758e-07;
+localparam real vb_high_v            = 0.570460949;
+localparam real vb_high_tc1          = -0.0016515415;
+localparam real vb_high_tc2          = -4.78381461e-07;
+localparam real vbe2_low_v           = 0.515494107;
 localparam real vbe2_low_tc1         = -0.00184300569;
-localparam real vbe2_low_tc2         = -5.1730751e-07;
-localparam real vbe2_high_v          = 0.515518726;
-localparam real vbe2_high_tc1        = -0.00184278541;
-localparam real vbe2_high_tc2        = -5.17105946e-07;
-localparam real trim_step            = 0.00495033543;
-localparam real supply_hf_gain       = 0.0173699474;
-localparam real supply_resonance_hz  = 56754.4605;
-localparam real supply_q             = 1.13240036;
-localparam real supply_peak_gain     = 0.0317772801;
+localparam real vbe2_low_tc2         = -5.17307015e-07;
+localparam real vbe2_high_v          = 0.515518722;
+localparam real vbe2_high_tc1        = -0.00184278546;
+localparam real vbe2_high_tc2        = -5.17104497e-07;
+localparam real trim_step            = 0.00495033542;
+localparam real supply_hf_gain       = 0.0166250192;
+localparam real supply_resonance_hz  = 57279.6031;
+localparam real supply_q             = 1.13762729;
+localparam real supply_peak_gain     = 0.0326715341;
 localparam real valid_vdd_v          = 0.932082477;
 localparam real fall_step_v          = 0.01;
 localparam real startup_delay_s      = 1.92086116e-06;

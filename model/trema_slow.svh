@@ -1,4 +1,4 @@
-// trema_analog parameters, corner slow (ss, 1.08 V, -40 C)
+// trema_analog parameters, corner slow (ss, 1.08 V, -40.0 C)
 // Written by benches/model.tcl (make model-params) from ngspice runs of the transistors with
 // trema_core extracted from its layout: supply levels of 1.08 and 1.32 V at -40, 32.5 and 105 C,
 // an ac run from vdd to vref, a start-up, a supply fall at 1 mV/us and test mode at the pad,
@@ -6,31 +6,31 @@
 localparam string corner_name = "slow";
 localparam real supply_low_v         = 1.08;
 localparam real supply_high_v        = 1.32;
-localparam real vref_low_v           = 0.604094116;
-localparam real vref_low_tc1         = 9.38967485e-06;
-localparam real vref_low_tc2         = 1.04022789e-08;
-localparam real vref_high_v          = 0.603818364;
-localparam real vref_high_tc1        = 1.9122963e-05;
-localparam real vref_high_tc2        = 6.11352702e-09;
-localparam real vbe1_low_v           = 0.579140915;
-localparam real vbe1_low_tc1         = -0.00162259577;
-localparam real vbe1_low_tc2         = -4.83865441e-07;
-localparam real vbe1_high_v          = 0.579156865;
-localparam real vbe1_high_tc1        = -0.00162236809;
-localparam real vbe1_high_tc2        = -4.83463997e-07;
-localparam real vb_low_v             = 0.579199959;
-localparam real vb_low_tc1           = -0.00162367134;
-localparam real vb_low_tc2           = -4.85056242e-07;
-localparam real vb_high_v            = 0.579235402;
-localparam real vb_high_tc1          = -0.00162314099;
-localparam real vb_high_tc2          = -4.84279242e-07;
-localparam real vbe2_low_v           = 0.524288083;
-localparam real vbe2_low_tc1         = -0.00181331971;
-localparam real vbe2_low_tc2         = -5.17727138e-07;
-localparam real vbe2_high_v          = 0.524299614;
-localparam real vbe2_high_tc1        = -0.00181314576;
-localparam real vbe2_high_tc2        = -5.17453288e-07;
-localparam real trim_step            = 0.00492537212;
+localparam real vref_low_v           = 0.604092155;
+localparam real vref_low_tc1         = 9.37695071e-06;
+localparam real vref_low_tc2         = 1.06406811e-08;
+localparam real vref_high_v          = 0.603820364;
+localparam real vref_high_tc1        = 1.91342415e-05;
+localparam real vref_high_tc2        = 6.02850321e-09;
+localparam real vbe1_low_v           = 0.579140918;
+localparam real vbe1_low_tc1         = -0.00162259798;
+localparam real vbe1_low_tc2         = -4.83827517e-07;
+localparam real vbe1_high_v          = 0.579156857;
+localparam real vbe1_high_tc1        = -0.00162236823;
+localparam real vbe1_high_tc2        = -4.8346519e-07;
+localparam real vb_low_v             = 0.579199948;
+localparam real vb_low_tc1           = -0.00162367287;
+localparam real vb_low_tc2           = -4.85005123e-07;
+localparam real vb_high_v            = 0.579235394;
+localparam real vb_high_tc1          = -0.00162314134;
+localparam real vb_high_tc2          = -4.8428224e-07;
+localparam real vbe2_low_v           = 0.524288079;
+localparam real vbe2_low_tc1         = -0.00181332021;
+localparam real vbe2_low_tc2         = -5.17710488e-07;
+localparam real vbe2_high_v          = 0.524299611;
+localparam real vbe2_high_tc1        = -0.00181314587;
+localparam real vbe2_high_tc2        = -5.17454289e-07;
+localparam real trim_step            = 0.00492536529;
 localparam real supply_hf_gain       = 0.00683373377;
 localparam real supply_resonance_hz  = 74131.0241;
 localparam real supply_q             = 0.805378441;

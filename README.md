@@ -77,10 +77,10 @@ tool, on the PATH. On Debian 13 the packaged tools are installed with
 sudo apt-get install make tcl tcllib rsync ngspice xschem klayout iverilog verilator gnuplot-nox xvfb
 ```
 
-Magic, Yosys with read_slang built in, and OpenROAD are not packaged in Debian 13 in a usable
-version, so build them from their own sources. The figures in this README were made with
-ngspice 45 (Debian 13 has 44.2), xschem 3.4.7, Magic 8.3.629, KLayout 0.30.8, Yosys 0.69 and
-Icarus Verilog 12.0.
+Debian 13 has no package of Magic or OpenROAD, and its Yosys (0.52) has no read_slang, so build
+those three from their own sources. The figures in this README were made with ngspice 45
+(Debian 13 has 44.2), xschem 3.4.7 (Debian 13 has 3.4.4), Magic 8.3.629, KLayout 0.30.8,
+Yosys 0.69 and Icarus Verilog 13.0.
 
 With the tools in place, run the whole circuit at typical, then the tests and the sign-off:
 

@@ -74,13 +74,13 @@ $FLOW_HOME, a Python with KLayout's module in $PYTHON_EXE, and `signoff`, the pr
 tool, on the PATH. On Debian 13 the packaged tools are installed with
 
 ```
-sudo apt-get install make tcl tcllib rsync ngspice xschem klayout iverilog verilator gnuplot-nox xvfb
+sudo apt-get install make tcl tcllib rsync patch ngspice xschem klayout iverilog gnuplot-nox xvfb
 ```
 
 Debian 13 has no package of Magic or OpenROAD, and its Yosys (0.52) has no read_slang, so build
 those three from their own sources. The figures in this README were made with ngspice 45
 (Debian 13 has 44.2), xschem 3.4.7 (Debian 13 has 3.4.4), Magic 8.3.629, KLayout 0.30.8,
-Yosys 0.69 and Icarus Verilog 13.0.
+Yosys 0.69 and Icarus Verilog 13.0 (Debian 13 has 12.0, which was not tried).
 
 With the tools in place, run the whole circuit at typical, then the tests and the sign-off:
 

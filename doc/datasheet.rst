@@ -67,9 +67,9 @@ VREF below it.
 ======  ==========================  ============================================
 Corner  Lowest working supply (V)   Source
 ======  ==========================  ============================================
-tt      0.884                       model bench, supply fall at 1 mV/us
-slow    0.945                       model bench, supply fall at 1 mV/us
-fast    0.932                       model bench, supply fall at 1 mV/us
+tt      0.884                       run S, model bench, supply fall at 1 mV/us
+slow    0.945                       run S, model bench, supply fall at 1 mV/us
+fast    0.932                       run S, model bench, supply fall at 1 mV/us
 ======  ==========================  ============================================
 
 .. image:: vref_supply.png
@@ -248,7 +248,28 @@ least and greatest value over those corners or samples, not production limits.
      - VREF at -4 and 68 C, three corners
      -
      -
-     - 0.253
+     - 0.254
+     - mV
+     - run S, model
+   * - Model against transistors
+     - VREF at eight temperatures from -30 to 100 C, at 1.08 and 1.32 V, three corners
+     -
+     -
+     - 0.381
+     - mV
+     - run S, model
+   * - Model against transistors
+     - 1 us supply steps of 0.12 V from the corner's supply and back, three corners
+     -
+     -
+     - 1.30
+     - mV
+     - run S, model
+   * - Model against transistors
+     - supply falling at 2 mV/us, where VREF is within 5 %, three corners
+     -
+     -
+     - 0.547
      - mV
      - run S, model
    * - Core area
@@ -474,8 +495,8 @@ Model
 Sources
 -------
 
-Run S is ``.ci/run`` on a clean clone on 2026-12-26 at the commit "Give the tester's runs 45
-minutes beside the macro's configuration ..." (``signoff run signoff/trema.toml`` and
+Run S is ``.ci/run`` on a clean clone on 2026-12-26 at the commit "The model's slow and fast
+includes from the bench's operating points" (5aafd9f; ``signoff run signoff/trema.toml`` and
 ``signoff run signoff/trema_ip.toml``). In it trema_core is extracted from its drawn layout and
 every other block is simulated from its schematic, so its figures are marked "extracted core".
 "model" marks a figure of the real-number model, whose parameters the same run fitted from the

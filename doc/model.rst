@@ -207,3 +207,20 @@ Regenerate the three include files with::
     make model-params
 
 which runs the bench at each corner in turn and copies the files beside the model.
+
+Results
+-------
+
+The clean CI run at 5aafd9f (``signoff run signoff/trema.toml``, trema_core extracted) gave the
+following. The committed include files are those that this run wrote.
+
+======  ========  =============  =========  =============  =============  ==========  ============
+Corner  error_mv  ends_error_mv  drift_ppm  step_error_mv  fall_error_mv  startup_us  lowest_vdd_v
+======  ========  =============  =========  =============  =============  ==========  ============
+tt      0.171     0.363          2.24       0.912          0.547          23.7        0.884
+slow    0.196     0.381          15.71      1.186          0.413          25.5        0.945
+fast    0.254     0.375          7.82       1.296          0.536          23.7        0.932
+======  ========  =============  =========  =============  =============  ==========  ============
+
+fall_false_valid was 0 at every corner, and the transistors settled in 24.0, 25.6 and 23.1 us.
+At fast the ac run's operating point failed in steps of 20 ns and passed when repeated in steps of 10 ns.

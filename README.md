@@ -164,9 +164,8 @@ never run by CI.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "Give the
-tester's runs 45 minutes beside the macro's configuration and stalled testinputs runs 15; one
-printer of figures for both bench scripts". In `signoff run signoff/trema.toml` and
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "The
+model's slow and fast includes from the bench's operating points" (5aafd9f). In `signoff run signoff/trema.toml` and
 `signoff run signoff/trema_ip.toml`, trema_core is extracted from its layout and every other
 block is its schematic, so the figures are marked "extracted core" (signoff's "met on the
 schematic", as described under Set-up). Corners: tt is 27 C, 1.2 V; slow is ss MOS, worst-case passives and
@@ -192,16 +191,21 @@ not.
 | Pad against VREF into 1 Mohm and 20 pF | at most 5 mV | 0.058 mV | 0.190 mV | 0.023 mV | met, extracted core |
 | Core loop phase margin | at least 45 deg | 58.4 deg | 62.5 deg | 57.1 deg | met, extracted core |
 | Buffer phase margin into 1 Mohm and 20 pF | at least 45 deg | 71.0 deg | 76.0 deg | 66.3 deg | met, extracted core |
-| Model against transistors, VREF at -4 and 68 C | at most 1.5 mV (goal 0.5) | 0.212 mV | 0.199 mV | 0.253 mV | met, goal met, model against extracted core |
+| Model against transistors, VREF at -4 and 68 C | at most 1.5 mV (goal 0.5) | 0.171 mV | 0.196 mV | 0.254 mV | met, goal met, model against extracted core |
 | Failed checks of the controller bench around the model | 0 | 0 | | | met, RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | | met, RTL in Icarus |
 | Worst setup slack at slow, 5 % derate | at least 0 ns | 14.89 ns | | | met, routed tmctl, stock flow |
 | Worst hold slack at fast, 5 % derate | at least 0 ns | 0.153 ns | | | met, routed tmctl, stock flow |
 | Violations after detailed routing | 0 | 0 | | | met, routed tmctl, stock flow |
 | Area of the drawn core | recorded | 47,544 um2 | | | extracted layout |
-| Model's own drift, box method (own row) | at most 60 ppm/C | 11.79 | 15.69 | 10.35 | met, model |
-| Tester's procedure on trema: test mode entered (own row, signoff/trema_ip.toml) | entered | entered | entered | entered | met, extracted core, tmctl as kit cells |
-| Tester's procedure: pad against each selected node (own row) | at most 5 mV | 0.058 mV | 0.240 mV | 0.088 mV | met, extracted core, tmctl as kit cells |
+| Model's own drift, box method (own row) | at most 60 ppm/C | 2.24 | 15.71 | 7.82 | met, model |
+| Model against transistors, VREF at eight temperatures from -30 to 100 C at 1.08 and 1.32 V (own row) | at most 1.5 mV (goal 0.5) | 0.363 mV | 0.381 mV | 0.375 mV | met, goal met, model against extracted core |
+| Model against transistors, 1 us supply steps of 0.12 V (own row) | at most 1.5 mV | 0.912 mV | 1.186 mV | 1.296 mV | met, model against extracted core |
+| Model against transistors, supply falling at 2 mV/us to 0.6 V, where VREF is within 5 % (own row) | at most 3 mV | 0.547 mV | 0.413 mV | 0.536 mV | met, model against extracted core |
+| Points of that fall with VREF off by more than 5 % and the model still valid (own row) | 0 | 0 | 0 | 0 | met, model against extracted core |
+| Tester's procedure on trema: test mode entered (own row, signoff/trema_ip.toml) | entered | entered | entered | entered | met, extracted core, tmctl routed |
+| Tester's procedure: pad against each selected node (own row) | at most 5 mV | 0.058 mV | 0.240 mV | 0.088 mV | met, extracted core, tmctl routed |
+| Tester's procedure: VREF read at the pad at the written code against 600 mV (own row) | at most 2 mV | 0.52 mV (code 1000) | 0.36 mV (code 0111) | 1.06 mV (code 1000) | met, extracted core, tmctl routed |
 | Settling after a 10 us ramp to 1.32 V, -40 and 105 C (own row) | at most 50 us | 20.3, 27.0 us | 21.4, 31.4 us | 20.5, 23.1 us | met, extracted core |
 | Mirror headroom, slow, 40 samples (own row) | at least 150 mV | | 161.5 to 166.5 mV | | met, extracted core |
 | Input pair headroom, slow, 40 samples (own row) | at least 80 mV | | 85.1 to 88.6 mV | | met, extracted core |
@@ -220,9 +224,13 @@ in each of the 40 samples the collector currents of the 25 extracted units of Q1
 all units would give 0 %. The units are told apart by their VBE, because the extraction does not
 keep their names.
 
-The tester's procedure on the whole IP at transistor level (trema with tmctl as 70 kit standard
-cells) entered test mode and read all four nodes within 0.058 mV at tt, 0.240 mV at slow and
-0.088 mV at fast. The tester's edges are 1 ns: with 10 ns edges ngspice stopped at tt and slow
+The tester's procedure on the whole IP at transistor level (trema with tmctl as the routed
+netlist of 127 kit standard cells) sets trim to 1000, enters test mode, reads VREF, writes the
+code that the datasheet's formula gives, reads the three core nodes and reads VREF again. It read
+every node within 0.058 mV at tt, 0.240 mV at slow and 0.088 mV at fast, and the trimmed VREF
+within 0.52, 0.36 and 1.06 mV of 600 mV. The lowest working supply, where VREF first leaves 1 %
+of its value at 1.08 V on a slow supply fall, is 0.884 V at tt, 0.945 V at slow and 0.932 V at
+fast (model bench); below it the model's VREF is NaN. The tester's edges are 1 ns: with 10 ns edges ngspice stopped at tt and slow
 a few ns into a ramp, as a pin's kit buffer switched its fan-out (doc/failures.rst). The same
 procedure in the logic bench, on the RTL and the model, passes every check.
 
@@ -230,10 +238,11 @@ procedure in the logic bench, on the RTL and the model, passes every check.
 matches the schematic, and VREF on the extracted core is met at every corner. The core's own
 layout rule check (`make rules`) finds no violation of LU.b or of the wide-line spacing.
 
-Four planted faults are caught. mirror_leg_width (tests/faults/mirror_leg_width.patch, the R4 leg
+Four planted faults are caught, and tests/test_model.tcl requires a fifth, a model that holds
+VREF through a supply collapse (tests/faults/model_holds_vref.patch), to fail its collapse check. mirror_leg_width (tests/faults/mirror_leg_width.patch, the R4 leg
 of the mirror at half its W/L) is caught by vref_typical, which reads 308.8 mV.
-startup_replica_copies (the start-up replica entered as ten instances of Nx = 10) moves the
-fitted model's drift, and model_drift catches it (120.1 to 191.6 ppm/C against at most 60 at the three corners). holdoff_short (tmctl's 16-clock
+startup_replica_copies (the start-up replica entered as ten instances of Nx = 10) is caught by
+vref_typical, which reads 591.5 mV. holdoff_short (tmctl's 16-clock
 hold-off counted to 15) is caught by the logic bench with 8,904 failed checks. crossed_taps
 (tests/faults/crossed_taps.patch, the ga and gb taps dropped on each other's gate rails in the
 layout script) is caught by LVS.
@@ -274,21 +283,18 @@ at slow, because the buffer slews at about 0.05 V/us into 20 pF.
 
 ## Run time
 
-`.ci/run` on a clean clone with an empty HOME took 71 min 55 s on 8 cores (432 CPU minutes),
-far over the 30 minutes that CI aims at. `make test` runs `signoff run signoff/trema_ip.toml` (the
+`.ci/run` on a clean clone with an empty HOME took 44 min 33 s on 8 cores (292 CPU minutes), over
+the 30 minutes that CI aims at. `make test` runs `signoff run signoff/trema_ip.toml` (the
 tester's procedure, three runs) in the background beside `signoff run signoff/trema.toml`,
 because signoff starts runs in the order of the rows, and the procedure's runs would otherwise
-start last. In that run the tester's three runs took 25, 26 and 32 minutes beside the macro's
-configuration (14 to 17 minutes each alone), the spec group of `signoff run signoff/trema.toml`
-took 3,075 s, its fault group 601 s (most of it the model fault, which reruns the model bench at
-every corner), and `signoff run signoff/trema_core.toml` about 8 minutes. In the spec group the
-three drift runs took 23 to 24 minutes each (11 temperatures, each its own operating point from
-a 60 us start-up), testload at fast, -40 C 14 minutes, testinputs at tt, 105 C 8 minutes, and
-the stalled testinputs run at slow, 105 C its 15 minute limit. The clean run at d0d88fe took
-38 min 50 s, when the tester's runs at tt and slow stopped within the first clock edges and only
-the one at fast ran to the end beside the macro's runs. A second clean run, at the commit "Find
-the model bench's settling with the shared last_exit, and keep each point's outputs in one
-place", gave the same figures in 79 min 10 s (492 CPU minutes; spec group 3,453 s).
+start last. In that run the tester's three runs took 34 to 35.5 minutes beside the macro's
+configuration (about 19 CPU minutes each alone) against their limit of 45, the spec group of
+`signoff run signoff/trema.toml` took 2,257 s and its fault group 27 s. The model bench starts
+six ngspice runs at a time for each corner, and the load average reached about 25 on the 8 cores
+while it ran. The stalled testinputs run at slow, 105 C took its 15 minute limit. The clean run
+before these changes, at 0bbb3b2, took 71 min 55 s (432 CPU minutes). Its fault group took
+601 s, because the start-up replica fault then reran the model bench at every corner; the rest of
+the difference was not analysed.
 `make run` took 9 min 48 s on a built clone with the target of f984a31, beside other runs on a
 shared machine, 8 min 40 s of it in the drift sweep (VREF 600.58 mV, drift 4.85 ppm/C, supply
 current 8.05 uA, as in the CI run).

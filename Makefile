@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 GDS := build/gds/trema_core.gds
 
 .PHONY: all schematics netlists layout flow logic rules plots run test unit signoff clean breakdown crossings \
-	model-params compare standin ramps vrefload windows
+	model-params compare standin ramps vrefload windows spread
 .DELETE_ON_ERROR:
 
 all: netlists layout flow build/tmctl.spice build/tester_pattern.inc
@@ -164,15 +164,29 @@ BREAKDOWN_GROUPS := all hbt pair load mirror resistors rest
 CROSSING_BENCHES := vref startup loop bufloop psrr testinputs ramp1us ramp1ms dip
 MM_OK_SEEDS := 1 2 3
 
-# Share of VREF sigma by device group, 40 samples at tt
-breakdown: netlists
+# Share of VREF sigma by device group, 40 samples at tt, with trema_core extracted as the
+# sign-off extracts it; BREAKDOWN_CORE=schematic takes the core's schematic instead
+BREAKDOWN_CORE ?= extracted
+
+breakdown: netlists layout
 	tclsh tests/test_breakdown.tcl
 	tclsh tests/test_sweep_table.tcl
-	tclsh tools/breakdown.tcl build build/breakdown
-	@mkdir -p build/breakdown/mm_ok
+	rm -rf build/breakdown
+	@mkdir -p build/breakdown/source
+	cp $(NETLISTS) build/breakdown/source/
+ifeq ($(BREAKDOWN_CORE),extracted)
+	signoff extract signoff/trema.toml trema_core -j 1 --out build/breakdown/extract_log --to build/breakdown/extract
+	cp build/breakdown/extract/trema_core.spice build/breakdown/source/
+else ifneq ($(BREAKDOWN_CORE),schematic)
+	$(error BREAKDOWN_CORE is extracted or schematic, not $(BREAKDOWN_CORE))
+endif
+	tclsh tools/breakdown.tcl build/breakdown/source build/breakdown
+
+# Check every distinct kit device of the netlists with and without mm_ok, at three seeds
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/breakdown/mm_ok/
+	echo "set num_threads=1" >> build/breakdown/mm_ok/.spiceinit
 	for seed in $(MM_OK_SEEDS); do \
-		sed "s/seed=1/seed=$$seed/" sweeps/mm_ok.sp > build/breakdown/mm_ok/seed$$seed.sp; \
+		sed "s/seed=1/seed=$$seed/" build/breakdown/mm_ok/forms.sp > build/breakdown/mm_ok/seed$$seed.sp; \
 		(cd build/breakdown/mm_ok && ngspice -b seed$$seed.sp > seed$$seed.log 2>&1) || exit 1; \
 	done
 	tclsh tools/sweep_table.tcl mm_ok $(MM_OK_SEEDS:%=build/breakdown/mm_ok/seed%.log)
@@ -181,6 +195,25 @@ breakdown: netlists
 			-j $(JOBS) --out build/breakdown/runs/$$group || exit 1; \
 	done
 	tclsh tools/sweep_table.tcl breakdown build/breakdown/runs build/breakdown $(BREAKDOWN_GROUPS)
+
+# VREF over SPREAD_SAMPLES mismatch samples at tt, 27 C, 1.2 V, trema_core extracted
+# signoff seeds sample N with N, so the sign-off's 40 samples are the first 40 here. Its exit
+# code is left to the table, which refuses a missing or unread sample.
+SPREAD_SAMPLES := 200
+SPREAD_RUNS := $(SWEEP_OUT)/spread/runs
+
+spread: netlists layout
+	tclsh tests/test_sweep_table.tcl
+	@mkdir -p $(SWEEP_OUT)/spread
+	@echo "signoff sim signoff/trema.toml vref --corner tt --samples $(SPREAD_SAMPLES) -j $(JOBS) --out $(SPREAD_RUNS)"
+	@signoff sim signoff/trema.toml vref --corner tt --samples $(SPREAD_SAMPLES) -j $(JOBS) \
+		--out $(SPREAD_RUNS) > $(SWEEP_OUT)/spread/signoff.log 2>&1 & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null; do \
+		sleep 60; \
+		echo "spread: $$(ls $(SPREAD_RUNS)/spec/vref/*_sample_*/post.log 2>/dev/null | wc -l) of $(SPREAD_SAMPLES) samples done"; \
+	done; \
+	wait $$sim; echo "signoff exit status $$?, log in $(SWEEP_OUT)/spread/signoff.log"
+	tclsh tools/sweep_table.tcl spread $(SPREAD_RUNS)/spec/vref vref_mv $(SWEEP_OUT)/spread $(SPREAD_SAMPLES) 40
 
 # Each block's shortest bench at the crossings, and the start-up cases
 # Missed rows are findings, so signoff's exit code is left to the table.

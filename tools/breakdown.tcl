@@ -11,12 +11,30 @@ set plain_models {cparasitic}
 
 # Groups whose mismatch is kept, each a list of {cell instances-or-model}
 # Instance names are compared without their vector index, so XQ1 covers XQ1[0] to XQ1[24].
+# The core's groups go by model, because its extraction numbers the devices afresh; its HBTs
+# are the array with its dummy ring, and its NMOS the input pair with its dummies. The mirror
+# is every PMOS of its cell, so that the series devices of each leg count with the leg.
 set groups {
-    hbt       {{trema_core name {XQ1 XQ2 XQD}}}
-    pair      {{trema_core name {XM1 XM2 XMD1 XMD2}}}
+    hbt       {{trema_core model {npn13G2}}}
+    pair      {{trema_core model {sg13_lv_nmos}}}
     load      {{trema_amp name {XM3 XM4}}}
-    mirror    {{trema_mirror name {XMA XMB XMR XMI}}}
+    mirror    {{trema_mirror model {sg13_lv_pmos}}}
     resistors {{trema_core model {rppd}}}
+}
+
+# Terminals of each kind of device in the mm_ok deck, and the source whose current is read
+set fixtures {
+    sg13_lv_nmos {"d{k} gate 0 0" "Vs{k} bias d{k} 0"}
+    sg13_hv_nmos {"d{k} gate 0 0" "Vs{k} bias d{k} 0"}
+    sg13_lv_pmos {"d{k} pgate supply supply" "Vs{k} d{k} bias 0"}
+    sg13_hv_pmos {"d{k} pgate supply supply" "Vs{k} d{k} bias 0"}
+    npn13g2      {"c{k} base 0 0" "Vs{k} base c{k} 0"}
+    npn13g2l     {"c{k} base 0 0" "Vs{k} base c{k} 0"}
+    npn13g2v     {"c{k} base 0 0" "Vs{k} base c{k} 0"}
+    rppd         {"r{k} 0 0" "Vs{k} one r{k} 0"}
+    rsil         {"r{k} 0 0" "Vs{k} one r{k} 0"}
+    rhigh        {"r{k} 0 0" "Vs{k} one r{k} 0"}
+    cap_cmim     {"c{k} 0" "Vs{k} ramp c{k} 0"}
 }
 
 proc fail {message} {
@@ -60,6 +78,19 @@ proc parse_instance {physical} {
     list $name $model
 }
 
+# Parameters of an instance, without its mm_ok
+proc instance_parameters {physical} {
+    set words {}
+    foreach line $physical {
+        lappend words {*}[regexp -all -inline {\S+} [regsub {^\+} $line ""]]
+    }
+    lsearch -all -inline -not -regexp [lsearch -all -inline $words *=*] {(?i)^mm_ok=}
+}
+
+proc model_in {model models} {
+    expr {[string tolower $model] in [lmap entry $models {string tolower $entry}]}
+}
+
 proc base_name {name} {
     regsub {\[.*$} $name ""
 }
@@ -89,7 +120,7 @@ proc keeps {group cell name model} {
         if {$kind eq "name" && [base_name $name] in $values} {
             return 1
         }
-        if {$kind eq "model" && $model in $values} {
+        if {$kind eq "model" && [model_in $model $values]} {
             return 1
         }
     }
@@ -125,11 +156,11 @@ proc rewrite {group cell logical counts_name} {
             continue
         }
         lassign [parse_instance $physical] name model
-        if {$model in $plain_models} {
+        if {[model_in $model $plain_models]} {
             lappend output {*}$physical
             continue
         }
-        if {$model ni $mismatch_models} {
+        if {![model_in $model $mismatch_models]} {
             fail "$cell: $name uses $model, which is not a known kit device"
         }
         if {[keeps $group $cell $name $model]} {
@@ -141,6 +172,73 @@ proc rewrite {group cell logical counts_name} {
         }
     }
     return $output
+}
+
+# Write a deck with each distinct device of the netlists twice, with mm_ok 1 and 0
+# Devices count as distinct by their parameter values, because the kit's MOS takes another
+# branch of its model text when the extraction gives it junction areas.
+proc mm_ok_deck {cells path} {
+    global fixtures plain_models
+    set forms {}
+    dict for {cell logical} $cells {
+        foreach physical $logical {
+            if {![string match -nocase x* [lindex $physical 0]]} {
+                continue
+            }
+            lassign [parse_instance $physical] name model
+            if {[model_in $model $plain_models]} {
+                continue
+            }
+            set key [string tolower $model]
+            if {![dict exists $fixtures $key]} {
+                fail "$cell: $name uses $model, which the mm_ok deck cannot bias"
+            }
+            set parameters [lsort [instance_parameters $physical]]
+            if {![dict exists $forms [list $model $parameters]]} {
+                dict set forms [list $model $parameters] "$cell $name"
+            }
+        }
+    }
+
+    set lines {
+        "* mm_ok: every distinct kit device of the netlists, with and without its mismatch"
+        ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch"
+        ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch"
+        ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch"
+        ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch"
+        ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ_mismatch"
+        ".option seed=1"
+        ""
+        "* gates, drains and collectors held still, resistors at 1 V, capacitors on a 1 V/us ramp"
+        "Vbias bias 0 0.6"
+        "Vgate gate 0 0.6"
+        "Vpgate pgate 0 0.6"
+        "Vsupply supply 0 1.2"
+        "Vbase base 0 0.7"
+        "Vone one 0 1"
+        "Vramp ramp 0 PWL(0 0 1u 1)"
+    }
+    set measures {}
+    set index 0
+    dict for {form source} $forms {
+        lassign $form model parameters
+        lassign [dict get $fixtures [string tolower $model]] nodes sense
+        incr index
+        lappend lines "" "* $source: $model $parameters"
+        foreach switch {1 0} {
+            set k $index$switch
+            lappend lines [string map [list {{k}} $k] $sense] \
+                "XD$k [string map [list {{k}} $k] $nodes] $model $parameters mm_ok=$switch"
+            lappend measures "meas tran if$k find i(vs$k) at=0.5u"
+        }
+    }
+    lappend lines "" .control "tran 10n 1u" {*}$measures .endc .end
+
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts "breakdown: $index distinct kit devices in $path"
 }
 
 proc main {arguments} {
@@ -174,9 +272,12 @@ proc main {arguments} {
                     continue
                 }
                 lassign [parse_instance $physical] name model
-                lappend found [expr {$kind eq "name" ? [base_name $name] : $model}]
+                lappend found [expr {$kind eq "name" ? [base_name $name] : [string tolower $model]}]
             }
             foreach value $values {
+                if {$kind eq "model"} {
+                    set value [string tolower $value]
+                }
                 if {$value ni $found} {
                     fail "group $group: no $kind $value in $cell"
                 }
@@ -201,6 +302,8 @@ proc main {arguments} {
         puts [format "breakdown: %-10s %5d devices keep their mismatch, %5d switched off" \
             $group [dict get $counts kept] [dict get $counts off]]
     }
+
+    mm_ok_deck $cells [file join $target mm_ok forms.sp]
 }
 
 try {

@@ -81,16 +81,27 @@ proc breakdown {runs target groups} {
 
 # Check that mm_ok=0 holds a device still over seeds, and mm_ok=1 does not
 proc mm_ok {paths} {
+    if {[llength $paths] < 2} {
+        fail "mm_ok needs the logs of two seeds or more"
+    }
     set draws {}
+    set devices {}
     foreach path $paths {
         foreach line [split [read_text $path] \n] {
-            if {[regexp {^(i[a-z])([01])\s*=\s*(\S+)} $line -> device switch value]} {
+            if {[regexp {^(i[a-z0-9]+)([01])\s*=\s*(\S+)} $line -> device switch value]} {
+                if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                    fail "$path: $device$switch = $value is not a number"
+                }
                 dict lappend draws $device$switch $value
+                dict set devices $device 1
             }
         }
     }
+    if {[dict size $devices] == 0} {
+        fail "no device measured in [join $paths {, }]"
+    }
     set problems 0
-    foreach device {ic in ip iq ir} {
+    foreach device [lsort -dictionary [dict keys $devices]] {
         foreach switch {0 1} {
             if {![dict exists $draws $device$switch]
                     || [llength [dict get $draws $device$switch]] != [llength $paths]} {
@@ -107,8 +118,102 @@ proc mm_ok {paths} {
             [dict get $draws ${device}0] [dict get $draws ${device}1] $verdict]
     }
     if {$problems > 0} {
-        fail "$problems device kinds ignore mm_ok"
+        fail "$problems devices ignore mm_ok"
     }
+}
+
+# Read the one figure that a run's post script printed
+proc run_figure {path figure} {
+    set values {}
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            fail "$path: '$line' is not 'name = value'"
+        }
+        if {$name eq $figure} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1} {
+        fail "$path: $figure is given [llength $values] times"
+    }
+    set value [lindex $values 0]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        fail "$path: $figure = $value is not a number"
+    }
+    scan $value %g
+}
+
+# Sort a bench's run folders into one nominal run and its numbered samples
+proc sample_runs {runs} {
+    if {![file isdirectory $runs]} {
+        fail "no run folder $runs"
+    }
+    set corners {}
+    set samples {}
+    foreach folder [glob -nocomplain -types d -directory $runs *] {
+        if {[regexp {^(.+)_sample_([0-9]+)$} [file tail $folder] -> corner sample]} {
+            dict set corners $corner 1
+            dict set samples [scan $sample %d] [file join $folder post.log]
+        }
+    }
+    if {[dict size $corners] != 1} {
+        fail "$runs: samples of [dict size $corners] corners, expected one"
+    }
+    set corner [lindex [dict keys $corners] 0]
+    list [file join $runs $corner post.log] $samples
+}
+
+proc statistics {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    dict create mean $mean sigma $sigma error [expr {$sigma / sqrt(2.0 * ($count - 1))}] \
+        least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]
+}
+
+# Mean, sigma and range of one figure over the first COUNT samples, for each count
+proc spread {runs figure target counts} {
+    lassign [sample_runs $runs] nominal_path samples
+    set total [tcl::mathfunc::max {*}$counts]
+    if {[dict size $samples] != $total} {
+        fail "$runs: [dict size $samples] samples, expected $total"
+    }
+    set values {}
+    for {set sample 1} {$sample <= $total} {incr sample} {
+        if {![dict exists $samples $sample]} {
+            fail "$runs: no sample $sample"
+        }
+        lappend values [run_figure [dict get $samples $sample] $figure]
+    }
+    set nominal [run_figure $nominal_path $figure]
+    puts [format "sweep_table: %s of %d samples read, nominal %.3f" $figure $total $nominal]
+
+    # One row for each count, the largest first
+    set rows {}
+    foreach count [lsort -integer -decreasing -unique $counts] {
+        set result [statistics [lrange $values 0 $count-1]]
+        dict with result {
+            puts [format "sweep_table: samples 1 to %d, mean %.3f, sigma %.3f (+- %.3f), range %.3f to %.3f" \
+                $count $mean $sigma $error $least $greatest]
+            lappend rows [list "1 to $count" [format %.3f $mean] [format %.3f $sigma] \
+                [format %.3f $error] [format %.3f $least] [format %.3f $greatest] \
+                [format %.3f [expr {3 * $sigma}]]]
+        }
+    }
+    lappend rows [list nominal [format %.3f $nominal] "" "" "" "" ""]
+    set unit [expr {[string match *_mv $figure] ? " (mV)" : ""}]
+    set header [list Samples]
+    foreach column {Mean Sigma {Sigma error} Least Greatest {3 sigma}} {
+        lappend header $column$unit
+    }
+    write_file [file join $target spread.rst] [rst_table $header $rows]
 }
 
 try {
@@ -129,8 +234,17 @@ try {
         mm_ok {
             mm_ok [lrange $argv 1 end]
         }
+        spread {
+            set counts [lrange $argv 4 end]
+            if {[llength $argv] < 5
+                    || [llength [lsearch -all -not -regexp $counts {^[0-9]+$}]] > 0
+                    || [tcl::mathfunc::min {*}$counts] < 2} {
+                fail "usage: tclsh tools/sweep_table.tcl spread RUNS FIGURE TARGET SAMPLES..."
+            }
+            spread [lindex $argv 1] [lindex $argv 2] [lindex $argv 3] [lmap count $counts {scan $count %d}]
+        }
         default {
-            fail "usage: tclsh tools/sweep_table.tcl crossings|breakdown|mm_ok ..."
+            fail "usage: tclsh tools/sweep_table.tcl crossings|breakdown|mm_ok|spread ..."
         }
     }
 } on error message {

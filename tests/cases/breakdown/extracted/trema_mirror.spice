@@ -1,0 +1,8 @@
+** small mirror for the breakdown tests
+.subckt trema_mirror vdd vg va vb r4top ibias
+XMA va vg nma vdd sg13_lv_pmos w=10u l=10u ng=1 m=1
+XMA2 nma vg vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1
+XMB vb vg vdd vdd sg13_lv_pmos w=10u l=20u ng=1 m=1
+XMR r4top vg vdd vdd sg13_lv_pmos w=10u l=20u ng=1 m=1
+XMI ibias vg vdd vdd sg13_lv_pmos w=2.5u l=20u ng=1 m=1
+.ends

@@ -200,6 +200,7 @@ endif
 # signoff seeds sample N with N, so the sign-off's 40 samples are the first 40 here. Its exit
 # code is left to the table, which refuses a missing or unread sample.
 SPREAD_SAMPLES := 200
+SPREAD_BLOCKS := 1-40 41-80 81-120 121-160 161-200
 SPREAD_RUNS := $(SWEEP_OUT)/spread/runs
 
 spread: netlists layout
@@ -213,7 +214,7 @@ spread: netlists layout
 		echo "spread: $$(ls $(SPREAD_RUNS)/spec/vref/*_sample_*/post.log 2>/dev/null | wc -l) of $(SPREAD_SAMPLES) samples done"; \
 	done; \
 	wait $$sim; echo "signoff exit status $$?, log in $(SWEEP_OUT)/spread/signoff.log"
-	tclsh tools/sweep_table.tcl spread $(SPREAD_RUNS)/spec/vref vref_mv $(SWEEP_OUT)/spread $(SPREAD_SAMPLES) 40
+	tclsh tools/sweep_table.tcl spread $(SPREAD_RUNS)/spec/vref vref_mv $(SWEEP_OUT)/spread $(SPREAD_SAMPLES) $(SPREAD_BLOCKS)
 
 # Each block's shortest bench at the crossings, and the start-up cases
 # Missed rows are findings, so signoff's exit code is left to the table.

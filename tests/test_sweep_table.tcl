@@ -85,13 +85,14 @@ proc spread_table {} {
     return $text
 }
 
-# Known spread, 596 to 604 mV in steps of 2 mV: sigma sqrt(10), and 2 mV over the first three
+# Known spread, 596 to 604 mV in steps of 2 mV: sigma sqrt(10), and 2 mV over three of them
 set runs [write_runs known [sample_runs {596 598 600 602 604}]]
-lassign [run spread $runs vref_mv [file join $target spread] 5 3] status output
+lassign [run spread $runs vref_mv [file join $target spread] 5 3 3-5] status output
 set table [spread_table]
-check "spread of five samples and of the first three" [expr {$status == 0
+check "spread of five samples, of the first three and of the last three" [expr {$status == 0
     && [regexp {1 to 5\s+600.000\s+3.162\s+1.118\s+596.000\s+604.000\s+9.487} $table]
     && [regexp {1 to 3\s+598.000\s+2.000\s+1.000\s+596.000\s+600.000\s+6.000} $table]
+    && [regexp {3 to 5\s+602.000\s+2.000\s+1.000\s+600.000\s+604.000\s+6.000} $table]
     && [regexp {nominal\s+600.500} $table]}] $output
 
 # Twice the deviations give twice the sigma, and the range does not follow the sample order
@@ -130,7 +131,13 @@ lassign [run spread [file join $target spread_cases nothing] vref_mv [file join 
 check "spread without a run folder fails" [expr {$status == 1 && [string match "*no run folder*" $output]}] $output
 lassign [run spread [write_runs known [sample_runs {596 598 600 602 604}]] vref_mv \
     [file join $target spread] 5 1] status output
-check "spread over one sample fails" [expr {$status == 1 && [string match "*usage*" $output]}] $output
+check "spread over one sample fails" [expr {$status == 1 && [string match "*two samples or more*" $output]}] $output
+set runs [write_runs known [sample_runs {596 598 600 602 604}]]
+lassign [run spread $runs vref_mv [file join $target spread] 5 4-6] status output
+check "spread of a span beyond the samples fails" [expr {$status == 1
+    && [string match "*5 samples, expected 6*" $output]}] $output
+lassign [run spread $runs vref_mv [file join $target spread] 5 first] status output
+check "spread of a garbled span fails" [expr {$status == 1 && [string match "*neither a sample count*" $output]}] $output
 
 # mm_ok over three seeds, as ngspice prints its measures
 proc write_logs {case seeds} {

@@ -178,10 +178,10 @@ proc statistics {values} {
         least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]
 }
 
-# Mean, sigma and range of one figure over the first COUNT samples, for each count
-proc spread {runs figure target counts} {
+# Mean, sigma and range of one figure over each span of samples, FIRST-LAST or the first COUNT
+proc spread {runs figure target spans} {
     lassign [sample_runs $runs] nominal_path samples
-    set total [tcl::mathfunc::max {*}$counts]
+    set total [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
     if {[dict size $samples] != $total} {
         fail "$runs: [dict size $samples] samples, expected $total"
     }
@@ -195,14 +195,15 @@ proc spread {runs figure target counts} {
     set nominal [run_figure $nominal_path $figure]
     puts [format "sweep_table: %s of %d samples read, nominal %.3f" $figure $total $nominal]
 
-    # One row for each count, the largest first
+    # One row a span
     set rows {}
-    foreach count [lsort -integer -decreasing -unique $counts] {
-        set result [statistics [lrange $values 0 $count-1]]
+    foreach span $spans {
+        lassign $span first last
+        set result [statistics [lrange $values $first-1 $last-1]]
         dict with result {
-            puts [format "sweep_table: samples 1 to %d, mean %.3f, sigma %.3f (+- %.3f), range %.3f to %.3f" \
-                $count $mean $sigma $error $least $greatest]
-            lappend rows [list "1 to $count" [format %.3f $mean] [format %.3f $sigma] \
+            puts [format "sweep_table: samples %d to %d, mean %.3f, sigma %.3f (+- %.3f), range %.3f to %.3f" \
+                $first $last $mean $sigma $error $least $greatest]
+            lappend rows [list "$first to $last" [format %.3f $mean] [format %.3f $sigma] \
                 [format %.3f $error] [format %.3f $least] [format %.3f $greatest] \
                 [format %.3f [expr {3 * $sigma}]]]
         }
@@ -235,13 +236,24 @@ try {
             mm_ok [lrange $argv 1 end]
         }
         spread {
-            set counts [lrange $argv 4 end]
-            if {[llength $argv] < 5
-                    || [llength [lsearch -all -not -regexp $counts {^[0-9]+$}]] > 0
-                    || [tcl::mathfunc::min {*}$counts] < 2} {
-                fail "usage: tclsh tools/sweep_table.tcl spread RUNS FIGURE TARGET SAMPLES..."
+            set spans {}
+            foreach word [lrange $argv 4 end] {
+                if {[regexp {^([0-9]+)$} $word -> last]} {
+                    set first 1
+                } elseif {![regexp {^([0-9]+)-([0-9]+)$} $word -> first last]} {
+                    fail "'$word' is neither a sample count nor a span FIRST-LAST"
+                }
+                scan $first %d first
+                scan $last %d last
+                if {$first < 1 || $last < $first + 1} {
+                    fail "samples $first to $last: a span needs two samples or more"
+                }
+                lappend spans [list $first $last]
             }
-            spread [lindex $argv 1] [lindex $argv 2] [lindex $argv 3] [lmap count $counts {scan $count %d}]
+            if {[llength $argv] < 5} {
+                fail "usage: tclsh tools/sweep_table.tcl spread RUNS FIGURE TARGET SAMPLES|FIRST-LAST..."
+            }
+            spread [lindex $argv 1] [lindex $argv 2] [lindex $argv 3] $spans
         }
         default {
             fail "usage: tclsh tools/sweep_table.tcl crossings|breakdown|mm_ok|spread ..."

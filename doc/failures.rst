@@ -593,3 +593,17 @@ the tester drives, gives a set-up of 10 ns and a hold of 4 ns for clock periods 
 it on the routed netlist, with the code formed in the deck from the tester's own average of the
 pad and driven through the trim pins' buffers, and the measurement recomputes the code from the
 first reading and holds the verify reading to 2 mV of 600 mV (row tester_trim).
+
+VREF spread above its budget
+----------------------------
+
+The sign-off's 40 mismatch samples give VREF a sigma of 4.07 mV on the extracted core, inside the
+design budget of 4.2 mV. ``make spread`` over 200 samples gives 4.83 mV (standard error
+0.24 mV), so the 40-sample draw was a low one and the circuit misses its budget and the 4 mV goal,
+while it meets the 6 mV limit. The breakdown on the extracted core (doc/mismatch.rst) puts the
+HBT array at its own budget (3.26 against 3.3 mV) and the amplifier over its budget: the input
+pair and the first-stage load give 2.82 mV together against 1.8 mV.
+
+Fix: not made yet. A larger first-stage load in trema_amp is the first place to gain, but every
+larger load tried so far broke the start-up ("Input pair headroom and first-stage load: tried,
+not kept" above), so it waits for a start-up that tolerates it.

@@ -1,136 +1,177 @@
-Mismatch breakdown
-==================
+Mismatch
+========
 
-The untrimmed spread of VREF is set by the random mismatch of the devices in the loop. At 27 C,
-1.2 V and the typical corner, 40 fixed-seed samples of the vref bench give a sigma of 4.18 mV
-(5.37 mV before the review repairs). The specification allows at most 6 mV (goal 4 mV), and the
-design budget is 4.2 mV. The breakdown shows how much of the variance each group of devices
-contributes, so that you can see which part of the circuit to improve.
+The untrimmed spread of VREF is set by the random mismatch of the devices in the loop: the area
+of each npn13G2 unit, the thresholds of the input pair and its load, the mirror legs and the rppd
+segments. The sign-off judges it in the row vref_sigma, the sigma of 40 fixed-seed samples of the
+vref bench at tt, 27 C and 1.2 V, against at most 6 mV (goal 4 mV). The design budget is 4.2 mV.
+A sigma from 40 samples carries a statistical error of about 11 %, so the spread is also taken
+from 200 samples.
 
-The breakdown runs on the schematic (sweeps/breakdown.toml gives trema_core no layout), and its
-figures below predate the drawn core. With trema_core drawn and extracted, the sign-off's 40
-samples give 4.07 mV on the drawn cells (README), with the resistors as chains of unit segments
-that each draw their own mismatch.
+Spread of VREF
+--------------
+
+Run the spread with::
+
+    make spread JOBS=3
+
+The target runs the vref bench over 200 mismatch samples at tt, 27 C and 1.2 V with trema_core
+extracted as in the sign-off (``signoff sim signoff/trema.toml vref --corner tt --samples 200``).
+signoff gives sample N the seed N, so samples 1 to 40 are exactly the sign-off's own.
+``tools/sweep_table.tcl spread`` then reads VREF from every sample and writes
+build/spread/spread.rst, with a row for all 200 samples and one for each block of 40. The reader
+stops on a missing sample, a sample that printed no VREF or a garbled one. signoff's exit status
+is left to the reader, because a missed goal still belongs in the table. The target prints the
+number of finished samples once a minute.
+
+The figures below are from the extracted core, on the cells of commit c985c50. ``make spread``
+was not run end to end: the samples were run with its signoff command at three cores on a shared
+machine, which took 31 min
+(88 CPU minutes, a median of 26 s a sample and 109 s for the slowest), and the table was read by
+the reader of commit 7ee5113. The sigma error is one standard error of the sigma,
+sigma / sqrt(2 (N - 1)).
+
+==========  =========  ==========  ================  ==========  =============  ============
+Samples     Mean (mV)  Sigma (mV)  Sigma error (mV)  Least (mV)  Greatest (mV)  3 sigma (mV)
+==========  =========  ==========  ================  ==========  =============  ============
+1 to 200    600.777    4.825       0.242             589.603     613.250        14.475
+1 to 40     602.044    4.074       0.461             594.893     611.710        12.223
+41 to 80    598.891    4.365       0.494             590.742     607.784        13.095
+81 to 120   602.076    5.501       0.623             590.605     613.250        16.504
+121 to 160  600.298    4.650       0.527             591.532     610.709        13.950
+161 to 200  600.573    4.893       0.554             589.603     611.301        14.678
+nominal     600.583
+==========  =========  ==========  ================  ==========  =============  ============
+
+The 200 samples give a sigma of 4.83 mV. Samples 1 to 40 reproduce the sign-off's 4.07 mV, and
+they are the lowest of the five blocks. The limit of 6 mV is met by about five standard errors,
+but the design budget of 4.2 mV and the goal of 4 mV are not. The sign-off's draw was a low one. The mean, 600.78 mV, lies within its standard error (0.34 mV) of the nominal run. The
+samples are close to normal: none lies beyond 3 sigma, and 11 lie beyond 2 sigma, where a normal
+spread gives 9.
+
+Note that the draws follow the order of the devices in the netlists, so any change to a netlist
+gives vref_sigma a fresh draw of 40 samples. With a sigma of 4.83 mV such a draw lands between
+about 3.8 and 5.9 mV in 95 % of cases and above 6 mV in about 2 %, from the chi-square spread of
+a sigma of 40 normal samples.
+
+Breakdown by device group
+-------------------------
 
 Every device of the kit takes the instance parameter mm_ok, which is 1 by default. With mm_ok = 0
-the device takes its nominal values in a mismatch run. For each group, a copy of the netlists is
-written with mm_ok = 0 on every device outside the group, and the vref bench is run over the same
-40 seeds. The group's share is its variance divided by the variance of the full run.
+the device takes its nominal values in a mismatch run. ``make breakdown`` writes one copy of the
+netlists for each group of devices, with mm_ok = 0 on every device outside the group, and runs the
+vref bench over the sign-off's 40 seeds for each group and for the full circuit (group ``all``).
+The group's share is its variance divided by the variance of the full run.
 
-Device groups
--------------
+The target takes trema_core as the sign-off extracts it (``signoff extract signoff/trema.toml
+trema_core``) and every other block from its schematic, so the group ``all`` is the sign-off's own
+run. The extraction numbers the devices afresh and writes npn13g2 in lower case, so the core's
+groups go by model. The mirror is every PMOS of trema_mirror, so that the series devices of each
+leg count with their leg. The budget column is the design budget in mV.
 
-Groups are matched by instance name inside the leaf cells. A vector instance such as XQ1[24] is
-matched by its name without the index. The budget column is the design budget in mV.
-
-=========  =============  =============================================  ======
-Group      Cell           Devices                                        Budget
-=========  =============  =============================================  ======
-hbt        trema_core     XQ1, XQ2 and the dummy ring XQD (289 units)    3.3
-pair       trema_core     Input pair XM1, XM2 and dummies XMD1, XMD2     1.8
-load       trema_amp      First-stage load XM3, XM4                      (pair)
-mirror     trema_mirror   Legs XMA, XMB, XMR and the bias leg XMI        1.75
-resistors  trema_core     Every rppd (R1, R2A, R2B, the R4 string)       0.5
-rest       all cells      Every other device with mismatch               none
-=========  =============  =============================================  ======
+=========  ============  ======================================================  ======
+Group      Cell          Devices                                                 Budget
+=========  ============  ======================================================  ======
+hbt        trema_core    Every npn13G2: Q1, Q2 and the dummy ring, 289 units     3.3
+pair       trema_core    Every NMOS: the input pair and its dummies, 10 devices  1.8
+                         as extracted
+load       trema_amp     First-stage load XM3, XM4                               (pair)
+mirror     trema_mirror  Every PMOS: legs A, B and R4 and the bias leg with      1.75
+                         their series devices, 10 devices
+resistors  trema_core    Every rppd: R1, R2A, R2B and the R4 string, 381         0.5
+                         segments as extracted
+rest       all cells     Every other device with mismatch, 216 devices           none
+=========  ============  ======================================================  ======
 
 The amplifier's budget of 1.8 mV covers the pair and its load together. The mirror's budget
 combines the R4 leg against the A and B legs (1.5 mV, 0.25 %) with A against B (0.9 mV).
 
 Running the breakdown
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 Run the whole breakdown with::
 
     make breakdown JOBS=3
 
-The target runs ``tests/test_breakdown.tcl``, writes one folder of netlists a group under
-build/breakdown/ with ``tools/breakdown.tcl``, checks that each kind of kit device honours mm_ok,
-and then runs every group and the full circuit (group ``all``)::
+The target runs the tests of its two scripts, extracts trema_core, writes one folder of netlists
+a group under build/breakdown/ with ``tools/breakdown.tcl``, checks that every device honours
+mm_ok, and then runs each group with::
 
     signoff sim sweeps/breakdown.toml vref --corner tt --samples 40 -D group=hbt
 
-The configuration reads the netlists from build/breakdown/GROUP/, and signoff supplies the models
-and cells in place of the deck's own includes. The table is written to
-build/breakdown/breakdown.rst. Because the script works on whatever the Makefile netlists, you can
-rerun the target after any change to the cells. It stops if a group's name matches no device, if
-a netlist is missing, or if a cell holds a device that it does not know, so that a renamed device
-can never give its group a silent zero.
-
-The script also writes a folder ``none`` with every group switched off, which the target does not
-run. Note that the stdcell buffers that drive the logic pins in the bench and the board's load on
-vref keep their mismatch in every run. A run of group ``none`` over three samples gave VREF within
-0.001 mV of each other, so their share is negligible.
-
-The target took 23 min 24 s on eight cores in the run below. A single sample of the vref bench
-can crawl through start-up in ngspice for several minutes, and in an earlier run for 20 minutes
-and more, so allow for it.
+``tools/sweep_table.tcl breakdown`` writes the table to build/breakdown/breakdown.rst.
+``make breakdown BREAKDOWN_CORE=schematic`` runs the core's schematic instead of its extraction.
+``tools/breakdown.tcl`` stops if a group matches no device, if a netlist is missing, or if a cell
+holds a device that it does not know, so that a renamed device can never give its group a silent
+zero. It also writes a folder ``none`` with every group switched off, which the target does not
+run. The stdcell buffers that drive the logic pins in the bench and the board's load on vref keep
+their mismatch in every run.
 
 Honouring mm_ok
----------------
+~~~~~~~~~~~~~~~
 
-The kit's model text passes mm_ok to every random draw: the HBT area (qarea) of npn13G2, delvto,
-factuo, w and l of sg13_lv_nmos and sg13_lv_pmos, the sheet resistance, width and length draws of
-rppd, and the area draw of cap_cmim. In each case the draw is written with a sigma of
-``(mm_ok != 1 ? 0 : 1)``, and ngspice returns the nominal value when that sigma is 0.
-sweeps/mm_ok.sp places one device of each kind with mm_ok = 1 and one with mm_ok = 0 and
-measures their currents at three seeds. Every device with mm_ok = 0 gave exactly the same current
-at all three seeds, and every device with mm_ok = 1 gave a different one at each seed.
+The kit's model text passes mm_ok to every random draw, with a sigma of ``(mm_ok != 1 ? 0 : 1)``:
+the HBT area (qarea) of npn13G2, delvto, factuo, w and l of the MOS in each branch of their model
+text, the sheet resistance, width and length of rppd, and the area of cap_cmim.
+``tools/breakdown.tcl`` checks this on the netlists themselves. It writes
+build/breakdown/mm_ok/forms.sp, in which every distinct kit device of the netlists (model and
+parameter values) is placed twice, with mm_ok = 1 and mm_ok = 0, and the target runs it at three
+seeds. Parameter values count, because the kit's MOS takes another branch of its model text when
+the extraction gives it junction areas. In the run below, all 48 distinct devices gave exactly the
+same current at the three seeds with mm_ok = 0 and a different one at each seed with mm_ok = 1.
+They include the extracted npn13g2 (written without selft, so with self-heating on), the extracted
+rppd segments and the five extracted forms of the pair's NMOS, one of them with no source area.
 
-Results
--------
+Shares on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are from the schematic (xschem netlists of the leaf cells, no layout), from
-``make breakdown JOBS=8`` on 2026-12-25 on the cells of commit "Feed the input pair from taps at
-92 % of R2A and R2B for its drain headroom", which took 23 min 24 s. The shares are each group's
-variance over the variance of the full run (4.18 mV, the same draw as the row vref_sigma of the
-sign-off run named in the README).
+The figures below are from the extracted core, from ``make breakdown JOBS=3`` at commit 5cbe957 on
+the cells of c985c50. The target stopped at the last group, ``rest``, whose sigma of 0.12 mV
+signoff took for a figure printed without its unit's prefix. sweeps/breakdown.toml now names
+vref_mv in as_printed, and that group and the table were run again with the target's commands.
+The target took 47.5 min on three cores beside other work (126 CPU minutes, every group run
+once), and the rerun of ``rest`` 6 min. The slowest sample took 5 minutes.
 
 ==========  =======  ==========  =====================  ======
 Group       Samples  Sigma (mV)  Share of variance (%)  Budget
 ==========  =======  ==========  =====================  ======
-all         40       4.18        100                    4.2
-hbt         40       2.68        41.2                   3.3
-pair        40       1.86        19.7                   1.8
-load        40       1.99        22.7                   (pair)
-mirror      40       1.06        6.4                    1.75
-resistors   40       0.60        2.0                    0.5
-rest        40       0.61        2.1                    none
-sum                  4.05        94.1
+all         40       4.07        100                    4.2
+hbt         40       3.26        64.1                   3.3
+pair        40       1.98        23.6                   1.8
+load        40       2.01        24.3                   (pair)
+mirror      40       1.05        6.7                    1.75
+resistors   40       0.60        2.2                    0.5
+rest        40       0.12        0.1                    none
+sum                  4.48        120.9
 ==========  =======  ==========  =====================  ======
 
-The HBT array (2.68 mV) and the mirror (1.06 mV) are inside their budgets. The amplifier is not:
-its input pair and first-stage load together give about 2.7 mV against the 1.8 mV of its budget,
-and the load (XM3 and XM4, 2 um by 10 um, 20 um2 each), which the budget left out, now gives as
-much as the pair. Because the pair reads 92 % of the error on its taps (the input pair's headroom
-fix), both of their offsets reach VREF 1.09 times larger than before. A larger first-stage load is
-the first place to gain margin toward the 4 mV goal, but every larger load tried in probe runs
-broke the start-up (doc/failures.rst), so it waits for a start-up that tolerates it. The HBT
-array stays at 25 + 200 units: the target of 4.5 mV is met, and a larger array would cut only the
-array's share, by the square root of the unit count.
+The HBT array dominates, with 64 % of the variance. Its 3.26 mV is the 3.3 mV that the array of
+25 + 200 units was sized for, so the array is on budget, and a smaller spread from it needs more
+units (its share falls with the square root of the unit count). The amplifier is the group over
+budget: its input pair and first-stage load together give 2.82 mV against 1.8 mV, and the load
+(XM3 and XM4, 2 um by 10 um) gives as much as the pair. The mirror (1.05 mV) is well inside its
+budget, and the resistors (0.60 mV) lie at theirs within the error of 40 samples. What the other
+devices give is negligible.
 
-The first run, on the cells of commit "Drop the loop bench's unused operating point", gave a full
-sigma of 5.37 mV with HBT 2.66, pair 2.22 (11 samples), load 1.69 (28 samples), mirror 1.18,
-resistors 0.40 and rest 0.14 mV. Several of its groups were stopped early, because single
-samples of the vref bench ran for 20 minutes or more. In the run above the slowest samples took
-about 3 minutes.
+The groups add up to 121 % of the full run's variance. Each sigma comes from 40 samples, so its
+variance has a statistical error of about 22 %, and the HBT group's alone moves the sum by about
+14 points. Note that a group's run does not repeat the draws of the full run for its own
+devices. In this run the sum of the groups' deviations in each sample does not follow the full
+run's deviation in that sample at all (correlation -0.01), so each share is an independent
+estimate. The full run's 40 draws are also the low ones of the spread above (4.07
+against 4.83 mV), so the sigmas of the groups are best read as shares, not as absolute values.
 
-Reading the shares
-------------------
+Before the drawn core
+~~~~~~~~~~~~~~~~~~~~~
 
-The shares need not add up to exactly 100 %. Each sigma is estimated from at most 40 samples, so
-it has a statistical error of about 11 % (about 22 % for the pair's 11 samples), and its
-variance about twice that. A group's run does not repeat the draws of the full run for its own
-devices: the deviations of the groups in one sample do not add up to the deviation of the full
-run in that sample. Each share is therefore an independent estimate, and the groups also
-interact through the operating point.
-
-In the run above the groups add up to 94 % of the variance, or 4.05 mV against the full run's
-4.18 mV, well inside what 40-sample estimates allow. In the first run they added up to only 57 %,
-with several groups cut short.
+An earlier breakdown ran on the schematic of trema_core, on the cells of commit e52923a, and
+predates the drawn core. It gave a full sigma of 4.18 mV with hbt 2.68, pair 1.86, load 1.99,
+mirror 1.06, resistors 0.60 and rest 0.61 mV. Its groups went by instance name, and its mirror
+group held only the drain end of each leg, so the series devices of the legs fell into rest. Its
+figures are superseded by the run above.
 
 Tester's node windows
-=====================
+---------------------
 
 The tester reads VREF, VBE1 (va), vb and VBE2 (vq2) at the pad, with the trim code at 1000, at
 27 C and 1.2 V. The expected range of each reading is set by the mismatch of the devices as much
@@ -140,7 +181,7 @@ extracted core. Each reading also has a temperature coefficient, so that a teste
 temperature can shift its window.
 
 The bench
----------
+~~~~~~~~~
 
 The nodes bench (benches/nodes.sp) connects trema_analog through the pins and loads of board.inc
 as the vref bench does, ramps the supply in 10 us, enters test mode at 30 us with sel at 0 and runs
@@ -176,7 +217,7 @@ the one that gives the higher value. The spread of VBE1 and of va - vq2 comes mo
 HBT area draw, which acts through VT, so at 105 C it is up to a quarter wider than at 27 C.
 
 Results
--------
+~~~~~~~
 
 The figures are from ``make windows JOBS=3`` (``signoff sim sweeps/windows.toml nodes --samples 40``
 and ``tools/windows.tcl``) on 2026-12-26 at dd85299, with trema_core extracted from its layout and

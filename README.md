@@ -99,9 +99,10 @@ SIGNOFF PASS is signed off. The configurations in signoff/ and sweeps/ are of ki
 signoff calls every met row of such a configuration "met on the schematic", whatever the
 netlist. In these runs trema_core is simulated from its extraction (build/gds/trema_core.gds,
 extracted by Magic with wiring capacitance) and every other block from its schematic, so this
-README and the documents in doc/ mark the figures "extracted core". A run with `--schematic`, or
-a configuration whose trema_core has no layout key (sweeps/breakdown.toml), simulates the
-schematic alone and is marked "schematic".
+README and the documents in doc/ mark the figures "extracted core". `make breakdown` gives
+sweeps/breakdown.toml the same extraction of trema_core as a netlist of its own, so its figures
+are marked "extracted core" too. A run with `--schematic`, or `make breakdown
+BREAKDOWN_CORE=schematic`, simulates the schematic alone and is marked "schematic".
 
 | Target | What it does | Tools | Results |
 |---|---|---|---|
@@ -116,13 +117,14 @@ schematic alone and is marked "schematic".
 | `make model-params` | The model's include files at the three corners, about 20 CPU minutes a corner | ngspice, signoff, Icarus Verilog | model/trema_*.svh, build/model/ |
 | `make plots` | The pictures in doc/ from the last sign-off run | gnuplot-nox, xvfb, xschem, KLayout's Python module | doc/*.png, build/plots/ |
 | `make compare` | The drawn schematics against the device lists they replaced | xschem, git | printed; build/compare/ |
-| `make breakdown` | Share of VREF sigma by device group, 40 samples at tt (doc/mismatch.rst) | ngspice, signoff | build/breakdown/breakdown.rst |
+| `make breakdown` | Share of VREF sigma by device group, 40 samples at tt, trema_core extracted (doc/mismatch.rst) | Magic, ngspice, signoff | build/breakdown/breakdown.rst |
+| `make spread` | VREF sigma, mean and range over 200 mismatch samples at tt, 27 C, 1.2 V, trema_core extracted; the first 40 are the sign-off's (doc/mismatch.rst) | Magic, ngspice, signoff | build/spread/spread.rst, build/spread/runs/ |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges (doc/crossings.rst) | ngspice, signoff | build/crossings/crossings.md |
 | `make ramps` | The start-up from supply ramps of 1 us and 1 ms at tt, slow and fast (doc/crossings.rst) | ngspice, signoff | build/ramps/crossings.md |
 | `make vrefload` | Start-up, core loop and test-mode rows with vref at 5 pF at tt, slow and fast | ngspice, signoff | build/vrefload/spec/ (table.md, values.csv) |
 | `make windows` | The tester's node windows from 40 samples at tt, slow and fast (doc/mismatch.rst) | ngspice, signoff | build/windows/windows.rst |
 
-The last five targets are sweeps outside CI. They run JOBS=8 ngspice runs at once, one thread
+The last six targets are sweeps outside CI. They run JOBS=8 ngspice runs at once, one thread
 each, so give them JOBS=3 on a shared machine.
 
 ## Design
@@ -160,7 +162,7 @@ extraction and its VREF row. Both include the locked limits files beside them. R
 met yet, and parts that are not built yet, are listed with their reasons in signoff/pending,
 which `make test` prints after the sign-off. The configurations in sweeps/ serve
 `make breakdown`, `make crossings`, `make ramps`, `make vrefload` and `make windows` and are
-never run by CI.
+never run by CI. `make spread` runs signoff/trema.toml itself.
 
 ## Results
 
@@ -250,9 +252,16 @@ layout script) is caught by LVS.
 `make crossings` (doc/crossings.rst) runs each block's shortest bench at the crossings of the
 specification's ranges on the extracted core. Every row is met there except supply rejection at
 ss MOS, 105 C, 1.08 V with best-case passives and HBT: 39.86 dB against 40 dB at 10 kHz (40.18 dB
-on the schematic), which stands in signoff/pending. `make breakdown` gives the share of VREF sigma
-of each device group on the schematic (doc/mismatch.rst). Neither is part of CI, and neither was
+on the schematic), which stands in signoff/pending. `make crossings` is not part of CI and was not
 run again on the drawn cells.
+
+`make spread` and `make breakdown` (doc/mismatch.rst) ran on the cells of c985c50 with trema_core
+extracted. Over 200 mismatch samples at tt VREF has a sigma of 4.83 mV (standard error 0.24 mV),
+a mean of 600.78 mV and a range of 589.60 to 613.25 mV. Its first 40 samples are the sign-off's
+and give its 4.07 mV, the lowest of the five blocks of 40, so the circuit meets the 6 mV limit
+but misses the 4.2 mV budget and the 4 mV goal (doc/failures.rst). The breakdown puts 64 % of the
+variance in the HBT array, which is at its 3.3 mV budget, and about half in the amplifier's input
+pair and first-stage load, which give 2.82 mV against 1.8 mV.
 
 Three sweeps outside CI were run on the drawn cells with trema_core extracted, at dd85299 (vrefload
 at f984a31). `make ramps` (doc/crossings.rst) settles within 1 % 16.31 to 17.73 us after a 1 us

@@ -135,16 +135,28 @@ model-params: netlists layout
 rules: $(GDS)
 	tclsh tools/layout_rules.tcl $(GDS) trema_core
 
-# The IP's configuration runs beside the others, because its runs are the longest
+# Sign-off of every configuration in signoff/, side by side on SIGNOFF_CORES cores
+# The tester's three runs are the longest single runs, so the IP's configuration gets a core for
+# each from the start, and the small configurations follow it on those cores. The model bench runs
+# SIGNOFF_MODEL_JOBS ngspice runs a corner inside one of the macro's slots, so the macro holds three
+# runs more than its cores while the model runs.
+SIGNOFF_CORES ?= $(shell n=$$(nproc); [ $$n -le 8 ] || n=8; echo $$n)
 IP_CONFIG := signoff/trema_ip.toml
+MACRO_CONFIG := signoff/trema.toml
+SIDE_CONFIGS := $(IP_CONFIG) $(filter-out $(IP_CONFIG) $(MACRO_CONFIG),$(CONFIGS))
+IP_JOBS := 3
+MACRO_JOBS = $(shell n=$$(($(SIGNOFF_CORES) - $(IP_JOBS))); [ $$n -ge 1 ] || n=1; echo $$n)
+SIGNOFF_MODEL_JOBS ?= 2
+
 signoff: all
-	@echo "signoff run $(IP_CONFIG), in the background"
-	@signoff run $(IP_CONFIG) -v > build/signoff_ip.log 2>&1 & ip=$$!; status=0; \
-	for config in $(filter-out $(IP_CONFIG),$(CONFIGS)); do \
-		echo "signoff run $$config"; signoff run $$config -v || { status=1; break; }; \
-	done; \
-	wait $$ip || status=1; \
-	echo "signoff run $(IP_CONFIG)"; cat build/signoff_ip.log; \
+	@echo "signoff run $(SIDE_CONFIGS) -j $(IP_JOBS), one after the other, in the background"
+	@{ status=0; for config in $(SIDE_CONFIGS); do \
+		echo "signoff run $$config -j $(IP_JOBS)"; signoff run $$config -j $(IP_JOBS) -v || status=1; \
+	done; exit $$status; } > build/signoff_side.log 2>&1 & side=$$!; \
+	echo "signoff run $(MACRO_CONFIG) -j $(MACRO_JOBS), MODEL_JOBS=$(SIGNOFF_MODEL_JOBS)"; \
+	MODEL_JOBS=$(SIGNOFF_MODEL_JOBS) signoff run $(MACRO_CONFIG) -j $(MACRO_JOBS) -v; status=$$?; \
+	wait $$side || status=1; \
+	cat build/signoff_side.log; \
 	[ $$status -eq 0 ] || exit 1
 	@echo "Open rows (signoff/pending):"; cat signoff/pending
 
@@ -154,7 +166,14 @@ standin: netlists
 	signoff sim signoff/trema.toml testinputs --corner slow --at temp=105 --schematic -j 1 --out build/standin
 	tclsh tools/figure_limit.tcl build/standin/spec/testinputs/slow_temp_105.0/post.log error_mv 5
 
-test: unit rules standin signoff
+# The unit tests and the stand-in take about a core-minute each, so they run beside the sign-off
+test: rules all
+	@echo "make unit, then make standin, in the background"
+	@{ $(MAKE) --no-print-directory unit && $(MAKE) --no-print-directory standin; } > build/checks.log 2>&1 & checks=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$checks || status=1; \
+	echo "make unit, then make standin"; cat build/checks.log; \
+	[ $$status -eq 0 ] || exit 1
 
 # Sweeps outside sign-off; JOBS=3 on a shared machine
 JOBS ?= 8

@@ -40,6 +40,10 @@ set pad_select_va 100e-6
 set pad_select_vq2 130e-6
 set pad_end 160e-6
 
+# Start-up of each operating point of the supply levels, and its least number of time steps
+set levels_optran "optran 1 0 0 10n 40u 20u"
+set levels_optran_steps 4000
+
 # ngspice runs at once; one thread each
 set jobs [expr {[info exists ::env(MODEL_JOBS)] ? $::env(MODEL_JOBS) : 6}]
 
@@ -464,10 +468,13 @@ proc write_data {file names} {
 }
 
 # Operating points at each supply level of one temperature
-# Each is its own operating point from the circuit's start-up (optran in steps of 10 ns up to 60 us,
+# Each is its own operating point from the circuit's start-up (optran in steps of 10 ns up to 40 us,
 # nodesets, KLU), as in the drift bench; in steps of 20 ns up to 100 us, half the points at 1.32 V
-# failed at tt. A transient through the supply ramp instead: a transient through the supply ramp holds up where the extracted HBTs' self-heating meets
-# NaN (a planted start-up fault at -40 C ran for over ten minutes without reaching 20 us).
+# failed at tt. A transient through the supply ramp instead stalls where the extracted HBTs'
+# self-heating meets NaN (a planted start-up fault at -40 C ran for over ten minutes without
+# reaching 20 us). The drift bench holds its start-up to 60 us; here 40 us read the same va and vb
+# within 0.3 uV and VREF within 1.6 uV (tt at -40 and 68 C, slow at -40 C) in two thirds of the
+# time, while 30 us left VREF 65 uV short at slow, -40 C, 1.08 V.
 proc levels_deck {celsius levels with_taps} {
     set names {supply vdd vref vref va xdut.va vb xdut.vb vq2 xdut.vq2 kick xdut.xstartup.kick}
     if {$with_taps} {
@@ -481,7 +488,7 @@ proc levels_deck {celsius levels with_taps} {
 .nodeset v(xdut.vg)={vdd-0.64} v(xdut.nd1)={vdd-0.45} v(xdut.nd2)={vdd-0.45} v(xdut.va)=0.6 v(xdut.vb)=0.6 v(vref)=0.6
 
 .control
-optran 1 0 0 10n 60u 20u
+$::levels_optran
 option temp=$celsius
 save [lmap {name node} $names {set node}]
 "
@@ -506,6 +513,8 @@ op
 }
 
 # Operating point and ac run from vdd to vref at the corner
+# The start-up runs to 100 us: from a start-up of 40 us, as the supply levels have, the supply fit
+# moved its peak from 72 to 77 kHz at tt and the step figure from 0.91 to 1.09 mV.
 proc supply_deck {celsius} {
     set text [deck_head "supply transfer at $celsius C" "Vsupply supply 0 dc {vdd} ac 1"]
     append text "
@@ -653,38 +662,53 @@ proc transistor_runs {supply celsius} {
             lappend outputs level$index.txt
         }
         dict set runs levels_[point_name $temperature] [list $outputs \
-            [levels_deck $temperature $levels $with_taps]]
+            [levels_deck $temperature $levels $with_taps] [expr {[llength $levels] * $::levels_optran_steps}]]
     }
-    dict set runs supply [list {point.txt supply.txt} [supply_deck $celsius]]
+    dict set runs supply [list {point.txt supply.txt} [supply_deck $celsius] [time_steps 100e-6 20e-9]]
     set names {vdd vdd vref vref va xdut.va vb xdut.vb kick xdut.xstartup.kick}
     dict set runs startup [list startup.txt [transient_deck "start-up after a 10 us supply ramp" \
-        $celsius [list 0 0 10e-6 $supply] 0.05u 80e-6 $names startup.txt]]
+        $celsius [list 0 0 10e-6 $supply] 0.05u 80e-6 $names startup.txt] [time_steps 80e-6 0.05e-6]]
+    set stop [lindex $::step_times end]
     dict set runs step [list step.txt [transient_deck "1 us supply steps" $celsius \
-        [step_points $supply] 0.05u [lindex $::step_times end] $names step.txt]]
+        [step_points $supply] 0.05u $stop $names step.txt] [time_steps $stop 0.05e-6]]
     foreach {name rate} [list fall_fit $::fall_fit_rate fall_check $::fall_check_rate] {
         set points [fall_points $supply $rate]
+        set stop [lindex $points end-1]
         dict set runs $name [list fall.txt [transient_deck "supply fall at [expr {$rate * 1e-3}] mV/us" \
-            $celsius $points 0.2u [lindex $points end-1] $names fall.txt]]
+            $celsius $points 0.2u $stop $names fall.txt] [time_steps $stop 0.2e-6]]
     }
     dict set runs pad [list pad.txt [transient_deck "test mode at the pad" $celsius [list 0 0 10e-6 $supply] 0.05u \
-        $::pad_end [concat $names pad pad] pad.txt [pad_sources]]]
+        $::pad_end [concat $names pad pad] pad.txt [pad_sources]] [time_steps $::pad_end 0.05e-6]]
     return $runs
 }
 
-# Halve the time steps of a deck
+# Least number of time steps of a run, at its largest step
+proc time_steps {stop step} {
+    expr {round($stop / $step)}
+}
+
+# Halve the time steps of a deck, and give the start-up of a supply level 60 us
 # Where the extracted HBTs' self-heating stops a run (seen at the fast corner), finer steps get through.
 proc finer {text} {
     string map {"optran 1 0 0 20n 100u 20u" "optran 1 0 0 10n 60u 20u"
-        "optran 1 0 0 10n 60u 20u" "optran 1 0 0 5n 60u 20u" "tran 0.2u " "tran 0.1u "
+        "optran 1 0 0 10n 40u 20u" "optran 1 0 0 5n 60u 20u" "tran 0.2u " "tran 0.1u "
         "tran 0.1u " "tran 0.05u " "tran 0.05u " "tran 0.025u "} $text
+}
+
+# Names of the runs, the most time steps first, so that a short run ends the bench
+# lsort keeps runs of equal length in their order.
+proc run_order {runs} {
+    lmap entry [lsort -decreasing -integer -index 1 [lmap {name run} $runs {list $name [lindex $run 2]}]] {
+        lindex $entry 0
+    }
 }
 
 # Run them all, and the failed ones once more
 proc run_transistors {folder supply celsius} {
     set runs [transistor_runs $supply $celsius]
     set list {}
-    dict for {name run} $runs {
-        lassign $run outputs text
+    foreach name [run_order $runs] {
+        lassign [dict get $runs $name] outputs text
         set run_folder [file join $folder $name]
         file mkdir $run_folder
         write_file [file join $run_folder run.sp] $text

@@ -114,9 +114,10 @@ buffer_tau_s             s       Same run: 10 % to 90 % of the step from VBE1 to
 =======================  ======  ===================================================================
 
 The static values are operating points, each from the circuit's own start-up (ngspice's optran,
-with nodesets and KLU, as in the drift bench), after a check that the circuit is in its working
-state. A transient through the supply ramp gives the same values within 10 uV, but with the
-extracted HBTs' self-heating it can stall at -40 C (doc/failures.rst). The supply fit takes g0 from the real part at 1 Hz, and
+with nodesets and KLU, as in the drift bench, but held to 40 us instead of 60 us), after a check
+that the circuit is in its working state. A transient through the supply ramp gives the same
+values within 10 uV, but with the extracted HBTs' self-heating it can stall at -40 C
+(doc/failures.rst). The supply fit takes g0 from the real part at 1 Hz, and
 for each w0 and Q on a logarithmic grid solves supply_hf_gain and supply_peak_gain by least squares
 on the relative error, so that every frequency counts alike. A first-order transfer (one zero and
 one pole) was tried first; no choice of its two values brings the 1 us step within 1.5 mV at tt
@@ -149,7 +150,9 @@ The model bench
 The command bench `model` in `signoff/trema.toml` (`benches/model.tcl`) runs once for each
 corner, on the macro with every block, trema_core extracted, code 1000, VREF loaded by `vref_load`
 and the pad by the tester. Its ngspice runs are started six at a time (MODEL_JOBS), one thread
-each, and a failed run is repeated once with half the time step.
+each, the longest first, and a failed run is repeated once with half the time step. `make test`
+sets MODEL_JOBS to 2 (SIGNOFF_MODEL_JOBS), because the three corners run side by side with the
+macro's other runs.
 
 =================  ==========================================================================
 Run                Conditions

@@ -338,6 +338,25 @@ foreach {supply celsius expected} {1.2 -4 {1.32 1.2 1.08} 1.2 10 {1.32 1.08} 1.0
 }
 report "the corner's supply at the agreement temperatures only" $problems
 
+# Order of the transistor runs
+puts "run order"
+set order [run_order [dict create short {{} {} 10} long {{} {} 30} middle {{} {} 20} also_long {{} {} 30}]]
+report "longest first, equals in their order" [expr {$order eq {long also_long middle short} ? {} : [list "got $order"]}]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    if {![info exists env($name)]} {
+        set env($name) /none
+    }
+}
+set order [run_order [transistor_runs 1.2 27]]
+set problems {}
+if {[lrange $order 0 1] ne {levels_m4 levels_68}} {
+    lappend problems "first [lrange $order 0 1], expected the levels with three supplies"
+}
+if {[lindex $order end] ne "startup" || [llength $order] != 17} {
+    lappend problems "[llength $order] runs ending with [lindex $order end], expected 17 ending with startup"
+}
+report "three-level runs first and the start-up last at tt" $problems
+
 # Parameter include
 puts "parameter include"
 set parameters [dict create corner_name test supply_low_v 1.08 supply_high_v 1.32 trim_step 0.005 \

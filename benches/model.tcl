@@ -472,9 +472,9 @@ proc write_data {file names} {
 # nodesets, KLU), as in the drift bench; in steps of 20 ns up to 100 us, half the points at 1.32 V
 # failed at tt. A transient through the supply ramp instead stalls where the extracted HBTs'
 # self-heating meets NaN (a planted start-up fault at -40 C ran for over ten minutes without
-# reaching 20 us). The drift bench holds its start-up to 60 us; here 40 us read the same va and vb
-# within 0.3 uV and VREF within 1.6 uV (tt at -40 and 68 C, slow at -40 C) in two thirds of the
-# time, while 30 us left VREF 65 uV short at slow, -40 C, 1.08 V.
+# reaching 20 us). The drift bench holds its start-up to 60 us; here 40 us read VREF within 15 uV
+# of it (slow, 105 C, 1.32 V; 1.6 uV at -40 C) in two thirds of the time, while 30 us left VREF
+# 65 uV short at slow, -40 C, 1.08 V.
 proc levels_deck {celsius levels with_taps} {
     set names {supply vdd vref vref va xdut.va vb xdut.vb vq2 xdut.vq2 kick xdut.xstartup.kick}
     if {$with_taps} {

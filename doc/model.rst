@@ -114,8 +114,8 @@ buffer_tau_s             s       Same run: 10 % to 90 % of the step from VBE1 to
 =======================  ======  ===================================================================
 
 The static values are operating points, each from the circuit's own start-up (ngspice's optran,
-with nodesets and KLU, as in the drift bench, but held to 40 us instead of 60 us), after a check
-that the circuit is in its working state. A transient through the supply ramp gives the same
+with nodesets and KLU, as in the drift bench, but held to 40 us instead of 60 us, which moves
+VREF by 15 uV at most), after a check that the circuit is in its working state. A transient through the supply ramp gives the same
 values within 10 uV, but with the extracted HBTs' self-heating it can stall at -40 C
 (doc/failures.rst). The supply fit takes g0 from the real part at 1 Hz, and
 for each w0 and Q on a logarithmic grid solves supply_hf_gain and supply_peak_gain by least squares

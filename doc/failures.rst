@@ -544,7 +544,9 @@ to the end of the group; in the next clean CI run (at 0a4f22e, with the tester's
 the macro's) it also cut off the run at tt, 105 C, whose row the pending key then hid. That run
 alone (`signoff sim signoff/trema.toml testinputs --corner tt --at temp=105 -j 1`) met the row
 with 0.081 mV in 4 min 38 s, and the other healthy runs took 145 to 181 s in the CI run, so the
-limit is now 15 minutes. In the clean CI run at 0bbb3b2 the run at tt, 105 C took 465 s.
+limit became 15 minutes. In the clean CI run at 0bbb3b2 the run at tt, 105 C took 465 s, with the
+cores oversubscribed. Since `make test` shares the cores out between the configurations, the limit
+is 7 minutes: alone, the run at tt, 105 C took 3.5 minutes and every other healthy run under one.
 
 The model's supply term as one zero and one pole
 ------------------------------------------------
@@ -593,3 +595,18 @@ the tester drives, gives a set-up of 10 ns and a hold of 4 ns for clock periods 
 it on the routed netlist, with the code formed in the deck from the tester's own average of the
 pad and driven through the trim pins' buffers, and the measurement recomputes the code from the
 first reading and holds the verify reading to 2 mV of 600 mV (row tester_trim).
+
+Cheaper model bench runs that moved its figures
+-----------------------------------------------
+
+The model bench's ngspice runs were made cheaper to bring CI under 30 minutes, and each change
+was checked against the bench's figures and parameter files. Three of them were dropped:
+
+* KLU on the transients (start-up, steps, falls and test mode): the 1 mV/us fall at tt ran for
+  over 5 CPU minutes instead of 42 s and was stopped. The transients keep ngspice's default
+  solver.
+* The ac run's operating point from a 40 us start-up instead of 100 us: the supply fit moved its
+  peak from 72 to 77 kHz at tt and model_step from 0.91 to 1.09 mV. The ac run keeps 100 us.
+* The supply levels' start-up held to 30 us: VREF came out 65 uV short at slow, -40 C, 1.08 V,
+  where 40 us stays within 1.6 uV of 60 us (15 uV at slow, 105 C, 1.32 V). The levels run to
+  40 us.

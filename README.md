@@ -90,8 +90,8 @@ make test
 ```
 
 `make run` takes about 10 minutes on a built clone. It prints a line as each of its three
-simulations starts and one line a temperature of the drift sweep, so that you can follow it. `make test` takes over an
-hour on 8 cores (Run time below).
+simulations starts and one line a temperature of the drift sweep, so that you can follow it. `make test` takes about
+32 minutes on 8 cores (Run time below).
 
 Every `signoff sim` and `signoff run` prints each simulation's figures, then one line a row with
 its status, and `signoff run` ends with its verdict. Only a `signoff run` whose last line is
@@ -107,7 +107,7 @@ schematic alone and is marked "schematic".
 |---|---|---|---|
 | `make all` | Netlists, the core's GDS, tmctl through the stock flow, tmctl's netlist of kit cells and the tester's pattern | xschem, Magic, KLayout's Python module, OpenROAD flow, Yosys, Tcl | build/*.spice, build/gds/, build/flow/, build/tmctl.spice, build/tester_pattern.inc |
 | `make run` | VREF after a supply ramp, the drift sweep and the supply current at tt | xschem, Magic, ngspice, signoff | build/run/vref, build/run/drift and build/run/current, each with spec/table.md, spec/values.csv and each run's deck, log and waveforms |
-| `make test` | `make unit`, `make rules`, `make standin`, then `signoff run -v` on every configuration in signoff/, and prints signoff/pending | all of the above, Icarus Verilog | build/signoff/NAME/report.json for each configuration, build/signoff_ip.log |
+| `make test` | `make rules`, then `signoff run -v` on every configuration in signoff/ with `make unit` and `make standin` beside it, and prints signoff/pending | all of the above, Icarus Verilog | build/signoff/NAME/report.json for each configuration, build/signoff_side.log, build/checks.log |
 | `make unit` | Unit tests of the measurement scripts, the model, the tools and the flow reader | Tcl with tcllib, KLayout, Icarus Verilog, xschem | printed; generated cases in build/test_* |
 | `make rules` | LU.b and the wide-line spacing on the drawn core (doc/layout_rules.rst) | KLayout | printed; build/gds/trema_core_rules.lyrdb |
 | `make standin` | testinputs at slow, 105 C on the schematic, held to 5 mV (signoff/pending) | ngspice, signoff | build/standin/ |
@@ -283,18 +283,77 @@ at slow, because the buffer slews at about 0.05 V/us into 20 pF.
 
 ## Run time
 
-`.ci/run` on a clean clone with an empty HOME took 44 min 33 s on 8 cores (292 CPU minutes), over
-the 30 minutes that CI aims at. `make test` runs `signoff run signoff/trema_ip.toml` (the
-tester's procedure, three runs) in the background beside `signoff run signoff/trema.toml`,
-because signoff starts runs in the order of the rows, and the procedure's runs would otherwise
-start last. In that run the tester's three runs took 34 to 35.5 minutes beside the macro's
-configuration (about 19 CPU minutes each alone) against their limit of 45, the spec group of
-`signoff run signoff/trema.toml` took 2,257 s and its fault group 27 s. The model bench starts
-six ngspice runs at a time for each corner, and the load average reached about 25 on the 8 cores
-while it ran. The stalled testinputs run at slow, 105 C took its 15 minute limit. The clean run
-before these changes, at 0bbb3b2, took 71 min 55 s (432 CPU minutes). Its fault group took
-601 s, because the start-up replica fault then reran the model bench at every corner; the rest of
-the difference was not analysed.
+`make test` builds everything and runs `make rules`, and then runs the sign-off with `make unit`
+and `make standin` beside it in the background. The sign-off runs every configuration in signoff/
+at once on SIGNOFF_CORES cores (the machine's, at most 8):
+
+| Configuration | Cores | Runs |
+|---|---|---|
+| signoff/trema_ip.toml, then signoff/trema_core.toml | 3 | The tester's three runs, one a core, then the core's checks |
+| signoff/trema.toml | the rest (5 of 8) | Every row of the macro, with the model bench running 2 ngspice runs a corner (SIGNOFF_MODEL_JOBS) |
+
+The tester's runs are the longest single runs of CI, so they start first. signoff starts the runs
+of a configuration in the order of its rows, those of the included limits file first, whatever the
+order of the benches or their `minutes`. This was seen with a configuration of command benches that
+only sleep, outside the project. In signoff/trema.toml the model bench therefore starts after the
+locked rows up to model_agreement, and testinputs, the first bench of the file's own rows, after it.
+The model bench starts its own runs longest first. The output of the background work is in
+build/signoff_side.log and build/checks.log, which `make test` prints at the end.
+
+The CPU time of each bench at one corner is given below, from `signoff sim CONFIG BENCH --corner C
+-j 1` (user time) at c985c50 (before) and on this branch (after), with MODEL_JOBS=1. The runs were
+made on the 8-core machine while other simulations used 3 to 6 of its cores. The benches with
+mismatch samples were run with `--samples 3`, and their time is given a sample.
+
+| Bench | Corner and runs | Before, CPU min | After, CPU min |
+|---|---|---|---|
+| model | tt, 17 ngspice runs and Icarus | 22.8 | 17.4 |
+| model | slow, fast | | 15.8, 15.7 |
+| tester (signoff/trema_ip.toml) | tt | 17.8 | 15.3 |
+| tester | slow | | 17.3 |
+| vref | tt, nominal and 40 samples | 18.0 | |
+| drift | tt | 8.4 | |
+| lowv | slow, a sample | 0.48 | |
+| loop | tt | 2.3 | |
+| testload | tt, -40 and 105 C | 2.1 | |
+| psrr | tt | 1.6 | |
+| bufloop | tt | 1.5 | |
+| startup | tt, three runs | 1.4 | |
+| testinputs | tt, -40 and 105 C | 0.8, 3.5 | |
+| testinputs | slow at -40 C, fast at -40 and 105 C | 0.8, 0.7, 0.7 | |
+| testmode | tt | 0.6 | |
+| current | tt | 0.5 | |
+| testpath | tt | 0.4 | |
+| testoffset | tt, a sample | 0.33 | |
+| units | tt, a sample | 0.03 | |
+| `make all`, `make unit`, `make rules`, `make standin` | | 0.8, 1.3, 0.03, 0.4 | |
+
+With KLU the tester's run at tt printed every figure of the default solver to its last digit, in
+14 % less time (ngspice on the deck that signoff wrote). That run spends its time at the tester's
+edges, not in the procedure's waits, which are the datasheet's least values: 7,015 of its 15,972
+time points lie between 40 and 50 us, where rst_n rises and the key is clocked in, and the
+160 us of the run would take only about 3,200 points at the bench's largest step of 50 ns. The model bench saves about 30 %,
+because the start-up of each supply level runs to 40 us instead of 60 us (doc/model.rst). Its
+figures at tt, slow and fast moved by 0.007 mV at most (model_agreement at slow, 0.196 to 0.189 mV),
+and model_drift by 0.07 ppm/C at most, and the include files model/trema_*.svh are written again
+from these runs. The
+stalled testinputs run at slow, 105 C now holds its core for 7 minutes instead of 15. The longest
+healthy run, at tt, 105 C, took 3.5 minutes here and 4.6 minutes in an earlier run alone.
+
+With the other corners taken as tt, the macro's configuration held about 200 CPU minutes before:
+the model bench 68, drift 25, the 40 samples of lowv 19 and of vref 17, testoffset 13, testinputs
+6.5 and the stalled run 15, loop 7, testload 6, and the rest under 5 each. The IP's three runs held
+53. After the change the model bench holds about 50, the stalled run 7 and the IP's runs about 49,
+so the sign-off holds about 225 CPU minutes instead of 260.
+
+A run-by-run estimate that shares the 8 cores equally among the runs that are running, with the
+times above and signoff's order of runs, gives 40 minutes for the sign-off as the last clean CI run
+made it (`.ci/run` took 44 min 33 s there, with 292 CPU minutes, at 5aafd9f, and the spec group of
+signoff/trema.toml 2,257 s). With the new split it gives 31 minutes, bound by the macro's five
+cores, while the tester's three cores are free after about 19 minutes. With the build and
+`make rules` before it, `.ci/run` should take about 32 minutes. No `.ci/run` and no whole
+`signoff run` was made on this branch.
+
 `make run` took 9 min 48 s on a built clone with the target of f984a31, beside other runs on a
 shared machine, 8 min 40 s of it in the drift sweep (VREF 600.58 mV, drift 4.85 ppm/C, supply
 current 8.05 uA, as in the CI run).

@@ -331,14 +331,15 @@ mismatch samples were run with `--samples 3`, and their time is given a sample.
 With KLU the tester's run at tt printed every figure of the default solver to its last digit, in
 14 % less time (ngspice on the deck that signoff wrote). That run spends its time at the tester's
 edges, not in the procedure's waits, which are the datasheet's least values: 7,015 of its 15,972
-time points lie between 40 and 50 us, where rst_n rises and the key is clocked in, and the
-160 us of the run would take only about 3,200 points at the bench's largest step of 50 ns. The model bench saves about 30 %,
-because the start-up of each supply level runs to 40 us instead of 60 us (doc/model.rst). Its
-figures at tt, slow and fast moved by 0.007 mV at most (model_agreement at slow, 0.196 to 0.189 mV),
-and model_drift by 0.07 ppm/C at most, and the include files model/trema_*.svh are written again
-from these runs. The
-stalled testinputs run at slow, 105 C now holds its core for 7 minutes instead of 15. The longest
-healthy run, at tt, 105 C, took 3.5 minutes here and 4.6 minutes in an earlier run alone.
+time points lie between 40 and 50 us, where rst_n rises and the key is clocked in, and the 160 us
+of the run would take only about 3,200 points at the bench's largest step of 50 ns.
+
+The model bench saves a quarter, because the start-up of each supply level runs to 40 us instead of
+60 us (doc/model.rst). Its figures at tt, slow and fast moved by 0.007 mV at most (model_agreement
+at slow, 0.196 to 0.189 mV) and model_drift by 0.07 ppm/C at most, and the include files
+model/trema_*.svh are written again from these runs. The stalled testinputs run at slow, 105 C now
+holds its core for 7 minutes instead of 15. The longest healthy run, at tt, 105 C, took 3.5
+minutes here and 4.6 minutes in an earlier run alone.
 
 With the other corners taken as tt, the macro's configuration held about 200 CPU minutes before:
 the model bench 68, drift 25, the 40 samples of lowv 19 and of vref 17, testoffset 13, testinputs

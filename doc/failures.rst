@@ -538,7 +538,7 @@ of the deck with selft = 0 on the 290 extracted units ran to the end in under 90
 bench on the schematic met the row with 0.174 mV.
 
 The row stands in signoff/pending with a reason that starts with "tool:", `make standin` holds the
-schematic run to the row's 5 mV in CI, and the bench ends a stalled run after 15 minutes. A limit
+schematic run to the row's 5 mV in CI, and the bench ends the stalled run at its time limit. A limit
 of 5 minutes was tried, because the clean CI run at d0d88fe showed the stalled run holding a core
 to the end of the group; in the next clean CI run (at 0a4f22e, with the tester's three runs beside
 the macro's) it also cut off the run at tt, 105 C, whose row the pending key then hid. That run

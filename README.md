@@ -310,7 +310,7 @@ mismatch samples were run with `--samples 3`, and their time is given a sample.
 | model | tt, 17 ngspice runs and Icarus | 22.8 | 17.4 |
 | model | slow, fast | | 15.8, 15.7 |
 | tester (signoff/trema_ip.toml) | tt | 17.8 | 15.3 |
-| tester | slow | | 17.3 |
+| tester | slow, fast | | 17.3, 15.0 |
 | vref | tt, nominal and 40 samples | 18.0 | |
 | drift | tt | 8.4 | |
 | lowv | slow, a sample | 0.48 | |
@@ -329,7 +329,8 @@ mismatch samples were run with `--samples 3`, and their time is given a sample.
 | `make all`, `make unit`, `make rules`, `make standin` | | 0.8, 1.3, 0.03, 0.4 | |
 
 With KLU the tester's run at tt printed every figure of the default solver to its last digit, in
-14 % less time (ngspice on the deck that signoff wrote). That run spends its time at the tester's
+14 % less time (ngspice on the deck that signoff wrote), and the runs at slow and fast printed the
+figures of the last clean CI run. That run spends its time at the tester's
 edges, not in the procedure's waits, which are the datasheet's least values: 7,015 of its 15,972
 time points lie between 40 and 50 us, where rst_n rises and the key is clocked in, and the 160 us
 of the run would take only about 3,200 points at the bench's largest step of 50 ns.
@@ -344,7 +345,7 @@ minutes here and 4.6 minutes in an earlier run alone.
 With the other corners taken as tt, the macro's configuration held about 200 CPU minutes before:
 the model bench 68, drift 25, the 40 samples of lowv 19 and of vref 17, testoffset 13, testinputs
 6.5 and the stalled run 15, loop 7, testload 6, and the rest under 5 each. The IP's three runs held
-53. After the change the model bench holds about 50, the stalled run 7 and the IP's runs about 49,
+53. After the change the model bench holds about 50, the stalled run 7 and the IP's runs about 48,
 so the sign-off holds about 225 CPU minutes instead of 260.
 
 A run-by-run estimate that shares the 8 cores equally among the runs that are running, with the

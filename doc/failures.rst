@@ -538,13 +538,15 @@ of the deck with selft = 0 on the 290 extracted units ran to the end in under 90
 bench on the schematic met the row with 0.174 mV.
 
 The row stands in signoff/pending with a reason that starts with "tool:", `make standin` holds the
-schematic run to the row's 5 mV in CI, and the bench ends a stalled run after 15 minutes. A limit
+schematic run to the row's 5 mV in CI, and the bench ends the stalled run at its time limit. A limit
 of 5 minutes was tried, because the clean CI run at d0d88fe showed the stalled run holding a core
 to the end of the group; in the next clean CI run (at 0a4f22e, with the tester's three runs beside
 the macro's) it also cut off the run at tt, 105 C, whose row the pending key then hid. That run
 alone (`signoff sim signoff/trema.toml testinputs --corner tt --at temp=105 -j 1`) met the row
 with 0.081 mV in 4 min 38 s, and the other healthy runs took 145 to 181 s in the CI run, so the
-limit is now 15 minutes. In the clean CI run at 0bbb3b2 the run at tt, 105 C took 465 s.
+limit became 15 minutes. In the clean CI run at 0bbb3b2 the run at tt, 105 C took 465 s, with the
+cores oversubscribed. Since `make test` shares the cores out between the configurations, the limit
+is 7 minutes: alone, the run at tt, 105 C took 3.5 minutes and every other healthy run under one.
 
 The model's supply term as one zero and one pole
 ------------------------------------------------
@@ -607,3 +609,18 @@ pair and the first-stage load give 2.82 mV together against 1.8 mV.
 Fix: not made yet. A larger first-stage load in trema_amp is the first place to gain, but every
 larger load tried so far broke the start-up ("Input pair headroom and first-stage load: tried,
 not kept" above), so it waits for a start-up that tolerates it.
+
+Cheaper model bench runs that moved its figures
+-----------------------------------------------
+
+The model bench's ngspice runs were made cheaper to bring CI under 30 minutes, and each change
+was checked against the bench's figures and parameter files. Three of them were dropped:
+
+* KLU on the transients (start-up, steps, falls and test mode): the 1 mV/us fall at tt ran for
+  over 5 CPU minutes instead of 42 s and was stopped. The transients keep ngspice's default
+  solver.
+* The ac run's operating point from a 40 us start-up instead of 100 us: the supply fit moved its
+  peak from 72 to 77 kHz at tt and model_step from 0.91 to 1.09 mV. The ac run keeps 100 us.
+* The supply levels' start-up held to 30 us: VREF came out 65 uV short at slow, -40 C, 1.08 V,
+  where 40 us stays within 1.6 uV of 60 us (15 uV at slow, 105 C, 1.32 V). The levels run to
+  40 us.

@@ -19,7 +19,7 @@ xmirror vdd vgm va vb r4top ibias trema_mirror
 xamp vdd 0 ibias nd1 nd2 ntail vga nbias trema_amp
 xstartup vdd 0 vgm va nd2 trema_startup
 xtrim vdd 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
-+ trim0 trim1 trim2 trim3 vref trema_trim
++ trim0 trim1 trim2 trim3 vref r4top trema_trim
 Xload vref 0 vref_heavy
 
 * the test mux and buffer, off, load va, vb, vq2 and nbias as in the macro

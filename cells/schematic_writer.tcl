@@ -5,18 +5,22 @@ set lines {}
 set reason_offset {-40 80}
 
 # Place one MOS with a label on every pin, and its reason beside it
-proc mos {type name x y drain gate source width length reason} {
+# The body is vss for NMOS and vdd for PMOS unless it is named.
+proc mos {type name x y drain gate source width length reason {body ""}} {
     global lines reason_offset
     if {$type eq "n"} {
         set model sg13_lv_nmos
-        set body vss
+        set default_body vss
         set top $drain
         set bottom $source
     } else {
         set model sg13_lv_pmos
-        set body vdd
+        set default_body vdd
         set top $source
         set bottom $drain
+    }
+    if {$body eq ""} {
+        set body $default_body
     }
     lappend lines "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name model=$model spiceprefix=X w=$width l=$length ng=1 m=1}"
     lappend lines "C {devices/lab_pin.sym} [expr {$x + 20}] [expr {$y - 30}] 1 0 {name=l$name.t sig_type=std_logic lab=$top}"

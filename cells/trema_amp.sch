@@ -175,3 +175,9 @@ C {devices/lab_pin.sym} 2470 550 0 0 {name=l27 sig_type=std_logic lab=nk1}
 C {devices/lab_pin.sym} 2470 220 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2470 500 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2470 600 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=CB model=cap_cmim spiceprefix=X w=5.8u l=5.8u m=1}
+C {devices/lab_pin.sym} 1800 670 0 0 {name=l31 sig_type=std_logic lab=nd2}
+C {devices/lab_pin.sym} 1800 730 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {50 fF, balances nd1: supply current into
+nd1's capacitance to ground reaches nd2 through
+the load mirror, and this path cancels it} 1900 680 0 0 0.2 0.2 {layer=8}

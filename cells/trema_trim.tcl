@@ -15,17 +15,23 @@ proc pin {label x y side} {
 
 # Write the header and the ports in subcircuit order
 header cells/trema_trim.tcl trema_trim "4-level binary tree of transmission gates that picks one of the 16 R4 taps onto vref.\
-Every switch is a small NMOS (low supply-dependent tunnelling) beside a small PMOS (helps at low VGS)."
+Every switch is a small NMOS (low supply-dependent tunnelling) beside a small PMOS (helps at low VGS).\
+The switch PMOS sit in an n-well on nwell, which the macro ties to r4top, the top of the R4 string and above every tap:\
+a well on vdd would couple the supply into the taps through the junctions (1.5 mV/V at 10 kHz on VREF at fast)."
 set pins 0
 set ports [list vdd vss]
 for {set tap 0} {$tap < 16} {incr tap} {
     lappend ports tap$tap
 }
-lappend ports trim0 trim1 trim2 trim3 vref
+lappend ports trim0 trim1 trim2 trim3 vref nwell
 foreach port $ports {
     set row [lsearch $ports $port]
     if {$port eq "vref"} {
         pin vref 4600 1400 right
+    } elseif {$port eq "nwell"} {
+        pin nwell 4600 1300 right
+        lappend lines "C {devices/lab_pin.sym} 4500 1300 0 0 {name=lnwell sig_type=std_logic lab=nwell}"
+        lappend lines "N 4500 1300 4600 1300 {lab=nwell}"
     } else {
         pin $port -200 [expr {$row * 60}] left
         lappend lines "N -200 [expr {$row * 60}] -100 [expr {$row * 60}] {lab=$port}"
@@ -70,7 +76,7 @@ for {set level 1} {$level <= 4} {incr level} {
         set y [expr {100 + round(($input + 0.5) * $spread - $pitch / 2.0)}]
         set name [lindex $names $bit]$input
         mos n M${name}n $x $y $to $onN $from 2u 0.13u ""
-        mos p M${name}p [expr {$x + 250}] $y $to $onP $from 1u 0.13u ""
+        mos p M${name}p [expr {$x + 250}] $y $to $onP $from 1u 0.13u "" nwell
     }
 }
 

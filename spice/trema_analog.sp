@@ -18,7 +18,7 @@ xstartup vdd vss vg va nd2 trema_startup
 
 * static trim
 xtrim vdd vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
-+ trim0 trim1 trim2 trim3 vref trema_trim
++ trim0 trim1 trim2 trim3 vref r4top trema_trim
 
 * test path
 xmux vdd vss vref va vb vq2 sel0 sel1 test_en muxout trema_mux

@@ -141,11 +141,11 @@ N 2150 220 2430 220 {lab=nd2}
 C {devices/lab_pin.sym} 1630 100 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1970 100 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 2150 280 0 0 {name=CC model=cap_cmim spiceprefix=X w=40u l=40u m=1}
-C {sg13g2_pr/rppd.sym} 2150 370 0 0 {name=RZ model=rppd spiceprefix=X w=1u l=200u m=1 b=0 body=vss value=51.8k}
+C {sg13g2_pr/rppd.sym} 2150 370 0 0 {name=RZ model=rppd spiceprefix=X w=1u l=270u m=1 b=0 body=vss value=70k}
 T {2.4 pF Miller
 capacitor} 2250 260 0 0 0.2 0.2 {layer=8}
-T {52k zero
-resistor} 2250 360 0 0 0.2 0.2 {layer=8}
+T {70k zero resistor, zero near 1.3 MHz:
+50 deg at ff, -40 C, 1.32 V} 2250 360 0 0 0.2 0.2 {layer=8}
 N 2150 220 2150 250 {lab=nd2}
 N 2150 310 2150 325 {lab=ncz}
 N 2150 325 2150 340 {lab=ncz}
@@ -178,6 +178,7 @@ C {devices/lab_pin.sym} 2470 600 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=CB model=cap_cmim spiceprefix=X w=5.8u l=5.8u m=1}
 C {devices/lab_pin.sym} 1800 670 0 0 {name=l31 sig_type=std_logic lab=nd2}
 C {devices/lab_pin.sym} 1800 730 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {50 fF, balances nd1: supply current into
-nd1's capacitance to ground reaches nd2 through
-the load mirror, and this path cancels it} 1900 680 0 0 0.2 0.2 {layer=8}
+T {50 fF to vss, balances nd1 and nd2 for supply ripple:
+without it the first stage turns a supply swing into an
+error current that rises with frequency, and VREF's
+rejection falls from 44 to 40 dB at 10 kHz (fast)} 1900 680 0 0 0.2 0.2 {layer=8}

@@ -175,10 +175,10 @@ C {devices/lab_pin.sym} 2470 550 0 0 {name=l27 sig_type=std_logic lab=nk1}
 C {devices/lab_pin.sym} 2470 220 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2470 500 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2470 600 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=CB model=cap_cmim spiceprefix=X w=5.8u l=5.8u m=1}
-C {devices/lab_pin.sym} 1800 670 0 0 {name=l31 sig_type=std_logic lab=nd2}
-C {devices/lab_pin.sym} 1800 730 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 700 0 0 {name=CB model=cap_cmim spiceprefix=X w=5.8u l=5.8u m=1}
+C {devices/lab_pin.sym} 2000 670 0 0 {name=l31 sig_type=std_logic lab=nd2}
+C {devices/lab_pin.sym} 2000 730 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {50 fF to vss, balances nd1 and nd2 for supply ripple:
 without it the first stage turns a supply swing into an
 error current that rises with frequency, and VREF's
-rejection falls from 44 to 40 dB at 10 kHz (fast)} 1900 680 0 0 0.2 0.2 {layer=8}
+rejection falls from 44 to 40 dB at 10 kHz (fast)} 2100 680 0 0 0.2 0.2 {layer=8}

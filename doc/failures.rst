@@ -624,3 +624,79 @@ was checked against the bench's figures and parameter files. Three of them were 
 * The supply levels' start-up held to 30 us: VREF came out 65 uV short at slow, -40 C, 1.08 V,
   where 40 us stays within 1.6 uV of 60 us (15 uV at slow, 105 C, 1.32 V). The levels run to
   40 us.
+
+Supply rejection at 10 kHz: the first stage's supply current
+-------------------------------------------------------------
+
+At fast, 1.08 V, 105 C the psrr bench gave 40.30 dB, 43.84 dB at DC and falling above 1 kHz.
+Probe copies of the bench (extracted core) split VREF's response into its part in phase with the
+supply, 5.7 mV/V at every frequency, and a part in quadrature that grew with frequency, 5.6 mV/V
+at 10 kHz. vg followed vdd with a quadrature error of 0.12 % at 10 kHz. The quadrature part moved
+with the capacitance of the first stage's nodes to vss, and hardly with that to vdd, each 50 fF
+added in a probe at fast: nd1 to vss +8.8 mV/V, nd2 to vss -5.8 mV/V, nd2 to ntail -5.6 mV/V,
+nd1 to vdd +0.5 mV/V. Supply ripple thus drives a current into each node's capacitance to the
+quiet side, the two currents do not reach nd2 equally, and the difference is an error current
+that the loop suppresses only by its gain at 10 kHz (about 8 at fast). Doubling the whole
+amplifier (tail, load, second stage) left the quadrature at 5.8 mV/V, because the error current
+grows with the load devices as the pair's transconductance does. Doubling the tail alone moved
+nd1 70 mV below nd2 (a systematic offset of the first stage), so VREF fell to 587.6 mV at fast
+and its supply slope rose to 16.4 mV/V.
+
+Fix: a 50 fF MIM capacitor from nd2 to vss in trema_amp. On the psrr bench (extracted core) the
+quadrature at 10 kHz is now -0.06 mV/V at slow and +0.17 mV/V at fast, and the rows are 61.8,
+43.96 and 44.28 dB at tt, slow and fast. The capacitor costs 0.6 deg of the loop's phase margin
+at ff_cold_high (48.2 deg), because the second pole sees it multiplied by the ratio of vg's load
+to Cc; the zero resistor RZ at 70 kohm in place of 51.8 kohm gives 50.5 deg there and leaves the
+rejection as it was (43.90 and 44.29 dB at slow and fast).
+
+Supply current into the trim switches
+-------------------------------------
+
+In the same probes each block took its supply from a source of its own, so that the supply could
+be moved under one block at a time. trema_trim alone gave 0.69 mV/V at DC and 0.8 + 1.5j mV/V at
+10 kHz at fast: the switch PMOS sat in an n-well on vdd, whose junctions couple the supply into
+the taps and vref.
+
+Fix: the switch PMOS are in an n-well on r4top, the top of the R4 string and above every tap.
+VREF's supply slope from two operating points (1.078 and 1.082 V) fell from 5.64 to 5.12 mV/V at
+fast. The PMOS now have no body bias at the taps, so they conduct better at slow, -40 C.
+
+Supply rejection at DC: the mirror's output conductance
+-------------------------------------------------------
+
+With the quadrature gone, the row is set by the slope at DC: -5.7 mV/V at slow and +6.1 mV/V at
+fast (the ac run at 1 Hz). Probes with a 0 V source in each mirror leg's drain split it by leg.
+A rising supply raises the VSD of every leg; the loop holds leg B's current, so VREF follows the
+R4 leg's output conductance against leg B's. At fast (105 C) the R4 leg sits at the lower VSD
+(r4top 0.62 V against va 0.44 V) and adds +7.2 mV/V against -5.1 mV/V from leg B; at slow
+(-40 C) va is near 0.8 V, leg B sits at 0.30 V and gives -16.6 mV/V against +5.9 mV/V from the
+R4 leg. The rest comes from the start-up's replica, the amplifier and the bias leg (about
+1 mV/V together at fast).
+
+Tried, not kept:
+
+- Legs A and B as three series devices of 15 um (two fingers) and the R4 leg as six of 30 um
+  (three fingers), each at the same W/L: slopes 4.25 and -4.39 mV/V at fast and slow (from two
+  operating points), but VREF moved by -7 mV, because the finger widths of the two legs no
+  longer match.
+- Legs A and B as four series devices of 20 um and the R4 leg as eight of 40 um (10 um fingers
+  throughout): 45.0 and 49.1 dB at DC at fast and slow in the ac probe, but the operating points
+  at 1.078 and 1.082 V lost the working state at slow. The gate area on vg grows fourfold, so the
+  second stage and the start-up would have to be reworked with it.
+- The loop's bandwidth (Cc 1.2 pF in place of 2.4 pF): 42.05 dB at 10 kHz at fast in the probe
+  against 41.56 dB, with the phase margin to be recovered.
+
+Legs A and B cannot take a cascode at slow, -40 C, where their headroom row stands at 161.5 mV
+against 150 mV. The rows at 43 dB are met; the design target of 46 dB stays a stretch row.
+
+Spread of the ac figure at DC
+-----------------------------
+
+In the probes the ac response at 1 Hz changed when a capacitor was added in places where it
+cannot change a DC response: 5.74 mV/V at fast without it, 6.63 mV/V with 50 fF from nd2 to vss,
+5.93 mV/V with 50 fF on vref, 5.73 mV/V with 1e-21 F on nd2; the operating points of those runs
+agreed within 2.4 uV, and the slope from two operating points stayed at 5.64 mV/V. With rshunt
+left out the same two decks gave 6.36 and 5.98 mV/V, and KLU and the sparse solver agreed. The
+cause was not found. The psrr figure therefore spreads by up to about 1 mV/V (about 1.5 dB near
+44 dB) with changes that leave the circuit as it is, and the 43 dB rows keep margin above the
+specification's 40 dB for it.

@@ -17,14 +17,14 @@ Xload vref 0 vref_load
 
 * start the operating point near the working state; where Newton iteration from there fails,
 * the operating point comes from a transient with the supplies ramped over 20 us and held to
-* 60 us (optran below), which is the circuit's own start-up. gmin and source stepping are left
+* 40 us (optran below), which is the circuit's own start-up. gmin and source stepping are left
 * out: they end in states that are not the working one. KLU solves faster than Sparse here.
 .option klu
 .nodeset v(xdut.vg)={vdd-0.64} v(xdut.nd1)={vdd-0.45} v(xdut.nd2)={vdd-0.45} v(xdut.va)=0.6 v(xdut.vb)=0.6 v(vref)=0.6
 + v(xdut.ibias)=0.43 v(xdut.nbias)=0.43 v(xdut.muxout)=0 v(pad)=0
 
 .control
-optran 1 0 0 10n 60u 20u
+optran 1 0 0 10n 40u 20u
 set wr_singlescale
 save vref xdut.va xdut.vb xdut.xstartup.kick
 

@@ -26,7 +26,7 @@ save @n.xdut.xmirror.xmb.nsg13_lv_pmos[vds] @n.xdut.xmirror.xmb.nsg13_lv_pmos[vd
 * the input pair's fingers have no fixed names in the extracted core: stop
 * once, 1 us before the step, write every device's vds and vdss, and go on
 stop when time > 59u
-tran 0.05u 110u
+tran 0.2u 110u
 show n : vds vdss > lowv_pair.txt
 let pair_time = time[length(time) - 1]
 echo "time $&pair_time" > lowv_pair_time.txt

@@ -21,7 +21,7 @@ Xload vref 0 vref_load
 set wr_singlescale
 set wr_vecnames
 save vref pad xdut.va xdut.vb xdut.xstartup.kick
-tran 0.05u 60u
+tran 0.2u 60u
 
 * hand the waveforms to the measurement
 let va = v(xdut.va)

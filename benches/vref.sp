@@ -20,7 +20,7 @@ Xload vref 0 vref_load
 set wr_singlescale
 set wr_vecnames
 save vref xdut.va xdut.vb xdut.xstartup.kick
-tran 0.05u 100u
+tran 0.2u 100u
 
 * hand the waveforms to the measurement
 let va = v(xdut.va)

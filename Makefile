@@ -138,14 +138,15 @@ rules: $(GDS)
 # Sign-off of every configuration in signoff/, side by side on SIGNOFF_CORES cores
 # The tester's three runs are the longest single runs, so the IP's configuration gets a core for
 # each from the start, and the small configurations follow it on those cores. The model bench runs
-# SIGNOFF_MODEL_JOBS ngspice runs a corner inside one of the macro's slots, so the macro holds three
-# runs more than its cores while the model runs.
+# SIGNOFF_MODEL_JOBS ngspice runs a corner inside one of the macro's slots. The macro takes one
+# core more than the side leaves it, because the side ends some minutes before the macro, whose
+# last runs then have the machine to themselves.
 SIGNOFF_CORES ?= $(shell n=$$(nproc); [ $$n -le 8 ] || n=8; echo $$n)
 IP_CONFIG := signoff/trema_ip.toml
 MACRO_CONFIG := signoff/trema.toml
 SIDE_CONFIGS := $(IP_CONFIG) $(filter-out $(IP_CONFIG) $(MACRO_CONFIG),$(CONFIGS))
 IP_JOBS := 3
-MACRO_JOBS = $(shell n=$$(($(SIGNOFF_CORES) - $(IP_JOBS))); [ $$n -ge 1 ] || n=1; echo $$n)
+MACRO_JOBS = $(shell n=$$(($(SIGNOFF_CORES) - $(IP_JOBS) + 1)); [ $$n -ge 1 ] || n=1; echo $$n)
 SIGNOFF_MODEL_JOBS ?= 2
 
 signoff: all

@@ -84,14 +84,38 @@ build/crossings/runs/spec/values.csv.
 Results
 -------
 
-The figures below are from ``make crossings JOBS=8`` on 2026-12-26, with trema_core extracted
-from its layout and the other blocks as schematics, on the cells of commit "Probe the input pair
-and the HBT units of the extracted core by their operating point, not their names", which took
-11 min 12 s. signoff's table calls every row "met on the schematic", because the configuration
-is of kind models. In that run testinputs stopped in ngspice at ss_cold_high (timestep too small
-at the select edge at 110 us), so the pad column comes from a second run
-(``signoff sim sweeps/crossings.toml testinputs -j 4``) with the board decoupling that the deck
-now has.
+The figures below are from ``make crossings JOBS=3`` on 2026-12-26, with trema_core extracted
+from its layout and the other blocks as schematics, on the cells of commit "Zero resistor at 70k
+for phase margin; own supply rejection rows at 43 dB and the 46 dB target", which took 25 min
+10 s. signoff's table calls every row "met on the schematic", because the configuration is of
+kind models. Every row is met at every crossing.
+
+============  =========  =============  ==========  ============  =========  ========
+Crossing      VREF (mV)  Start-up (us)  Loop (deg)  Buffer (deg)  PSRR (dB)  Pad (mV)
+============  =========  =============  ==========  ============  =========  ========
+ss_cold_high  602.57     19.7           59.5        76.0          (1.32 V)   0.17
+ff_hot_low    597.88     25.5           60.5        66.5          44.29      0.11
+ff_cold_low   598.80     19.2           50.5        67.4          44.93      0.06
+ff_cold_high  598.03     19.3           50.5        67.3          (1.32 V)   0.02
+ss_hot_bcs    598.93     28.3           66.0        67.4          44.81      0.09
+tt_wcs        603.41     25.9           61.0        74.3          55.46      0.08
+tt_bcs        598.86     22.4           58.2        67.3          63.05      0.03
+============  =========  =============  ==========  ============  =========  ========
+
+The start-up cases are met at tt, slow and fast: after a 1 us ramp VREF settles 16.4 to 16.9 us
+after vdd reaches its final value, after a 1 ms ramp it is already within 1 % when the ramp ends
+(0 us), and after the dip to 0.5 V it settles 9.3 to 12.1 us after vdd returns.
+
+Supply rejection is now at least 44.29 dB at every crossing that runs at 1.08 V (ff_hot_low is
+the fast corner's own run). Before the balancing capacitor on nd2 and the trim switches' well on
+r4top it missed at ss_hot_bcs (39.86 dB at 10 kHz, 43.8 dB at DC); doc/failures.rst gives the
+cause. The core loop's phase margin is least at ff_cold_high (ff MOS, -40 C, 1.32 V), 50.5 deg
+against 45 deg, with the zero resistor at 70 kohm (48.8 deg before the change, 48.2 deg with the
+balancing capacitor and the old resistor).
+
+The previous run, before these changes, on the cells of commit "Probe the input pair and the HBT
+units of the extracted core by their operating point, not their names" (``make crossings
+JOBS=8``, 11 min 12 s), gave:
 
 ============  =========  =============  ==========  ============  =========  ========
 Crossing      VREF (mV)  Start-up (us)  Loop (deg)  Buffer (deg)  PSRR (dB)  Pad (mV)
@@ -105,17 +129,9 @@ tt_wcs        603.41     25.7           59.7        74.3          43.85      0.0
 tt_bcs        598.86     22.3           57.2        67.2          45.35      0.03
 ============  =========  =============  ==========  ============  =========  ========
 
-Every row is met at every crossing but one. Supply rejection at ss_hot_bcs (ss MOS at 105 C,
-1.08 V, with best-case passives and HBT) is 39.86 dB against 40 dB, at the 10 kHz end of the
-band (43.8 dB at DC), where it was 40.18 dB on the schematic. It stands in signoff/pending.
-A probe run of the same case with 90 fF more on vb gave 39.81 dB, so the unequal wiring
-capacitance of va and vb in the layout does not explain the loss. The start-up cases are met at
-tt, slow and fast: after a 1 us ramp VREF settles 16.3 to 17.7 us after vdd reaches its final
-value, after a 1 ms ramp it is already within 1 % when the ramp ends (0 us), and after the dip
-to 0.5 V it settles 8.7 to 12.5 us after vdd returns.
-
-The core loop's phase margin is least at ff_cold_high (ff MOS, -40 C, 1.32 V), 48.8 deg against
-45 deg.
+In that run testinputs stopped in ngspice at ss_cold_high (timestep too small at the select edge
+at 110 us), so its pad column came from a second run with the board decoupling that the deck
+now has.
 
 Supply ramps on the drawn cells
 -------------------------------

@@ -426,17 +426,32 @@ runs named there, with trema_core extracted.
        has a kit subcircuit
      - tester bench on the routed netlist at every corner
    * - E7
-     - Supply rejection has 0.3 dB of margin at fast and misses at one crossing
+     - Supply rejection had 0.3 dB of margin at fast (40.30 dB) and missed at the ss, 105 C,
+       best-case-passives crossing (39.86 dB), always at 10 kHz, against the plan's 46 dB
      - medium
-     - Taken up with the CI time in the next change of the circuit, not here
-     - crossings:spec:psrr stays in signoff/pending
+     - Probes split VREF's supply response by block and by phase. Its part in quadrature,
+       5.6 mV/V at 10 kHz at fast, came from the supply current into the first stage's node
+       capacitance, which nd1 and nd2 did not take equally: a 50 fF MIM capacitor from nd2 to vss
+       balances them. The trim switches' PMOS sit in a well on r4top instead of vdd (0.5 mV/V at
+       DC and 1.5 mV/V at 10 kHz less at fast), and the zero resistor is 70 kohm for the phase
+       margin that the capacitor took. The DC slope, set by the mirror legs' output conductance,
+       is left; longer legs and more loop bandwidth were tried (doc/failures.rst)
+     - rows ``psrr_design`` (at least 43 dB) and ``psrr_design_target`` (46 dB, stretch) with
+       62.6, 43.90 and 44.29 dB at tt, slow and fast (psrr bench, one corner
+       each, on the final cells); ``make crossings``: at least 44.29 dB at every crossing, loop phase margin
+       50.5 deg at ff_cold_high; crossings:spec:psrr is off signoff/pending
    * - E8
-     - CI takes longer than its 30-minute aim
+     - CI took longer than its 30-minute aim
      - medium
-     - Taken up with E7. The start-up replica fault now reruns only the VREF bench at tt
-       (vref_typical, 591.5 mV) in place of the model bench at three corners, while the model
-       bench itself grew with the rows of E1 and E2
-     - the CI run named in the README
+     - signoff starts a configuration's runs in the order of its rows, so the tester's
+       configuration and then the core's run on three cores beside the macro on six, and the
+       unit tests and the stand-in run beside them. The stalled testinputs run ends after 7
+       minutes instead of 15. The model bench's supply levels start up over 40 us, its runs start
+       longest first and it runs two at a time in CI; the drift points start up over 40 us; the
+       vref, testoffset and lowv decks take steps of 0.2 us at most (the same figures to 0.01 uV
+       in three-sample runs, 36 to 46 % less CPU); the tester's deck uses KLU. The start-up
+       replica fault reruns only the VREF bench at tt
+     - the clean CI run named in the README
    * - E9
      - ``make run`` printed nothing for 8 of its 9 minutes, the README named tools without
        commands, targets or result folders, and the trim step differed between documents

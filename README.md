@@ -250,10 +250,11 @@ hold-off counted to 15) is caught by the logic bench with 8,904 failed checks. c
 layout script) is caught by LVS.
 
 `make crossings` (doc/crossings.rst) runs each block's shortest bench at the crossings of the
-specification's ranges on the extracted core. Every row is met there except supply rejection at
-ss MOS, 105 C, 1.08 V with best-case passives and HBT: 39.86 dB against 40 dB at 10 kHz (40.18 dB
-on the schematic), which stands in signoff/pending. `make crossings` is not part of CI and was not
-run again on the drawn cells.
+specification's ranges on the extracted core. It is not part of CI. Its last run (`make crossings
+JOBS=3`, 25 min 10 s, on the cells of the commit that set the zero resistor to 70 kohm) met every
+row at every crossing: supply rejection at least 44.29 dB, the core loop's phase margin at least
+50.5 deg (ff MOS, -40 C, 1.32 V), start-up within 28.3 us, and after 1 us and 1 ms ramps and a
+dip of the supply.
 
 `make spread` and `make breakdown` (doc/mismatch.rst) ran on the cells of c985c50 with trema_core
 extracted. Over 200 mismatch samples at tt VREF has a sigma of 4.83 mV (standard error 0.24 mV),

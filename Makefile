@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 GDS := build/gds/trema_core.gds
 
 .PHONY: all schematics netlists layout flow logic rules plots run test unit signoff clean breakdown crossings \
-	model-params compare standin ramps vrefload windows spread
+	model-params compare ramps vrefload windows spread
 .DELETE_ON_ERROR:
 
 all: netlists layout flow build/tmctl.spice build/tester_pattern.inc
@@ -118,7 +118,6 @@ unit: netlists
 	tclsh tests/test_layout_rules.tcl
 	tclsh tests/test_logic.tcl
 	tclsh tests/test_flow.tcl
-	tclsh tests/test_figure_limit.tcl
 	tclsh tests/test_windows.tcl
 
 # Fit the model at each corner and keep its parameter files beside it
@@ -161,19 +160,13 @@ signoff: all
 	[ $$status -eq 0 ] || exit 1
 	@echo "Open rows (signoff/pending):"; cat signoff/pending
 
-# Stand-in for test_path_inputs at slow, 105 C, where the run on the extracted core stalls
-# (signoff/pending): the same bench on the schematic, whose HBTs have self-heating off
-standin: netlists
-	signoff sim signoff/trema.toml testinputs --corner slow --at temp=105 --schematic -j 1 --out build/standin
-	tclsh tools/figure_limit.tcl build/standin/spec/testinputs/slow_temp_105.0/post.log error_mv 5
-
-# The unit tests and the stand-in take about a core-minute each, so they run beside the sign-off
+# The unit tests take about a core-minute, so they run beside the sign-off
 test: rules all
-	@echo "make unit, then make standin, in the background"
-	@{ $(MAKE) --no-print-directory unit && $(MAKE) --no-print-directory standin; } > build/checks.log 2>&1 & checks=$$!; \
+	@echo "make unit, in the background"
+	@{ $(MAKE) --no-print-directory unit; } > build/checks.log 2>&1 & checks=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	wait $$checks || status=1; \
-	echo "make unit, then make standin"; cat build/checks.log; \
+	echo "make unit"; cat build/checks.log; \
 	[ $$status -eq 0 ] || exit 1
 
 # Sweeps outside sign-off; JOBS=3 on a shared machine

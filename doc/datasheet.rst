@@ -68,8 +68,8 @@ VREF below it.
 Corner  Lowest working supply (V)   Source
 ======  ==========================  ============================================
 tt      0.884                       run S, model bench, supply fall at 1 mV/us
-slow    0.945                       run S, model bench, supply fall at 1 mV/us
-fast    0.932                       run S, model bench, supply fall at 1 mV/us
+slow    0.946                       run S, model bench, supply fall at 1 mV/us
+fast    0.931                       run S, model bench, supply fall at 1 mV/us
 ======  ==========================  ============================================
 
 .. image:: vref_supply.png
@@ -99,15 +99,15 @@ least and greatest value over those corners or samples, not production limits.
      - Source
    * - VREF, untrimmed
      - three corners
-     - 598.93
+     - 598.56
      - 600.58
-     - 603.51
+     - 603.52
      - mV
      - run S, extracted core
    * - VREF spread, sigma
      - tt, 27 C, 1.2 V, 40 mismatch samples
      -
-     - 4.07
+     - 4.11
      -
      - mV
      - run S, extracted core
@@ -135,8 +135,8 @@ least and greatest value over those corners or samples, not production limits.
    * - Drift, box method
      - -40 to 105 C at 1.08 V, three corners
      -
-     - 4.85
-     - 16.99
+     - 3.17
+     - 13.85
      - ppm/C
      - run S, extracted core
    * - Line regulation
@@ -148,23 +148,23 @@ least and greatest value over those corners or samples, not production limits.
      - run S, extracted core
    * - Supply rejection
      - 1.08 V, DC to 10 kHz, three corners
-     - 40.30
-     - 43.56
+     - 43.90
+     - 62.61
      -
      - dB
      - run S, extracted core
    * - Start-up, settled within 1 %
      - 10 us ramp to 1.08 V, from the start of the ramp
-     - 25.3
+     - 24.4
      -
-     - 25.6
+     - 25.5
      - us
      - run S, extracted core
    * - Start-up, settled within 1 %
      - 10 us ramp to 1.32 V, -40 and 105 C
-     - 20.3
+     - 19.3
      -
-     - 31.4
+     - 31.7
      - us
      - run S, extracted core
    * - Supply current, test mode off
@@ -183,7 +183,7 @@ least and greatest value over those corners or samples, not production limits.
      - run S, model fit to the extracted core
    * - Pad against VREF
      - 1 Mohm in parallel with 20 pF, three corners
-     - 0.023
+     - 0.024
      -
      - 0.190
      - mV
@@ -191,12 +191,12 @@ least and greatest value over those corners or samples, not production limits.
    * - Pad against VREF, sigma
      - tt, 27 C, 1.2 V, 40 mismatch samples
      -
-     - 0.44
+     - 0.60
      -
      - mV
      - run S, extracted core
    * - Pad against each node
-     - -40 and 105 C at three corners, except slow at 105 C
+     - -40 and 105 C at three corners
      -
      -
      - 0.24
@@ -204,16 +204,16 @@ least and greatest value over those corners or samples, not production limits.
      - run S, extracted core
    * - VREF step on entering or leaving test mode
      - vref loaded by two gates alone
-     - 2.22
+     - 2.14
      -
-     - 2.50
+     - 2.51
      - mV
      - run S, extracted core
    * - Recovery within 0.5 mV after that step
      -
      - 1.9
      -
-     - 7.8
+     - 7.9
      - us
      - run S, extracted core
    * - VREF shift from the test path, test mode off
@@ -225,9 +225,9 @@ least and greatest value over those corners or samples, not production limits.
      - run S, extracted core
    * - Core loop phase margin
      - three corners
-     - 57.1
+     - 57.5
      -
-     - 62.5
+     - 62.4
      - deg
      - run S, extracted core
    * - Buffer phase margin
@@ -246,9 +246,9 @@ least and greatest value over those corners or samples, not production limits.
      - run S, extracted core
    * - Tester's procedure, trimmed VREF read at the pad against 600 mV
      - whole IP, tmctl routed, code written by the procedure, three corners
-     - 0.36
+     - 0.35
      -
-     - 1.06
+     - 1.43
      - mV
      - run S, extracted core
    * - tmctl setup slack
@@ -269,28 +269,28 @@ least and greatest value over those corners or samples, not production limits.
      - VREF at -4 and 68 C, three corners
      -
      -
-     - 0.254
+     - 0.547
      - mV
      - run S, model
    * - Model against transistors
      - VREF at eight temperatures from -30 to 100 C, at 1.08 and 1.32 V, three corners
      -
      -
-     - 0.381
+     - 0.949
      - mV
      - run S, model
    * - Model against transistors
      - 1 us supply steps of 0.12 V from the corner's supply and back, three corners
      -
      -
-     - 1.30
+     - 0.695
      - mV
      - run S, model
    * - Model against transistors
      - supply falling at 2 mV/us, where VREF is within 5 %, three corners
      -
      -
-     - 0.547
+     - 1.25
      - mV
      - run S, model
    * - Core area
@@ -335,9 +335,10 @@ VREF of the 40 mismatch samples at tt, 27 C, 1.2 V (run S, extracted core).
 
 .. image:: psrr.png
 
-Supply rejection against frequency at 1.08 V (run S, extracted core). The rejection falls above
-a few kHz, where the loop gain runs out and vg must follow vdd through the mirror's gate
-capacitance.
+Supply rejection against frequency at 1.08 V (run S, extracted core). At slow and fast it is set
+up to about 20 kHz by VREF's slope at DC, which comes from the output conductance of the mirror
+legs, and falls above that, where the loop gain runs out. At tt, 27 C the slope at DC is near
+zero, so there the loop sets the rejection from about 1 kHz.
 
 .. image:: startup.png
 
@@ -449,7 +450,7 @@ rest is the resistance of the contacts of each short segment. The range runs fro
 For example, a reading of 606.0 mV gives 8 + round(-2.00) = 6. The reading must be taken with
 the code at 1000. A part read with trim3..0 at 0000 reads about 576.9 mV at tt, the formula
 then gives 15, and the part ends near 621 mV. Note that the pad reads VREF with an offset of
-0.44 mV sigma (run S), about a seventh of a code. The verify reading contains the same offset.
+0.60 mV sigma (run S), about a fifth of a code. The verify reading contains the same offset.
 
 Verification
 ~~~~~~~~~~~~
@@ -476,19 +477,17 @@ most 5 mV) and tester_trim (the verify reading against 600 mV, at most 2 mV).
 =======================================  ==========  ==========  ==========
 Figure                                   tt          slow        fast
 =======================================  ==========  ==========  ==========
-Untrimmed reading V8 (mV)                600.52      603.33      598.94
+Untrimmed reading V8 (mV)                600.52      603.33      598.57
 Code written                             1000        0111        1000
-Verify reading (mV)                      600.52      600.36      598.94
-Verify reading against 600 mV (mV)       0.52        0.36        1.06
+Verify reading (mV)                      600.52      600.35      598.57
+Verify reading against 600 mV (mV)       0.52        0.35        1.43
 Pad against the node, worst read (mV)    0.058       0.240       0.088
-CPU time of the run (min)                18.8        19.2        19.4
 =======================================  ==========  ==========  ==========
 
-These figures come from ``signoff sim signoff/trema_ip.toml tester --corner C -j 1``, one run at
-each corner (slow and fast side by side), at the commit "Run the tester's procedure as written
-on the routed controller ...". They are marked "extracted core, tmctl routed". In CI the same
-bench gives the rows tester_entry, tester_pad and tester_trim of
-``signoff run signoff/trema_ip.toml``. The bench does not run the 20 ns clock or the 1 us and
+These figures come from the tester bench in run S, the rows tester_entry, tester_pad and
+tester_trim of ``signoff run signoff/trema_ip.toml``, and are marked "extracted core, tmctl
+routed". The reading at fast lies 1.43 mV below 600 mV, inside half a step (1.48 mV), so the
+formula keeps the code. Each run takes 15 to 17 CPU minutes (README, Run time). The bench does not run the 20 ns clock or the 1 us and
 1 ms ramps. Those rest on the flow's timing and on the start-up runs of the crossings
 (doc/crossings.rst).
 
@@ -537,9 +536,10 @@ Model
 Sources
 -------
 
-Run S is ``.ci/run`` on a clean clone on 2026-12-26 at the commit "The model's slow and fast
-includes from the bench's operating points" (5aafd9f; ``signoff run signoff/trema.toml`` and
-``signoff run signoff/trema_ip.toml``). In it trema_core is extracted from its drawn layout and
+Run S is ``.ci/run`` on a clean clone on 2026-12-26 at the commit "Model include files from the
+final cells; crossings rerun on them; supply rejection and CI time in the fourth review; pending
+without the crossing row; macro sign-off on six cores" (4a49908; ``signoff run
+signoff/trema.toml`` and ``signoff run signoff/trema_ip.toml``). In it trema_core is extracted from its drawn layout and
 every other block is simulated from its schematic, so its figures are marked "extracted core".
 "model" marks a figure of the real-number model, whose parameters the same run fitted from the
 extracted core, and "routed" a figure of tmctl after the stock OpenROAD flow. The trim step and

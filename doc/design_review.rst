@@ -436,22 +436,24 @@ runs named there, with trema_core extracted.
        DC and 1.5 mV/V at 10 kHz less at fast), and the zero resistor is 70 kohm for the phase
        margin that the capacitor took. The DC slope, set by the mirror legs' output conductance,
        is left; longer legs and more loop bandwidth were tried (doc/failures.rst)
-     - rows ``psrr_design`` (at least 43 dB) and ``psrr_design_target`` (46 dB, stretch) with
-       62.6, 43.90 and 44.29 dB at tt, slow and fast (psrr bench, one corner
-       each, on the final cells); ``make crossings``: at least 44.29 dB at every crossing, loop phase margin
-       50.5 deg at ff_cold_high; crossings:spec:psrr is off signoff/pending
+     - rows ``psrr_design`` (at least 43 dB: 62.61, 43.90 and 44.29 dB at tt, slow and fast in
+       the clean CI run at 4a49908) and ``psrr_design_target`` (46 dB, stretch, missed at slow
+       and fast); ``make crossings``: at least 44.29 dB at every crossing and a loop phase margin
+       of 50.5 deg at ff_cold_high; crossings:spec:psrr is off signoff/pending
    * - E8
      - CI took longer than its 30-minute aim
      - medium
      - signoff starts a configuration's runs in the order of its rows, so the tester's
        configuration and then the core's run on three cores beside the macro on six, and the
-       unit tests and the stand-in run beside them. The stalled testinputs run ends after 7
-       minutes instead of 15. The model bench's supply levels start up over 40 us, its runs start
-       longest first and it runs two at a time in CI; the drift points start up over 40 us; the
-       vref, testoffset and lowv decks take steps of 0.2 us at most (the same figures to 0.01 uV
-       in three-sample runs, 36 to 46 % less CPU); the tester's deck uses KLU. The start-up
-       replica fault reruns only the VREF bench at tt
-     - the clean CI run named in the README
+       unit tests run beside them. testinputs is held to 7 minutes a run instead of 15; its run
+       at slow, 105 C, which had stalled, ends on the final cells, so its 'tool:' row is gone. The
+       model bench's supply levels start up over 40 us, its runs start longest first and it runs
+       two at a time in CI; the drift points start up over 40 us; the vref, testoffset and lowv
+       decks take steps of 0.2 us at most (the same figures to 0.01 uV in three-sample runs, 36
+       to 42 % less CPU); the tester's deck uses KLU. The start-up replica fault reruns only the
+       VREF bench at tt
+     - ``.ci/run`` on a clean clone: 28 min 3 s at 4a49908 (44 min 33 s at 5aafd9f), and the
+       run named in the README
    * - E9
      - ``make run`` printed nothing for 8 of its 9 minutes, the README named tools without
        commands, targets or result folders, and the trim step differed between documents

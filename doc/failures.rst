@@ -548,6 +548,13 @@ limit became 15 minutes. In the clean CI run at 0bbb3b2 the run at tt, 105 C too
 cores oversubscribed. Since `make test` shares the cores out between the configurations, the limit
 is 7 minutes: alone, the run at tt, 105 C took 3.5 minutes and every other healthy run under one.
 
+In the clean CI run at 4a49908, with the balancing capacitor on nd2, the 70 kohm zero resistor and
+the trim switches' well on r4top, the run at slow, 105 C ran to the end and met the row with
+0.18 mV. The cause of the stall was not found, so nothing says that the change mended it rather
+than moved the matrix again. signoff then noted that nothing failed under the pending row, so the
+row and ``make standin`` were dropped; should the stall come back, the row fails CI and the
+'tool:' row with its stand-in has to return.
+
 The model's supply term as one zero and one pole
 ------------------------------------------------
 

@@ -214,16 +214,26 @@ which runs the bench at each corner in turn and copies the files beside the mode
 Results
 -------
 
-The clean CI run at 5aafd9f (``signoff run signoff/trema.toml``, trema_core extracted) gave the
-following. The committed include files are those that this run wrote.
+The clean CI run at 4a49908 (``signoff run signoff/trema.toml``, trema_core extracted) gave the
+following. The committed include files are those that this run wrote, byte for byte.
 
 ======  ========  =============  =========  =============  =============  ==========  ============
 Corner  error_mv  ends_error_mv  drift_ppm  step_error_mv  fall_error_mv  startup_us  lowest_vdd_v
 ======  ========  =============  =========  =============  =============  ==========  ============
-tt      0.171     0.363          2.24       0.912          0.547          23.7        0.884
-slow    0.196     0.381          15.71      1.186          0.413          25.5        0.945
-fast    0.254     0.375          7.82       1.296          0.536          23.7        0.932
+tt      0.199     0.248          1.31       0.471          1.246          24.1        0.884
+slow    0.547     0.949          14.10      0.428          0.207          24.4        0.946
+fast    0.138     0.253          10.48      0.695          0.100          23.3        0.931
 ======  ========  =============  =========  =============  =============  ==========  ============
 
-fall_false_valid was 0 at every corner, and the transistors settled in 24.0, 25.6 and 23.1 us.
-At fast the ac run's operating point failed in steps of 20 ns and passed when repeated in steps of 10 ns.
+fall_false_valid was 0 at every corner, and the transistors settled in 24.1, 24.4 and 23.3 us.
+At tt the levels at -40 and 45 C and at fast the level at 85 C and the ac run left no output in
+their first steps and passed when repeated in finer steps.
+
+At slow the model misses the 0.5 mV goal of model_levels (0.949 mV, limit 1.5 mV met). The
+quadratics through the fit temperatures follow the transistors' levels at the eight check
+temperatures within 0.23 mV at both supplies (a fit of the bench's own level files made outside
+the bench), while the model's points at 1.08 V lie 0.5 to 0.9 mV below them at every
+temperature, also at the fit temperatures, and its points at 1.32 V agree. The loss thus comes
+from the model's evaluation at 1.08 V at this corner and not from the shape of the fit. Its cause
+was not found. Before the balancing capacitor and the trim switches' well the same row read
+0.381 mV at slow (5aafd9f).

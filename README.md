@@ -91,7 +91,7 @@ make test
 
 `make run` takes about 10 minutes on a built clone. It prints a line as each of its three
 simulations starts and one line a temperature of the drift sweep, so that you can follow it. `make test` takes about
-32 minutes on 8 cores (Run time below).
+28 minutes on 8 cores (Run time below).
 
 Every `signoff sim` and `signoff run` prints each simulation's figures, then one line a row with
 its status, and `signoff run` ends with its verdict. Only a `signoff run` whose last line is
@@ -108,10 +108,9 @@ BREAKDOWN_CORE=schematic`, simulates the schematic alone and is marked "schemati
 |---|---|---|---|
 | `make all` | Netlists, the core's GDS, tmctl through the stock flow, tmctl's netlist of kit cells and the tester's pattern | xschem, Magic, KLayout's Python module, OpenROAD flow, Yosys, Tcl | build/*.spice, build/gds/, build/flow/, build/tmctl.spice, build/tester_pattern.inc |
 | `make run` | VREF after a supply ramp, the drift sweep and the supply current at tt | xschem, Magic, ngspice, signoff | build/run/vref, build/run/drift and build/run/current, each with spec/table.md, spec/values.csv and each run's deck, log and waveforms |
-| `make test` | `make rules`, then `signoff run -v` on every configuration in signoff/ with `make unit` and `make standin` beside it, and prints signoff/pending | all of the above, Icarus Verilog | build/signoff/NAME/report.json for each configuration, build/signoff_side.log, build/checks.log |
+| `make test` | `make rules`, then `signoff run -v` on every configuration in signoff/ with `make unit` beside it, and prints signoff/pending | all of the above, Icarus Verilog | build/signoff/NAME/report.json for each configuration, build/signoff_side.log, build/checks.log |
 | `make unit` | Unit tests of the measurement scripts, the model, the tools and the flow reader | Tcl with tcllib, KLayout, Icarus Verilog, xschem | printed; generated cases in build/test_* |
 | `make rules` | LU.b and the wide-line spacing on the drawn core (doc/layout_rules.rst) | KLayout | printed; build/gds/trema_core_rules.lyrdb |
-| `make standin` | testinputs at slow, 105 C on the schematic, held to 5 mV (signoff/pending) | ngspice, signoff | build/standin/ |
 | `make flow` | tmctl through the stock OpenROAD flow | Yosys, OpenROAD flow | build/flow/ (flow.log, results, reports) |
 | `make logic` | The controller bench and the reset test in Icarus | Icarus Verilog | build/logic/ |
 | `make model-params` | The model's include files at the three corners, about 20 CPU minutes a corner | ngspice, signoff, Icarus Verilog | model/trema_*.svh, build/model/ |
@@ -166,59 +165,67 @@ never run by CI. `make spread` runs signoff/trema.toml itself.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "The
-model's slow and fast includes from the bench's operating points" (5aafd9f). In `signoff run signoff/trema.toml` and
-`signoff run signoff/trema_ip.toml`, trema_core is extracted from its layout and every other
-block is its schematic, so the figures are marked "extracted core" (signoff's "met on the
-schematic", as described under Set-up). Corners: tt is 27 C, 1.2 V; slow is ss MOS, worst-case passives and
-HBT, -40 C, 1.08 V; fast is ff MOS, best-case passives and HBT, 105 C, 1.32 V. Rows marked "at
-1.08 V" run at 1.08 V at every corner. The untrimmed code 1000 is used throughout.
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "Model
+include files from the final cells; crossings rerun on them; supply rejection and CI time in the
+fourth review; pending without the crossing row; macro sign-off on six cores" (4a49908). In
+`signoff run signoff/trema.toml` and `signoff run signoff/trema_ip.toml`, trema_core is extracted
+from its layout and every other block is its schematic, so the figures are marked "extracted
+core" (signoff's "met on the schematic", as described under Set-up). Corners: tt is 27 C, 1.2 V;
+slow is ss MOS, worst-case passives and HBT, -40 C, 1.08 V; fast is ff MOS, best-case passives
+and HBT, 105 C, 1.32 V. Rows marked "at 1.08 V" run at 1.08 V at every corner. The untrimmed code
+1000 is used throughout. All three configurations end in SIGNOFF PASS, and signoff/pending lists
+no row.
 
-Since the previous release the cells are drawn schematics, whose netlists hold the same devices
-in another order (doc/schematics.rst). The order of the mismatch draws follows the order of the
-devices, so the 40-sample figures moved (VREF sigma from 4.34 to 4.07 mV); the corner figures did
-not.
+Since the previous release trema_amp has a 50 fF capacitor on nd2 and a 70 kohm zero resistor,
+and the trim switches' PMOS sit in a well on r4top (doc/failures.rst). The order of the mismatch
+draws follows the order of the devices, so the 40-sample figures were drawn again (VREF sigma
+4.07 mV before, 4.11 mV now; pad against VREF 0.44 mV before, 0.60 mV now).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| VREF, untrimmed | 594 to 606 mV at tt, 582 to 618 mV at every corner | 600.58 mV | 603.51 mV | 598.93 mV | met, extracted core |
-| VREF with trema_core drawn and extracted (signoff/trema_core.toml) | 582 to 618 mV | 600.58 mV | 603.51 mV | 598.93 mV | met, extracted core |
-| Drift, box method, -40 to 105 C at 1.08 V | at most 60 ppm/C (goal 25 at tt) | 4.85 | 16.99 | 11.05 | met, goal met, extracted core |
-| VREF sigma, 40 mismatch samples, tt | at most 6 mV (goal 4) | 4.07 mV | | | met, goal missed, extracted core |
+| VREF, untrimmed | 594 to 606 mV at tt, 582 to 618 mV at every corner | 600.58 mV | 603.52 mV | 598.56 mV | met, extracted core |
+| VREF with trema_core drawn and extracted (signoff/trema_core.toml) | 582 to 618 mV | 600.58 mV | 603.52 mV | 598.56 mV | met, extracted core |
+| Drift, box method, -40 to 105 C at 1.08 V | at most 60 ppm/C (goal 25 at tt) | 3.17 | 13.85 | 12.18 | met, goal met, extracted core |
+| VREF sigma, 40 mismatch samples, tt | at most 6 mV (goal 4) | 4.11 mV | | | met, goal missed, extracted core |
 | Start-up at 1.08 V, slow, 40 samples | every sample starts | | 40 of 40 | | met, extracted core |
 | Line, 1.08 V against 1.32 V, slow, 40 samples | at most 3 mV | | 0.94 to 1.04 mV | | met, extracted core |
-| Supply rejection at 1.08 V, DC to 10 kHz | at least 40 dB | 43.56 dB | 41.48 dB | 40.30 dB | met, extracted core |
-| Settling after a 10 us ramp to 1.08 V | at most 50 us | 25.3 us | 25.6 us | 25.3 us | met, extracted core |
+| Supply rejection at 1.08 V, DC to 10 kHz | at least 40 dB | 62.61 dB | 43.90 dB | 44.29 dB | met, extracted core |
+| Settling after a 10 us ramp to 1.08 V | at most 50 us | 25.5 us | 24.4 us | 25.5 us | met, extracted core |
 | Supply current, test mode off, tt | at most 30 uA | 8.05 uA | | | met, extracted core |
-| Pad against VREF into 1 Mohm and 20 pF | at most 5 mV | 0.058 mV | 0.190 mV | 0.023 mV | met, extracted core |
-| Core loop phase margin | at least 45 deg | 58.4 deg | 62.5 deg | 57.1 deg | met, extracted core |
+| Pad against VREF into 1 Mohm and 20 pF | at most 5 mV | 0.058 mV | 0.190 mV | 0.024 mV | met, extracted core |
+| Core loop phase margin | at least 45 deg | 59.6 deg | 62.4 deg | 57.5 deg | met, extracted core |
 | Buffer phase margin into 1 Mohm and 20 pF | at least 45 deg | 71.0 deg | 76.0 deg | 66.3 deg | met, extracted core |
-| Model against transistors, VREF at -4 and 68 C | at most 1.5 mV (goal 0.5) | 0.171 mV | 0.196 mV | 0.254 mV | met, goal met, model against extracted core |
+| Model against transistors, VREF at -4 and 68 C | at most 1.5 mV (goal 0.5) | 0.199 mV | 0.547 mV | 0.138 mV | met, goal missed at slow, model against extracted core |
 | Failed checks of the controller bench around the model | 0 | 0 | | | met, RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | | met, RTL in Icarus |
 | Worst setup slack at slow, 5 % derate | at least 0 ns | 14.89 ns | | | met, routed tmctl, stock flow |
 | Worst hold slack at fast, 5 % derate | at least 0 ns | 0.153 ns | | | met, routed tmctl, stock flow |
 | Violations after detailed routing | 0 | 0 | | | met, routed tmctl, stock flow |
 | Area of the drawn core | recorded | 47,544 um2 | | | extracted layout |
-| Model's own drift, box method (own row) | at most 60 ppm/C | 2.24 | 15.71 | 7.82 | met, model |
-| Model against transistors, VREF at eight temperatures from -30 to 100 C at 1.08 and 1.32 V (own row) | at most 1.5 mV (goal 0.5) | 0.363 mV | 0.381 mV | 0.375 mV | met, goal met, model against extracted core |
-| Model against transistors, 1 us supply steps of 0.12 V (own row) | at most 1.5 mV | 0.912 mV | 1.186 mV | 1.296 mV | met, model against extracted core |
-| Model against transistors, supply falling at 2 mV/us to 0.6 V, where VREF is within 5 % (own row) | at most 3 mV | 0.547 mV | 0.413 mV | 0.536 mV | met, model against extracted core |
+| Supply rejection at 1.08 V, DC to 10 kHz, design margin (own row) | at least 43 dB (target 46) | 62.61 dB | 43.90 dB | 44.29 dB | met, target missed at slow and fast, extracted core |
+| Model's own drift, box method (own row) | at most 60 ppm/C | 1.31 | 14.10 | 10.48 | met, model |
+| Model against transistors, VREF at eight temperatures from -30 to 100 C at 1.08 and 1.32 V (own row) | at most 1.5 mV (goal 0.5) | 0.248 mV | 0.949 mV | 0.253 mV | met, goal missed at slow, model against extracted core |
+| Model against transistors, 1 us supply steps of 0.12 V (own row) | at most 1.5 mV | 0.471 mV | 0.428 mV | 0.695 mV | met, model against extracted core |
+| Model against transistors, supply falling at 2 mV/us to 0.6 V, where VREF is within 5 % (own row) | at most 3 mV | 1.246 mV | 0.207 mV | 0.100 mV | met, model against extracted core |
 | Points of that fall with VREF off by more than 5 % and the model still valid (own row) | 0 | 0 | 0 | 0 | met, model against extracted core |
 | Tester's procedure on trema: test mode entered (own row, signoff/trema_ip.toml) | entered | entered | entered | entered | met, extracted core, tmctl routed |
 | Tester's procedure: pad against each selected node (own row) | at most 5 mV | 0.058 mV | 0.240 mV | 0.088 mV | met, extracted core, tmctl routed |
-| Tester's procedure: VREF read at the pad at the written code against 600 mV (own row) | at most 2 mV | 0.52 mV (code 1000) | 0.36 mV (code 0111) | 1.06 mV (code 1000) | met, extracted core, tmctl routed |
-| Settling after a 10 us ramp to 1.32 V, -40 and 105 C (own row) | at most 50 us | 20.3, 27.0 us | 21.4, 31.4 us | 20.5, 23.1 us | met, extracted core |
-| Mirror headroom, slow, 40 samples (own row) | at least 150 mV | | 161.5 to 166.5 mV | | met, extracted core |
+| Tester's procedure: VREF read at the pad at the written code against 600 mV (own row) | at most 2 mV | 0.52 mV (code 1000) | 0.35 mV (code 0111) | 1.43 mV (code 1000) | met, extracted core, tmctl routed |
+| Settling after a 10 us ramp to 1.32 V, -40 and 105 C (own row) | at most 50 us | 19.8, 27.3 us | 19.7, 31.7 us | 19.3, 23.3 us | met, extracted core |
+| Mirror headroom, slow, 40 samples (own row) | at least 150 mV | | 161.6 to 166.5 mV | | met, extracted core |
 | Input pair headroom, slow, 40 samples (own row) | at least 80 mV | | 85.1 to 88.6 mV | | met, extracted core |
-| vg tracking at 1.08 V (own row) | at most 0.5 % | 0.19 % | 0.27 % | 0.16 % | met, extracted core |
-| Pad against each mux input, -40 and 105 C (own row) | at most 5 mV | 0.13, 0.08 mV | 0.24 mV, stalled | 0.02, 0.09 mV | met but at slow, 105 C, listed as a tool row; 0.174 mV there on the schematic (`make standin`) |
-| Pad against VREF, sigma of 40 samples, tt (own row) | at most 1 mV | 0.44 mV | | | met, extracted core |
-| VREF with against without the test path, test mode off, -40 and 105 C (own row) | at most 0.3 mV | 0.002, 0.017 mV | 0.003, 0.015 mV | 0.005, 0.026 mV | met, extracted core |
-| VREF step on entering or leaving test mode, gate load alone (own row) | at most 6 mV | 2.22 mV | 2.25 mV | 2.50 mV | met, extracted core |
-| VREF back within 0.5 mV after the step (own row) | at most 20 us | 1.9 us | 6.8 us | 7.8 us | met, extracted core |
-| VREF settled in test mode against before entry (own row) | at most 0.5 mV | 0.001 mV | 0.003 mV | 0.008 mV | met, extracted core |
+| vg tracking at 1.08 V (own row) | at most 0.5 % | 0.17 % | 0.27 % | 0.07 % | met, extracted core |
+| Pad against each mux input, -40 and 105 C (own row) | at most 5 mV | 0.13, 0.08 mV | 0.24, 0.18 mV | 0.02, 0.09 mV | met, extracted core |
+| Pad against VREF, sigma of 40 samples, tt (own row) | at most 1 mV | 0.60 mV | | | met, extracted core |
+| VREF with against without the test path, test mode off, -40 and 105 C (own row) | at most 0.3 mV | 0.002, 0.017 mV | 0.002, 0.014 mV | 0.005, 0.026 mV | met, extracted core |
+| VREF step on entering or leaving test mode, gate load alone (own row) | at most 6 mV | 2.22 mV | 2.14 mV | 2.51 mV | met, extracted core |
+| VREF back within 0.5 mV after the step (own row) | at most 20 us | 1.9 us | 3.0 us | 7.9 us | met, extracted core |
+| VREF settled in test mode against before entry (own row) | at most 0.5 mV | 0.001 mV | 0.002 mV | 0.008 mV | met, extracted core |
 | Spread of collector current over the units of Q1 and Q2, 40 samples (own row) | at least 1 % | Q1 6.1 to 13.5 %, Q2 8.9 to 11.3 % | | | met, extracted core |
+
+The testinputs run at slow, 105 C, which had stalled in ngspice on the extracted HBTs' self-heating
+in the earlier CI runs on the extracted core and stood in signoff/pending as a 'tool:' row with a stand-in on the
+schematic, ran to the end in this run (0.18 mV), so the row and the stand-in are gone.
 
 The spread row is the check that the kit draws the mismatch of each npn13G2 instance on its own:
 in each of the 40 samples the collector currents of the 25 extracted units of Q1 spread by 6.1 to
@@ -230,8 +237,8 @@ The tester's procedure on the whole IP at transistor level (trema with tmctl as 
 netlist of 127 kit standard cells) sets trim to 1000, enters test mode, reads VREF, writes the
 code that the datasheet's formula gives, reads the three core nodes and reads VREF again. It read
 every node within 0.058 mV at tt, 0.240 mV at slow and 0.088 mV at fast, and the trimmed VREF
-within 0.52, 0.36 and 1.06 mV of 600 mV. The lowest working supply, where VREF first leaves 1 %
-of its value at 1.08 V on a slow supply fall, is 0.884 V at tt, 0.945 V at slow and 0.932 V at
+within 0.52, 0.35 and 1.43 mV of 600 mV. The lowest working supply, where VREF first leaves 1 %
+of its value at 1.08 V on a slow supply fall, is 0.884 V at tt, 0.946 V at slow and 0.931 V at
 fast (model bench); below it the model's VREF is NaN. The tester's edges are 1 ns: with 10 ns edges ngspice stopped at tt and slow
 a few ns into a ramp, as a pin's kit buffer switched its fan-out (doc/failures.rst). The same
 procedure in the logic bench, on the RTL and the model, passes every check.
@@ -294,13 +301,13 @@ at slow, because the buffer slews at about 0.05 V/us into 20 pF.
 ## Run time
 
 `make test` builds everything and runs `make rules`, and then runs the sign-off with `make unit`
-and `make standin` beside it in the background. The sign-off runs every configuration in signoff/
+beside it in the background. The sign-off runs every configuration in signoff/
 at once on SIGNOFF_CORES cores (the machine's, at most 8):
 
 | Configuration | Cores | Runs |
 |---|---|---|
 | signoff/trema_ip.toml, then signoff/trema_core.toml | 3 | The tester's three runs, one a core, then the core's checks |
-| signoff/trema.toml | the rest (5 of 8) | Every row of the macro, with the model bench running 2 ngspice runs a corner (SIGNOFF_MODEL_JOBS) |
+| signoff/trema.toml | the rest and one more (6 of 8) | Every row of the macro, with the model bench running 2 ngspice runs a corner (SIGNOFF_MODEL_JOBS) |
 
 The tester's runs are the longest single runs of CI, so they start first. signoff starts the runs
 of a configuration in the order of its rows, those of the included limits file first, whatever the
@@ -310,20 +317,29 @@ locked rows up to model_agreement, and testinputs, the first bench of the file's
 The model bench starts its own runs longest first. The output of the background work is in
 build/signoff_side.log and build/checks.log, which `make test` prints at the end.
 
+`.ci/run` on a clean clone with an empty HOME took 28 min 3 s on 8 cores at 4a49908, against 44 min
+33 s at 5aafd9f. In it the spec group of signoff/trema.toml took 1,611 s (2,257 s before) and its
+fault group 27 s, and the tester's three runs 1,219 s beside them. At 4a49908 `make test` still
+ran `make standin` beside the sign-off, about 0.4 CPU minutes, which the commits after it dropped
+with the row that it stood in for.
+
 The CPU time of each bench at one corner is given below, from `signoff sim CONFIG BENCH --corner C
--j 1` (user time) at c985c50 (before) and on this branch (after), with MODEL_JOBS=1. The runs were
-made on the 8-core machine while other simulations used 3 to 6 of its cores. The benches with
-mismatch samples were run with `--samples 3`, and their time is given a sample.
+-j 1` (user time) at c985c50 (before) and after the change (the model and tester rows at 2c01a99,
+on the cells of c985c50; the drift, vref, lowv and testoffset rows on the cells of 4a49908), with
+MODEL_JOBS=1, unless the row says otherwise. The runs were made on the 8-core machine while other simulations used 3 to 6 of its
+cores, so each figure can be off by about 15 %. The benches with mismatch samples were run with
+`--samples 3`, and their time is given a sample.
 
 | Bench | Corner and runs | Before, CPU min | After, CPU min |
 |---|---|---|---|
 | model | tt, 17 ngspice runs and Icarus | 22.8 | 17.4 |
 | model | slow, fast | | 15.8, 15.7 |
-| tester (signoff/trema_ip.toml) | tt | 17.8 | 15.3 |
+| tester (signoff/trema_ip.toml) | tt | 17.8 | 15.3 (ngspice on the deck) |
 | tester | slow, fast | | 17.3, 15.0 |
-| vref | tt, nominal and 40 samples | 18.0 | |
-| drift | tt | 8.4 | |
-| lowv | slow, a sample | 0.48 | |
+| drift | slow, fast (wall time, four runs side by side) | 7.4, 7.6 | 5.5, 5.4 |
+| vref | slow, nominal (ngspice on the deck) | 0.40 | 0.23 |
+| lowv | slow, a sample (ngspice on the deck) | 0.40 | 0.26 |
+| testoffset | tt, a sample (ngspice on the deck) | 0.36 | 0.21 |
 | loop | tt | 2.3 | |
 | testload | tt, -40 and 105 C | 2.1 | |
 | psrr | tt | 1.6 | |
@@ -334,37 +350,22 @@ mismatch samples were run with `--samples 3`, and their time is given a sample.
 | testmode | tt | 0.6 | |
 | current | tt | 0.5 | |
 | testpath | tt | 0.4 | |
-| testoffset | tt, a sample | 0.33 | |
 | units | tt, a sample | 0.03 | |
-| `make all`, `make unit`, `make rules`, `make standin` | | 0.8, 1.3, 0.03, 0.4 | |
-
-With KLU the tester's run at tt printed every figure of the default solver to its last digit, in
-14 % less time (ngspice on the deck that signoff wrote), and the runs at slow and fast printed the
-figures of the last clean CI run. That run spends its time at the tester's
-edges, not in the procedure's waits, which are the datasheet's least values: 7,015 of its 15,972
-time points lie between 40 and 50 us, where rst_n rises and the key is clocked in, and the 160 us
-of the run would take only about 3,200 points at the bench's largest step of 50 ns.
+| `make all`, `make unit`, `make rules` | | 0.8, 1.3, 0.03 | |
 
 The model bench saves a quarter, because the start-up of each supply level runs to 40 us instead of
-60 us (doc/model.rst). Its figures at tt, slow and fast moved by 0.007 mV at most (model_agreement
-at slow, 0.196 to 0.189 mV) and model_drift by 0.07 ppm/C at most, and the include files
-model/trema_*.svh are written again from these runs. The stalled testinputs run at slow, 105 C now
-holds its core for 7 minutes instead of 15. The longest healthy run, at tt, 105 C, took 3.5
-minutes here and 4.6 minutes in an earlier run alone.
-
-With the other corners taken as tt, the macro's configuration held about 200 CPU minutes before:
-the model bench 68, drift 25, the 40 samples of lowv 19 and of vref 17, testoffset 13, testinputs
-6.5 and the stalled run 15, loop 7, testload 6, and the rest under 5 each. The IP's three runs held
-53. After the change the model bench holds about 50, the stalled run 7 and the IP's runs about 48,
-so the sign-off holds about 225 CPU minutes instead of 260.
-
-A run-by-run estimate that shares the 8 cores equally among the runs that are running, with the
-times above and signoff's order of runs, gives 40 minutes for the sign-off as the last clean CI run
-made it (`.ci/run` took 44 min 33 s there, with 292 CPU minutes, at 5aafd9f, and the spec group of
-signoff/trema.toml 2,257 s). With the new split it gives 31 minutes, bound by the macro's five
-cores, while the tester's three cores are free after about 19 minutes. With the build and
-`make rules` before it, `.ci/run` should take about 32 minutes. No `.ci/run` and no whole
-`signoff run` was made on this branch.
+60 us (doc/model.rst). Its figures at tt, slow and fast moved by 0.007 mV at most on the cells of
+c985c50 (model_agreement at slow, 0.196 to 0.189 mV). The drift points start up over 40 us instead
+of 60 us as well: drift at slow and fast moved from 13.95 to 13.85 and from 12.21 to 12.18 ppm/C,
+within the 1e-4 tolerance of the operating points. The vref, testoffset and lowv decks take steps
+of at most 0.2 us instead of 50 ns; with three samples each, every figure of those benches was
+the same to 0.01 uV, and VREF at slow read 603.5169 mV either way.
+With KLU the tester's run at tt printed every figure of the default solver to its last digit, in
+14 % less time, and the runs at slow and fast printed the figures of the clean CI run at 5aafd9f.
+That run spends its time at the tester's edges, not in the procedure's waits, which are the
+datasheet's least values: 7,015 of its 15,972 time points lie between 40 and 50 us, where rst_n
+rises and the key is clocked in. testinputs is held to 7 minutes a run instead of 15; its longest
+run, at tt, 105 C, took 3.5 minutes alone.
 
 `make run` took 9 min 48 s on a built clone with the target of f984a31, beside other runs on a
 shared machine, 8 min 40 s of it in the drift sweep (VREF 600.58 mV, drift 4.85 ppm/C, supply

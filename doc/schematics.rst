@@ -114,6 +114,9 @@ trema_mux      86       49    equal             match uniquely
 Every cell keeps its devices, sizes, net names and port order, so the layout of trema_core
 still matches ``build/trema_core.spice`` and the benches see the same circuit. Only the order of
 the device lines within a netlist changed, because xschem writes them in the order of the file.
+The output above predates the changes for supply rejection (doc/failures.rst), which add a
+capacitor to trema_amp, lengthen its zero resistor and give trema_trim the port nwell for the
+well of its switches; ``make compare`` was not run after them.
 
 Checks on the netlists
 ----------------------

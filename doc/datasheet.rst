@@ -114,22 +114,22 @@ least and greatest value over those corners or samples, not production limits.
    * - VREF spread, sigma
      - tt, 27 C, 1.2 V, 200 mismatch samples
      -
-     - 4.83
+     - 4.82
      -
      - mV
      - run M, extracted core
    * - VREF, untrimmed accuracy
      - three corners, each with 3 sigma of the mismatch at tt (`Accuracy`_)
-     - 584.46
-     - 600.78
-     - 617.98
+     - 584.10
+     - 600.77
+     - 617.97
      - mV
      - runs S and M, extracted core
    * - VREF, trimmed accuracy
      - tt, 27 C, 1.2 V, code from the tester's reading (`Accuracy`_)
-     - 597.20
+     - 596.72
      - 600.00
-     - 602.80
+     - 603.28
      - mV
      - run S, extracted core
    * - Drift, box method
@@ -304,8 +304,8 @@ least and greatest value over those corners or samples, not production limits.
 Accuracy
 ~~~~~~~~
 
-The untrimmed accuracy combines the nominal VREF of each corner (600.58, 603.51 and 598.93 mV at
-tt, slow and fast, run S) with 3 sigma of the mismatch spread at tt, 14.47 mV from 200 samples
+The untrimmed accuracy combines the nominal VREF of each corner (600.58, 603.52 and 598.56 mV at
+tt, slow and fast, run S) with 3 sigma of the mismatch spread at tt, 14.46 mV from 200 samples
 (run M). Its lower end is fast less 3 sigma and its upper end slow plus 3 sigma, -2.6 % to +3.0 %
 of 600 mV. The typical value is the mean of the 200 samples, which lies within its standard error
 (0.34 mV) of the nominal run at tt, so the nominal corners serve as the centres. The mismatch was
@@ -314,13 +314,13 @@ absolute temperature and is larger at fast (105 C) than at 27 C.
 
 The trimmed accuracy holds at the tester's 27 C and 1.2 V. The code that the tester writes
 (`Choosing the trim code`_) leaves VREF within half a step of 600 mV, 0.247 % or 1.48 mV, and the
-reading it is chosen from carries the pad's offset against VREF, 0.44 mV sigma over 40 samples
-(row test_path_offset, run S), or 1.32 mV at 3 sigma. The sum of the two, 2.80 mV (0.47 %), is
+reading it is chosen from carries the pad's offset against VREF, 0.60 mV sigma over 40 samples
+(row test_path_offset, run S), or 1.80 mV at 3 sigma. The sum of the two, 3.28 mV (0.55 %), is
 the bound in the table, with every step taken as 0.494 %. Every untrimmed value within the
 untrimmed accuracy lies inside the reach of the trim, about 579.3 to 623.1 mV, so every such part
 can be trimmed to this bound. Over temperature and supply the trimmed VREF moves as the untrimmed
-one does. The tester's procedure on the whole IP wrote its code and verified VREF within 0.36 to
-1.06 mV of 600 mV at the three corners (`Verification`_).
+one does. The tester's procedure on the whole IP wrote its code and verified VREF within 0.35 to
+1.43 mV of 600 mV at the three corners (`Verification`_).
 
 Plots
 -----
@@ -545,9 +545,9 @@ every other block is simulated from its schematic, so its figures are marked "ex
 extracted core, and "routed" a figure of tmctl after the stock OpenROAD flow. The trim step and
 the lowest working supplies and the model's figures come from the model bench in the same run,
 and the include files model/trema_*.svh are written by ``make model-params`` from the same
-netlists. Run M is the spread of VREF over 200 mismatch samples of the vref bench at tt, 27 C and 1.2 V,
-with the signoff command and the reader of ``make spread`` on the cells of commit c985c50, with
-trema_core extracted, on 2026-12-26 (doc/mismatch.rst). Its first 40 samples are those of run S.
+netlists. Run M is ``make spread`` (the spread of VREF over 200 mismatch samples of the vref bench
+at tt, 27 C and 1.2 V) on the cells of run S, with trema_core extracted, on 2026-12-26
+(doc/mismatch.rst). Its first 40 samples are those of run S.
 The node windows, the 5 pF load and the supply ramps come from ``make windows``,
 ``make vrefload`` and ``make ramps`` on the drawn cells, with trema_core extracted, on
 2026-12-26 (doc/mismatch.rst, README, doc/crossings.rst). The plots are written by ``make plots``

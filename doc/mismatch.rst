@@ -24,35 +24,42 @@ stops on a missing sample, a sample that printed no VREF or a garbled one. signo
 is left to the reader, because a missed goal still belongs in the table. The target prints the
 number of finished samples once a minute.
 
-The figures below are from the extracted core, on the cells of commit c985c50. ``make spread``
-was not run end to end: the samples were run with its signoff command at three cores on a shared
-machine, which took 31 min
-(88 CPU minutes, a median of 26 s a sample and 109 s for the slowest), and the table was read by
-the reader of commit 7ee5113. The sigma error is one standard error of the sigma,
+The figures below are from the extracted core, from ``make spread JOBS=4`` on 2026-12-26 on the
+cells of commit 4a49908, the cells of the sign-off run in the README, which took 12 min 0 s (44 CPU
+minutes, beside other runs on three cores). The sigma error is one standard error of the sigma,
 sigma / sqrt(2 (N - 1)).
 
 ==========  =========  ==========  ================  ==========  =============  ============
 Samples     Mean (mV)  Sigma (mV)  Sigma error (mV)  Least (mV)  Greatest (mV)  3 sigma (mV)
 ==========  =========  ==========  ================  ==========  =============  ============
-1 to 200    600.777    4.825       0.242             589.603     613.250        14.475
-1 to 40     602.044    4.074       0.461             594.893     611.710        12.223
-41 to 80    598.891    4.365       0.494             590.742     607.784        13.095
-81 to 120   602.076    5.501       0.623             590.605     613.250        16.504
-121 to 160  600.298    4.650       0.527             591.532     610.709        13.950
-161 to 200  600.573    4.893       0.554             589.603     611.301        14.678
-nominal     600.583
+1 to 200    600.770    4.819       0.242             589.492     613.000        14.457
+1 to 40     602.050    4.109       0.465             594.796     611.698        12.328
+41 to 80    598.890    4.332       0.490             590.703     607.543        12.995
+81 to 120   602.081    5.473       0.620             590.862     613.000        16.418
+121 to 160  600.281    4.673       0.529             591.406     610.686        14.019
+161 to 200  600.549    4.867       0.551             589.492     611.173        14.602
+nominal     600.580
 ==========  =========  ==========  ================  ==========  =============  ============
 
-The 200 samples give a sigma of 4.83 mV. Samples 1 to 40 reproduce the sign-off's 4.07 mV, and
+The 200 samples give a sigma of 4.82 mV. Samples 1 to 40 reproduce the sign-off's 4.11 mV, and
 they are the lowest of the five blocks. The limit of 6 mV is met by about five standard errors,
-but the design budget of 4.2 mV and the goal of 4 mV are not. The sign-off's draw was a low one. The mean, 600.78 mV, lies within its standard error (0.34 mV) of the nominal run. The
-samples are close to normal: none lies beyond 3 sigma, and 11 lie beyond 2 sigma, where a normal
-spread gives 9.
+but the design budget of 4.2 mV and the goal of 4 mV are not. The sign-off's draw was a low one.
+The mean, 600.77 mV, lies within its standard error (0.34 mV) of the nominal run.
 
-Note that the draws follow the order of the devices in the netlists, so any change to a netlist
-gives vref_sigma a fresh draw of 40 samples. With a sigma of 4.83 mV such a draw lands between
-about 3.8 and 5.9 mV in 95 % of cases and above 6 mV in about 2 %, from the chi-square spread of
-a sigma of 40 normal samples.
+The first run of the target, on the cells of commit c985c50 before the changes for supply
+rejection (with its signoff command and the reader of commit 7ee5113, 31 min at three cores, 88
+CPU minutes), gave 4.825 mV over 200 samples, a mean of 600.777 mV, a range of 589.603 to
+613.250 mV and 4.074 mV over samples 1 to 40. In it the samples were close to normal: none lay
+beyond 3 sigma, and 11 beyond 2 sigma, where a normal spread gives 9.
+
+Note that the draws follow the order of the devices in the netlists, so a change to a netlist
+gives the samples fresh draws from the first changed device on. The capacitor that trema_amp
+gained for supply rejection is a kit MIM with an area draw of its own, so the start-up, trim, mux
+and buffer cells after it drew new values, while the core and the mirror before it kept theirs:
+VREF moved by little (4.07 to 4.11 mV over the first 40 samples), and the pad's offset against
+VREF in test mode, which comes from the buffer, by more (row test_path_offset, 0.44 to 0.60 mV).
+With a sigma of 4.82 mV a fresh draw of 40 samples lands between about 3.8 and 5.9 mV in 95 % of
+cases and above 6 mV in about 2 %, from the chi-square spread of a sigma of 40 normal samples.
 
 Breakdown by device group
 -------------------------
@@ -126,7 +133,9 @@ Shares on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below are from the extracted core, from ``make breakdown JOBS=3`` at commit 5cbe957 on
-the cells of c985c50. The target stopped at the last group, ``rest``, whose sigma of 0.12 mV
+the cells of c985c50, before the changes for supply rejection, and were not run again on the final
+cells. The groups that carry the spread (the HBT array, the pair, the load, the mirror and the
+resistors) hold the same devices and the same draws there. The target stopped at the last group, ``rest``, whose sigma of 0.12 mV
 signoff took for a figure printed without its unit's prefix. sweeps/breakdown.toml now names
 vref_mv in as_printed, and that group and the table were run again with the target's commands.
 The target took 47.5 min on three cores beside other work (126 CPU minutes, every group run
@@ -158,7 +167,7 @@ variance has a statistical error of about 22 %, and the HBT group's alone moves 
 14 points. Note that a group's run does not repeat the draws of the full run for its own
 devices. In this run the sum of the groups' deviations in each sample does not follow the full
 run's deviation in that sample at all (correlation -0.01), so each share is an independent
-estimate. The full run's 40 draws are also the low ones of the spread above (4.07
+estimate. The full run's 40 draws are also the low ones of the spread on the same cells (4.07
 against 4.83 mV), so the sigmas of the groups are best read as shares, not as absolute values.
 
 Before the drawn core

@@ -263,13 +263,14 @@ row at every crossing: supply rejection at least 44.29 dB, the core loop's phase
 50.5 deg (ff MOS, -40 C, 1.32 V), start-up within 28.3 us, and after 1 us and 1 ms ramps and a
 dip of the supply.
 
-`make spread` and `make breakdown` (doc/mismatch.rst) ran on the cells of c985c50 with trema_core
-extracted. Over 200 mismatch samples at tt VREF has a sigma of 4.83 mV (standard error 0.24 mV),
-a mean of 600.78 mV and a range of 589.60 to 613.25 mV. Its first 40 samples are the sign-off's
-and give its 4.07 mV, the lowest of the five blocks of 40, so the circuit meets the 6 mV limit
-but misses the 4.2 mV budget and the 4 mV goal (doc/failures.rst). The breakdown puts 64 % of the
-variance in the HBT array, which is at its 3.3 mV budget, and about half in the amplifier's input
-pair and first-stage load, which give 2.82 mV against 1.8 mV.
+`make spread` (doc/mismatch.rst) ran on the cells of 4a49908 with trema_core extracted. Over 200
+mismatch samples at tt VREF has a sigma of 4.82 mV (standard error 0.24 mV), a mean of 600.77 mV
+and a range of 589.49 to 613.00 mV. Its first 40 samples are the sign-off's and give its 4.11 mV,
+the lowest of the five blocks of 40, so the circuit meets the 6 mV limit but misses the 4.2 mV
+budget and the 4 mV goal (doc/failures.rst). `make breakdown` ran on the cells of c985c50, before
+the changes for supply rejection, whose groups hold the same devices and draws: it puts 64 % of
+the variance in the HBT array, which is at its 3.3 mV budget, and about half in the amplifier's
+input pair and first-stage load, which give 2.82 mV against 1.8 mV.
 
 Three sweeps outside CI were run on the drawn cells with trema_core extracted, at dd85299 (vrefload
 at f984a31). `make ramps` (doc/crossings.rst) settles within 1 % 16.31 to 17.73 us after a 1 us

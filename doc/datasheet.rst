@@ -417,11 +417,11 @@ In the application the trim code is held on trim3..0 by the SoC, for example fro
 =================  ===  ==================================  ============================  ================================
 Reading            sel  Window at 27 C, 1.2 V, code 1000    Temperature coefficient       Use
 =================  ===  ==================================  ============================  ================================
-VREF, untrimmed    0    582.2 to 623.6 mV                   -0.2 to +15.3 uV/C            Trim code, below
-VBE1 (va)          1    567.1 to 583.3 mV                   -1618 to -1590 uV/C below     Q1 junction, temperature check
+VREF, untrimmed    0    581.3 to 624.2 mV                   -0.2 to +14.9 uV/C            Trim code, below
+VBE1 (va)          1    566.0 to 583.9 mV                   -1618 to -1590 uV/C below     Q1 junction, temperature check
                                                             27 C, -1689 to -1660 above
 vb                 2    va - 1.73 to va + 2.05 mV           about -1 uV/C                 vb - va is the loop's error
-VBE2 (vq2)         3    52.16 to 57.86 mV below va          +188.5 to +189.2 uV/C below   va - vq2 is VT ln 8, the PTAT
+VBE2 (vq2)         3    52.13 to 57.88 mV below va          +188.5 to +189.2 uV/C below   va - vq2 is VT ln 8, the PTAT
                                                             27 C, +193.4 to +194.2 above  voltage
 VREF, trimmed      0    600 mV within 2 mV                  as untrimmed                  Verify
 =================  ===  ==================================  ============================  ================================
@@ -499,10 +499,10 @@ vref
     The node's source resistance is about 340 kohm, so a switched-capacitor ADC input needs its
     own buffer, and any DC load shifts VREF. The rows that a heavier load moves were run with
     vref at 5 pF (5.03 pF at tt, a MIM that follows the corner, ``make vrefload``, extracted
-    core): VREF settles within 1 % 23.9, 33.2 and 24.2 us after the start of a 10 us ramp to
-    1.08 V at tt, slow and fast, the core loop keeps 58.4, 62.5 and 57.1 deg of phase margin, and
+    core): VREF settles within 1 % 24.0, 31.0 and 24.0 us after the start of a 10 us ramp to
+    1.08 V at tt, slow and fast, the core loop keeps 59.6, 64.7 and 57.8 deg of phase margin, and
     after entering or leaving test mode VREF steps by at most 1.02 mV and is back within 0.5 mV
-    in at most 8.4 us.
+    in at most 3.0 us.
 
 pad
     The pad is high impedance outside test mode and may be left unconnected in the application.
@@ -513,8 +513,8 @@ Supply and start-up
     10 us ramp to 1.08 V or 1.32 V at every corner. On the way it overshoots to about 0.95 V for
     a few microseconds (start-up plot above), so the brown-out comparator and the ADC should
     ignore VREF until 50 us after the supply ramp begins. After a 1 us supply ramp VREF settles
-    within 1 % 16.3 to 17.7 us after vdd reaches its final value, and after a 1 ms ramp it is
-    already settled when the ramp ends, at tt, slow and fast (``make ramps``, extracted core).
+    within 1 % 16.4 to 16.9 us after vdd reaches its final value, and after a 1 ms ramp it is
+    already settled when the ramp ends, at tt, slow and fast (``make crossings``, extracted core).
     Below the supply range VREF holds only down to the lowest working supply given under
     `Below the supply range`_.
 
@@ -527,8 +527,9 @@ Model
     the same pins as trema_analog plus real inputs for vdd and temperature (doc/model.rst). Its
     parameters are fitted from the transistors at each corner and compiled in from
     model/trema_tt.svh, model/trema_slow.svh or model/trema_fast.svh. It follows VREF over
-    temperature at both ends of the supply range within 0.4 mV, a 1 us supply step of 0.12 V
-    within 1.3 mV and a slow supply fall within 0.6 mV, and its VREF is NaN below the lowest
+    temperature at both ends of the supply range within 0.95 mV (0.25 mV at tt and fast), a
+    1 us supply step of 0.12 V within 0.7 mV and a slow supply fall within 1.25 mV, and its VREF
+    is NaN below the lowest
     working supply above, with one warning (model bench, every corner). It leaves out the
     start-up overshoot, the buffer's offset and the disturbance when test mode is entered or left.
     X or Z on trim, test_en or sel makes vref or pad NaN with a warning.
@@ -549,6 +550,6 @@ netlists. Run M is ``make spread`` (the spread of VREF over 200 mismatch samples
 at tt, 27 C and 1.2 V) on the cells of run S, with trema_core extracted, on 2026-12-26
 (doc/mismatch.rst). Its first 40 samples are those of run S.
 The node windows, the 5 pF load and the supply ramps come from ``make windows``,
-``make vrefload`` and ``make ramps`` on the drawn cells, with trema_core extracted, on
+``make vrefload`` and ``make crossings`` on the cells of run S, with trema_core extracted, on
 2026-12-26 (doc/mismatch.rst, README, doc/crossings.rst). The plots are written by ``make plots``
 (``tools/plots.tcl`` and ``tools/layout_png.py``) from run S's own output.

@@ -229,36 +229,40 @@ Results
 ~~~~~~~
 
 The figures are from ``make windows JOBS=3`` (``signoff sim sweeps/windows.toml nodes --samples 40``
-and ``tools/windows.tcl``) on 2026-12-26 at dd85299, with trema_core extracted from its layout and
-the other blocks as schematics. Its 129 runs took 25 min 19 s with three runs at once on a shared
-machine. One sample (fast, sample 7) crawled through its run for 13 minutes and then gave figures in
-line with the others. Every sample started and passed the working-state check.
+and ``tools/windows.tcl``) on 2026-12-26 on the cells of commit 4a49908, with trema_core extracted
+from its layout and the other blocks as schematics. Its runs took 14 min 27 s with three runs at
+once beside other work (42 CPU minutes). Every sample started and passed the working-state check.
 
 ================  ======  =========  ==========  ============
 Reading           Corner  Mean (mV)  Sigma (mV)  Nominal (mV)
 ================  ======  =========  ==========  ============
-VREF (sel 0)      tt      602.227    3.969       600.523
-VREF (sel 0)      slow    605.543    3.991       603.823
-VREF (sel 0)      fast    599.978    3.939       598.293
-VBE1 (sel 1, va)  tt      574.140    0.846       573.696
-VBE1 (sel 1, va)  slow    579.454    0.845       579.006
-VBE1 (sel 1, va)  fast    570.919    0.846       570.478
+VREF (sel 0)      tt      602.005    4.139       600.521
+VREF (sel 0)      slow    605.319    4.173       603.820
+VREF (sel 0)      fast    599.757    4.100       598.290
+VBE1 (sel 1, va)  tt      573.915    1.028       573.696
+VBE1 (sel 1, va)  slow    579.226    1.032       579.005
+VBE1 (sel 1, va)  fast    570.697    1.024       570.478
 vb - va (sel 2)   tt      0.121      0.411       0.025
-vb - va (sel 2)   slow    0.170      0.417       0.072
-vb - va (sel 2)   fast    0.092      0.404       -0.002
-va - vq2 (sel 3)  tt      55.011     0.625       54.898
-va - vq2 (sel 3)  slow    54.970     0.624       54.858
-va - vq2 (sel 3)  fast    55.038     0.626       54.926
+vb - va (sel 2)   slow    0.169      0.417       0.072
+vb - va (sel 2)   fast    0.092      0.404       -0.003
+va - vq2 (sel 3)  tt      55.012     0.631       54.898
+va - vq2 (sel 3)  slow    54.972     0.631       54.858
+va - vq2 (sel 3)  fast    55.039     0.630       54.926
 ================  ======  =========  ==========  ============
 
 ================  ==========================  ======================  ======================
 Reading           Window at 27 C, 1.2 V (mV)  TC, -40 to 27 C (uV/C)  TC, 27 to 105 C (uV/C)
 ================  ==========================  ======================  ======================
-VREF (sel 0)      582.2 to 623.6              -0.2 to 14.9            4.0 to 15.3
-VBE1 (sel 1, va)  567.1 to 583.3              -1618.2 to -1590.0      -1689.3 to -1660.2
+VREF (sel 0)      581.3 to 624.2              -0.2 to 14.9            0.1 to 11.2
+VBE1 (sel 1, va)  566.0 to 583.9              -1618.2 to -1590.0      -1689.3 to -1660.2
 vb - va (sel 2)   -1.73 to 2.05               -0.9 to -0.7            -1.0 to -0.3
-va - vq2 (sel 3)  52.16 to 57.86              188.5 to 189.2          193.4 to 194.2
+va - vq2 (sel 3)  52.13 to 57.88              188.5 to 189.2          193.4 to 194.2
 ================  ==========================  ======================  ======================
+
+The first run, at dd85299 before the changes for supply rejection, gave VREF 582.2 to 623.6 mV,
+VBE1 567.1 to 583.3 mV and va - vq2 52.16 to 57.86 mV. The start-up's replica HBT, whose base
+hangs on va, lies after the capacitor that trema_amp gained in the netlist and so drew anew,
+which is the likely reason that VBE1's sigma rose from 0.85 to 1.03 mV.
 
 The nominal column is the nominal run at 27 C. The means of the samples lie 0.1 to 1.7 mV above
 it at every corner, because the same 40 draws are used at each corner and their own mean is not
@@ -270,10 +274,11 @@ nominal (579.01 mV with the pad's offset), above a window of 570 to 579 mV taken
 corners, and the HBT area draw gives va - vq2 a sigma of 0.63 mV,
 so its window is 5.7 mV wide where the corners alone span 0.07 mV. vb - va is the loop's error,
 the input offset of the amplifier as seen at the HBT nodes, and spreads by about 0.41 mV sigma.
-The VREF window lies inside the range that the trim can bring back to 600 mV (code 0 from about
-623.1 mV, code 15 up to about 579.3 mV, at 0.494 % a code). Its upper end lies above 618 mV,
-the specification's limit for the untrimmed VREF at the nominal corners, which the mismatch
-samples do not have to meet one by one.
+The trim brings VREF back to 600 mV from about 579.3 mV (code 15) up to about 623.1 mV (code 0),
+at 0.494 % a code. The window's upper end, 624.2 mV at 4.5 sigma, lies 1.1 mV beyond that: such a
+part reads about 601.1 mV at code 0, still inside the trimmed accuracy of the datasheet. The upper
+end also lies above 618 mV, the specification's limit for the untrimmed VREF at the nominal
+corners, which the mismatch samples do not have to meet one by one.
 
 What was not run: the readings through the pad at sel 1 to 3 in each sample, and mismatch
 samples at other temperatures or supplies.

@@ -272,13 +272,13 @@ the changes for supply rejection, whose groups hold the same devices and draws: 
 the variance in the HBT array, which is at its 3.3 mV budget, and about half in the amplifier's
 input pair and first-stage load, which give 2.82 mV against 1.8 mV.
 
-Three sweeps outside CI were run on the drawn cells with trema_core extracted, at dd85299 (vrefload
-at f984a31). `make ramps` (doc/crossings.rst) settles within 1 % 16.31 to 17.73 us after a 1 us
-supply ramp and at the end of a 1 ms ramp (0 us) at tt, slow and fast, which backs the supply ramps
-of 1 us to 1 ms. `make windows` (doc/mismatch.rst) gives the tester's node windows from 40 mismatch
-samples at each corner's process, passives and HBT at 27 C and 1.2 V, with their temperature
-coefficients. `make vrefload` runs the rows that a heavier vref load moves with vref at 5 pF, the
-largest allowed load (Ports of trema).
+Two sweeps outside CI were run again on the cells of 4a49908 with trema_core extracted. `make
+windows` (doc/mismatch.rst, 14 min 27 s at JOBS=3) gives the tester's node windows from 40
+mismatch samples at each corner's process, passives and HBT at 27 C and 1.2 V, with their
+temperature coefficients. `make vrefload` (4 min 11 s at JOBS=3) runs the rows that a heavier vref
+load moves with vref at 5 pF, the largest allowed load (Ports of trema), and meets each of them
+(doc/datasheet.rst, Integration). The supply ramps of 1 us and 1 ms are among the start-up cases of
+`make crossings` above; `make ramps` runs them alone and was last run at dd85299.
 
 ## Test path
 

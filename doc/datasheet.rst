@@ -537,10 +537,10 @@ Model
 Sources
 -------
 
-Run S is ``.ci/run`` on a clean clone on 2026-12-26 at the commit "Model include files from the
-final cells; crossings rerun on them; supply rejection and CI time in the fourth review; pending
-without the crossing row; macro sign-off on six cores" (4a49908; ``signoff run
-signoff/trema.toml`` and ``signoff run signoff/trema_ip.toml``). In it trema_core is extracted from its drawn layout and
+Run S is ``.ci/run`` on a clean clone on 2026-12-26 at the commit "Node windows and the 5 pF
+load rerun on the final cells; ramps from the crossings run" (2c07be5; ``signoff run
+signoff/trema.toml`` and ``signoff run signoff/trema_ip.toml``). Its cells are those of 4a49908,
+whose clean run printed the same figures. In it trema_core is extracted from its drawn layout and
 every other block is simulated from its schematic, so its figures are marked "extracted core".
 "model" marks a figure of the real-number model, whose parameters the same run fitted from the
 extracted core, and "routed" a figure of tmctl after the stock OpenROAD flow. The trim step and

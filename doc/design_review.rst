@@ -452,8 +452,8 @@ runs named there, with trema_core extracted.
        decks take steps of 0.2 us at most (the same figures to 0.01 uV in three-sample runs, 36
        to 42 % less CPU); the tester's deck uses KLU. The start-up replica fault reruns only the
        VREF bench at tt
-     - ``.ci/run`` on a clean clone: 28 min 3 s at 4a49908 (44 min 33 s at 5aafd9f), and the
-       run named in the README
+     - ``.ci/run`` on a clean clone: 26 min 37 s at 2c07be5 and 28 min 3 s at 4a49908, against
+       44 min 33 s at 5aafd9f
    * - E9
      - ``make run`` printed nothing for 8 of its 9 minutes, the README named tools without
        commands, targets or result folders, and the trim step differed between documents

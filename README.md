@@ -91,7 +91,7 @@ make test
 
 `make run` takes about 10 minutes on a built clone. It prints a line as each of its three
 simulations starts and one line a temperature of the drift sweep, so that you can follow it. `make test` takes about
-28 minutes on 8 cores (Run time below).
+27 minutes on 8 cores (Run time below).
 
 Every `signoff sim` and `signoff run` prints each simulation's figures, then one line a row with
 its status, and `signoff run` ends with its verdict. Only a `signoff run` whose last line is
@@ -165,9 +165,9 @@ never run by CI. `make spread` runs signoff/trema.toml itself.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "Model
-include files from the final cells; crossings rerun on them; supply rejection and CI time in the
-fourth review; pending without the crossing row; macro sign-off on six cores" (4a49908). In
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-26 at commit "Node
+windows and the 5 pF load rerun on the final cells; ramps from the crossings run" (2c07be5). The
+run at 4a49908, whose cells are the same, printed the same figures. In
 `signoff run signoff/trema.toml` and `signoff run signoff/trema_ip.toml`, trema_core is extracted
 from its layout and every other block is its schematic, so the figures are marked "extracted
 core" (signoff's "met on the schematic", as described under Set-up). Corners: tt is 27 C, 1.2 V;
@@ -318,11 +318,10 @@ locked rows up to model_agreement, and testinputs, the first bench of the file's
 The model bench starts its own runs longest first. The output of the background work is in
 build/signoff_side.log and build/checks.log, which `make test` prints at the end.
 
-`.ci/run` on a clean clone with an empty HOME took 28 min 3 s on 8 cores at 4a49908, against 44 min
-33 s at 5aafd9f. In it the spec group of signoff/trema.toml took 1,611 s (2,257 s before) and its
-fault group 27 s, and the tester's three runs 1,219 s beside them. At 4a49908 `make test` still
-ran `make standin` beside the sign-off, about 0.4 CPU minutes, which the commits after it dropped
-with the row that it stood in for.
+`.ci/run` on a clean clone with an empty HOME took 26 min 37 s on 8 cores at 2c07be5, against 44
+min 33 s at 5aafd9f. In it the spec group of signoff/trema.toml took 1,524 s (2,257 s before) and
+its fault group 27 s, and the tester's three runs 1,197 s beside them. At 4a49908, which still ran
+`make standin` beside the sign-off, it took 28 min 3 s.
 
 The CPU time of each bench at one corner is given below, from `signoff sim CONFIG BENCH --corner C
 -j 1` (user time) at c985c50 (before) and after the change (the model and tester rows at 2c01a99,

@@ -51,9 +51,11 @@ Condition                   Range
 ==========================  =================================================================
 Supply vdd                  1.08 to 1.32 V, ramp of 1 us to 1 ms
 Junction temperature        -40 to 105 C
-vref load                   MOS gates only, 0.2 to 5 pF, no DC current
+vref load                   0.2 to 5 pF with no DC path, gate leakage counted as DC current,
+                            at most 12 um2 of it thin-oxide MOS gate (`Integration`_)
 pad load (tester)           at least 1 Mohm in parallel with at most 20 pF
-clk                         period of 20 ns to 1 us (the flow times tmctl at 20 ns)
+clk                         period of 20 ns to 1 us in test mode (the flow times tmctl at
+                            20 ns), held low outside test mode
 trim3..0, key, step, rst_n  CMOS levels of vdd
 ==========================  =================================================================
 
@@ -168,7 +170,7 @@ least and greatest value over those corners or samples, not production limits.
      - us
      - run S, extracted core
    * - Supply current, test mode off
-     - tt, 27 C, 1.2 V
+     - tt, 27 C, 1.2 V, clk stopped
      -
      - 8.05
      -
@@ -495,14 +497,19 @@ Integration
 -----------
 
 vref
-    Load vref with MOS gates only (0.2 to 5 pF in all). The macro holds 2.5 pF on vref itself.
+    Load vref with 0.2 to 5 pF in all and no DC path. The macro holds 2.5 pF on vref itself.
     The node's source resistance is about 340 kohm, so a switched-capacitor ADC input needs its
-    own buffer, and any DC load shifts VREF. The rows that a heavier load moves were run with
-    vref at 5 pF (5.03 pF at tt, a MIM that follows the corner, ``make vrefload``, extracted
-    core): VREF settles within 1 % 24.0, 31.0 and 24.0 us after the start of a 10 us ramp to
-    1.08 V at tt, slow and fast, the core loop keeps 59.6, 64.7 and 57.8 deg of phase margin, and
-    after entering or leaving test mode VREF steps by at most 1.02 mV and is back within 0.5 mV
-    in at most 3.0 us.
+    own buffer, and any DC load shifts VREF. Gate leakage counts as DC current. Put at most
+    12 um2 of thin-oxide MOS gate on vref, as the inputs of the comparator and the ADC in the
+    benches (vref_load in benches/board.inc), or a larger area that a run of your own shows
+    within 60 ppm/C at fast, and make the rest of the capacitance MIM. Note that a 5 pF MOS
+    capacitor on vref, such as a thin-oxide NMOS with source, drain and bulk on vss, leaks enough
+    at 105 C to take the drift at fast beyond the specification's 60 ppm/C. The rows that a
+    heavier load moves were run with vref at 5 pF (5.03 pF at tt, a MIM that follows the corner,
+    ``make vrefload``, extracted core): VREF settles within 1 % 24.0, 31.0 and 24.0 us after the
+    start of a 10 us ramp to 1.08 V at tt, slow and fast, the core loop keeps 59.6, 64.7 and
+    57.8 deg of phase margin, and after entering or leaving test mode VREF steps by at most
+    1.02 mV and is back within 0.5 mV in at most 3.0 us.
 
 pad
     The pad is high impedance outside test mode and may be left unconnected in the application.
@@ -510,17 +517,20 @@ pad
 
 Supply and start-up
     The start-up circuit needs no enable. VREF settles within 1 % by 50 us after the start of a
-    10 us ramp to 1.08 V or 1.32 V at every corner. On the way it overshoots to about 0.95 V for
-    a few microseconds (start-up plot above), so the brown-out comparator and the ADC should
-    ignore VREF until 50 us after the supply ramp begins. After a 1 us supply ramp VREF settles
-    within 1 % 16.4 to 16.9 us after vdd reaches its final value, and after a 1 ms ramp it is
-    already settled when the ramp ends, at tt, slow and fast (``make crossings``, extracted core).
+    10 us ramp to 1.08 V or 1.32 V at every corner. On the way it overshoots for a few
+    microseconds (start-up plot above, at 1.08 V), and further at the higher supply, so the
+    brown-out comparator and the ADC should ignore VREF until 50 us after the supply ramp
+    begins. After a 1 us supply ramp VREF settles within 1 % 16.4 to 16.9 us after vdd reaches
+    its final value, and after a 1 ms ramp it is already settled when the ramp ends, at tt, slow
+    and fast (``make crossings``, extracted core).
     Below the supply range VREF holds only down to the lowest working supply given under
     `Below the supply range`_.
 
 Test pins
     In the application, tie key and step low and hold rst_n low or drive it from the chip's
-    reset, so that test mode can never be entered. clk may then be stopped.
+    reset, so that test mode can never be entered. Hold clk low as well. A running clock draws
+    current in tmctl's clock tree, and at its fastest period the supply current exceeds the
+    specification's 30 uA.
 
 Model
     model/trema_analog.sv is a real-number SystemVerilog model for the SoC's verification, with

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading it against the specification, with hand
 calculations from the kit's model cards. A second review of the plan added cases C1 to C5, and a
 review of the first whole circuit, by reading its netlists and by runs of its own benches, added
-D1 to D10, and a review of the integration views added E1 to E10. Each row gives the failing case, its severity, what was changed and the run that covers
+D1 to D10, and a review of the integration views added E1 to E11. Each row gives the failing case, its severity, what was changed and the run that covers
 it.
 
 First review
@@ -471,3 +471,9 @@ runs named there, with trema_core extracted.
        ramps`` and ``make vrefload`` run the ramps and the 5 pF load on the drawn cells
      - CI rows of signoff/trema_ip.toml; ``make ramps`` (16.3 to 17.7 us after a 1 us ramp,
        settled at the end of a 1 ms ramp); ``make vrefload`` (doc/datasheet.rst, Integration)
+   * - E11
+     - A running clk exceeds 30 uA, a MOS capacitor on vref exceeds 60 ppm/C at fast, and the
+       overshoot exceeds the stated 0.95 V
+     - medium
+     - clk held low outside test mode, vref's gate area bounded, overshoot figure withdrawn
+     - none

@@ -136,9 +136,9 @@ Icarus is the simulator that the project runs. Verilator is two-state, so it can
 unknown-input checks, and the project does not run it.
 
 The model reaches its VREF about 25 us after a 10 us ramp of the supply, so wait for it before you
-read the pad. Note that the model leaves out the overshoot of the start-up (VREF rises to about
-1 V at tt before it settles), the buffer's offset, the VREF disturbance when test mode is entered
-or left, and any change of the supply response with temperature, which is taken at the corner.
+read the pad. Note that the model leaves out the overshoot of the start-up, the buffer's offset,
+the VREF disturbance when test mode is entered or left, and any change of the supply response
+with temperature, which is taken at the corner.
 The quadratics also smooth VREF's bends near the ends of the temperature range: on the transistors
 at tt and 1.08 V, VREF rises by 0.25 mV from -30 to -40 C and by 0.19 mV from 100 to 105 C, so
 the model's box drift there is 2.2 ppm/C against 4.85 ppm/C on the transistors, while the model

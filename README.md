@@ -37,7 +37,7 @@ with the tester's procedure.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V core supply and ground, shared by the reference and tmctl |
-| vref | output | 600 mV reference. Load: MOS gates of 0.2 to 5 pF (the brown-out comparator's input at least), no DC current. The macro holds 2.5 pF on vref itself. A switched-capacitor ADC input needs its own buffer, because the node's source resistance is about 340 kohm |
+| vref | output | 600 mV reference. Load: 0.2 to 5 pF with no DC path, gate leakage counted as DC current, of which at most 12 um2 is thin-oxide MOS gate (the comparator's and the ADC's inputs) and the rest MIM (doc/datasheet.rst, Integration). The macro holds 2.5 pF on vref itself. A switched-capacitor ADC input needs its own buffer, because the node's source resistance is about 340 kohm |
 | trim3..trim0 | input | Static trim code, 1000 untrimmed. One code is 0.494 % of VREF (about 2.96 mV), the step that the model bench fits at tt |
 | clk | input | Test clock, sampled edges only in test entry and stepping |
 | rst_n | input | Asynchronous reset of tmctl, active low; the only way out of test mode |
@@ -191,7 +191,7 @@ draws follows the order of the devices, so the 40-sample figures were drawn agai
 | Line, 1.08 V against 1.32 V, slow, 40 samples | at most 3 mV | | 0.94 to 1.04 mV | | met, extracted core |
 | Supply rejection at 1.08 V, DC to 10 kHz | at least 40 dB | 62.61 dB | 43.90 dB | 44.29 dB | met, extracted core |
 | Settling after a 10 us ramp to 1.08 V | at most 50 us | 25.5 us | 24.4 us | 25.5 us | met, extracted core |
-| Supply current, test mode off, tt | at most 30 uA | 8.05 uA | | | met, extracted core |
+| Supply current, test mode off, clk stopped, tt | at most 30 uA | 8.05 uA | | | met, extracted core |
 | Pad against VREF into 1 Mohm and 20 pF | at most 5 mV | 0.058 mV | 0.190 mV | 0.024 mV | met, extracted core |
 | Core loop phase margin | at least 45 deg | 59.6 deg | 62.4 deg | 57.5 deg | met, extracted core |
 | Buffer phase margin into 1 Mohm and 20 pF | at least 45 deg | 71.0 deg | 76.0 deg | 66.3 deg | met, extracted core |
